@@ -1,0 +1,29 @@
+CONFIG := signoff/ludpulse.toml
+PYTHON ?= python3
+TYPICAL := tt_27C_1v80
+SIM := build/signoff/ludpulse.sim
+
+.PHONY: all test pytest typical pending clean
+
+all:
+	signoff validate $(CONFIG)
+
+# TESTS
+test: pytest
+	signoff validate $(CONFIG)
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# MAIN JOB AT THE TYPICAL CORNER
+typical:
+	signoff sim $(CONFIG) pulse40 --corner $(TYPICAL)
+	$(PYTHON) -m model.plot $(SIM).pulse40/spec/pulse40/$(TYPICAL) 4.0 doc/pulse40_typical.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+.control
+* CODE SEARCH ON THE CARRIER PERIOD
+* For each target in $targets the carrier period is measured on pa over three ring periods. It rises
+* with the code, so six halvings leave the pair of codes around the target, both appended to $codes.
+* The nearer of the two by carrier period goes to $nearest. Search pulses start at 5 ns because the
+* operating point already holds the armed state.
+set codes = ( )
+set nearest = ( )
+alterparam t_trig = 5e-9
+foreach target $targets
+  set lo = 0
+  set hi = 63
+  set miss_lo = 1
+  set miss_hi = 1
+  repeat 6
+    let mid = floor(($lo + $hi) / 2)
+    set mid = "$&mid"
+    alterparam code = $mid
+    reset
+    tran 2p 16n 4n
+    meas tran ring_a when v(xdut.pa)=0.8 rise=3
+    meas tran ring_b when v(xdut.pa)=0.8 rise=6
+    let miss = (ring_b - ring_a) / 9 * $target - 1
+    let size = abs(miss)
+    if miss < 0
+      set lo = $mid
+      set miss_lo = "$&size"
+    else
+      set hi = $mid
+      set miss_hi = "$&size"
+    end
+  end
+  set codes = ( $codes $lo $hi )
+  if $miss_lo < $miss_hi
+    set nearest = ( $nearest $lo )
+  else
+    set nearest = ( $nearest $hi )
+  end
+  echo "search $target: codes $lo $hi, carrier misses $miss_lo $miss_hi"
+end
+.endc

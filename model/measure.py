@@ -1,0 +1,220 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+GRID_S = 1e-12           # linearisation step
+RESOLUTION_HZ = 5e6      # zero-padded spectral resolution
+MINUS_10DB = 10 ** (-10 / 20)
+
+
+class MeasureError(ValueError):
+    """A waveform or figure that cannot be measured."""
+
+
+# READING
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays keyed by the requested vector names plus "time".
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: vectors {missing} not in header {header}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line {line!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite sample")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    waves = {"time": time}
+    for name in names:
+        waves[name] = data[:, header.index(name)]
+    return waves
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+# SPECTRUM
+
+def linearise(time, value, start, stop, step=GRID_S):
+    time, value = _check(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the waveform")
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, time, value)
+
+
+def spectrum(time, value, start, stop, step=GRID_S, resolution=RESOLUTION_HZ):
+    """Magnitude spectrum of the window, zero-padded to the given resolution."""
+    grid, samples = linearise(time, value, start, stop, step)
+    samples = samples - samples.mean()
+    points = int(round(1.0 / (resolution * step)))
+    if points < samples.size:
+        raise MeasureError("window longer than the resolution allows")
+    magnitude = np.abs(np.fft.rfft(samples, n=points)) * step
+    frequency = np.fft.rfftfreq(points, step)
+    return frequency, magnitude
+
+
+def minus_10db_points(frequency, magnitude):
+    """Interpolated -10 dB frequencies on each side of the spectral peak."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.size < 3 or frequency.shape != magnitude.shape:
+        raise MeasureError("spectrum too short")
+    peak = int(np.argmax(magnitude))
+    level = magnitude[peak] * MINUS_10DB
+    if magnitude[peak] <= 0:
+        raise MeasureError("spectrum is empty")
+
+    low = peak
+    while low > 0 and magnitude[low] >= level:
+        low -= 1
+    high = peak
+    while high < magnitude.size - 1 and magnitude[high] >= level:
+        high += 1
+    if magnitude[low] >= level or magnitude[high] >= level:
+        raise MeasureError("the -10 dB points lie outside the spectrum")
+
+    def crossing(outside, inside):
+        share = (level - magnitude[outside]) / (magnitude[inside] - magnitude[outside])
+        return frequency[outside] + share * (frequency[inside] - frequency[outside])
+
+    return crossing(low, low + 1), crossing(high, high - 1)
+
+
+def centre_and_bandwidth(time, value, start, stop):
+    frequency, magnitude = spectrum(time, value, start, stop)
+    low, high = minus_10db_points(frequency, magnitude)
+    return 0.5 * (low + high), high - low
+
+
+# EDGES AND LEVELS
+
+def crossings(time, value, level, direction=0):
+    """Interpolated times where value crosses level: +1 rising, -1 falling, 0 both."""
+    time, value = _check(time, value)
+    above = value >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if direction > 0:
+        index = index[rising]
+    elif direction < 0:
+        index = index[~rising]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def swing(time, value, start, stop):
+    time, value = _check(time, value)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("no samples in the swing window")
+    return float(value[inside].max() - value[inside].min())
+
+
+def half_cycles(time, value, level, start, stop):
+    """Durations between successive crossings of level inside the window."""
+    edges = crossings(time, value, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError("fewer than two crossings in the window")
+    return np.diff(edges)
+
+
+def duty(time, value, level, start, stop):
+    """Share of whole periods, from the first rising crossing, that value spends above level."""
+    rising = crossings(time, value, level, +1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 2:
+        raise MeasureError("fewer than two rising crossings in the window")
+    falling = crossings(time, value, level, -1)
+    high = 0.0
+    for begin, end in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > begin) & (falling < end)]
+        if fall.size != 1:
+            raise MeasureError("period without exactly one falling crossing")
+        high += fall[0] - begin
+    return high / (rising[-1] - rising[0])
+
+
+def periods(time, value, level, start=-math.inf):
+    rising = crossings(time, value, level, +1)
+    rising = rising[rising >= start]
+    if rising.size < 2:
+        raise MeasureError("fewer than two rising crossings")
+    return np.diff(rising)
+
+
+def settle_count(period_list, tolerance=0.02, tail=5):
+    """Periods from the start until every later period lies within tolerance of the settled one.
+
+    The settled period is the median of the last `tail` periods.
+    """
+    period_list = np.asarray(period_list, dtype=float)
+    if period_list.size < tail + 1:
+        raise MeasureError(f"need more than {tail} periods to judge settling")
+    settled = float(np.median(period_list[-tail:]))
+    outside = np.nonzero(np.abs(period_list / settled - 1.0) > tolerance)[0]
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def envelope_edges(time, value, level):
+    """First rising and last falling crossing of an envelope line."""
+    rises = crossings(time, value, level, +1)
+    falls = crossings(time, value, level, -1)
+    if rises.size == 0 or falls.size == 0:
+        raise MeasureError("envelope never rises or never falls")
+    if falls[-1] <= rises[0]:
+        raise MeasureError("envelope falls before it rises")
+    return float(rises[0]), float(falls[-1])
+
+
+# ENERGY
+
+def energy(time, voltage, current, start, stop):
+    """Energy delivered by a supply over the window: integral of v * i."""
+    time, voltage = _check(time, voltage)
+    _, current = _check(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("energy window lies outside the waveform")
+    grid = np.linspace(start, stop, max(2, int((stop - start) / GRID_S) + 1))
+    power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+
+
+# WORST CASE
+
+def worst(values, reference=0.0):
+    """Key of the value farthest from the reference."""
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    return max(values, key=lambda key: abs(values[key] - reference))

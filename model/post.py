@@ -1,0 +1,266 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+from model.measure import MeasureError
+
+WINDOW_BEFORE_S = 1e-9   # spectrum window before the first envelope edge
+WINDOW_AFTER_S = 2e-9    # and after the last
+SWING_PRESENT_V = 0.15   # a pulse is present above half the 300 mV swing
+SWING_GOOD_V = 0.30
+
+
+def logic_level(value):
+    return 0.5 * (float(np.max(value)) + float(np.min(value)))
+
+
+# ONE PULSE
+
+def pulse_figures(waves, target_hz):
+    """Centre error, bandwidth, swing, duty and shortest half-cycle of one pulse across the load."""
+    time = waves["time"]
+    load = waves["v(load)"]
+    level = logic_level(waves["v(xdut.env0)"])
+    first, _ = measure.envelope_edges(time, waves["v(xdut.env0)"], level)
+    three_start, _ = measure.envelope_edges(time, waves["v(xdut.env2)"], level)
+    _, last = measure.envelope_edges(time, waves["v(xdut.env3)"], level)
+    start, stop = first - WINDOW_BEFORE_S, last + WINDOW_AFTER_S
+    centre, width = measure.centre_and_bandwidth(time, load, start, stop)
+    # duty is taken where three or more slices drive, around the pulse's own baseline
+    _, three_end = measure.envelope_edges(time, waves["v(xdut.env1)"], level)
+    inside = (time >= start) & (time <= stop)
+    baseline = float(np.mean(load[inside]))
+    return {
+        "centre_hz": centre,
+        "centre_error_pct": 100.0 * (centre / target_hz - 1.0),
+        "bw_ghz": width / 1e9,
+        "swing_mv": 1e3 * measure.swing(time, load, first, last + WINDOW_AFTER_S),
+        "duty_pct": 100.0 * measure.duty(time, load, baseline, three_start, three_end),
+        "min_half_ps": 1e12 * float(measure.half_cycles(time, load, baseline, first, last).min()),
+    }
+
+
+def best_code(results):
+    """Code whose pulse centre lies nearest its target."""
+    if not results:
+        raise MeasureError("no pulse to choose from")
+    return min(results, key=lambda code: abs(results[code]["centre_error_pct"]))
+
+
+PULSE_VECTORS = ["v(load)"] + [f"v(xdut.env{line})" for line in range(4)]
+CODE_FILE = re.compile(r"pulse_code(\d+)$")
+
+
+def pulse(folder, target_ghz):
+    target_hz = float(target_ghz) * 1e9
+    results = {}
+    for path in sorted(Path(folder).glob("pulse_code*")):
+        code = int(CODE_FILE.search(path.name).group(1))
+        results[code] = pulse_figures(measure.read_wrdata(path, PULSE_VECTORS), target_hz)
+    code = best_code(results)
+    figures = dict(results[code])
+    figures["code"] = code
+    mid_path = Path(folder) / "pulse_mid.txt"
+    if mid_path.exists():
+        mid = pulse_figures(measure.read_wrdata(mid_path, PULSE_VECTORS), target_hz)
+        figures["untrimmed_error_pct"] = mid["centre_error_pct"]
+    return figures
+
+
+# OOK PATTERN
+
+def ook_errors(waves):
+    """Symbols whose pulse is missing, extra or below the swing, slot by slot from the trig edges."""
+    time = waves["time"]
+    trig = waves["v(trig)"]
+    level = logic_level(trig)
+    edges = measure.crossings(time, trig, level, +1)
+    if edges.size == 0:
+        raise MeasureError("no trig edge")
+    bounds = list(edges) + [time[-1]]
+    tx_en = np.interp(edges, time, waves["v(tx_en)"]) > level
+    env_rises = measure.crossings(time, waves["v(xdut.env0)"], level, +1)
+    errors = 0
+    swings = []
+    for index, sent in enumerate(tx_en):
+        start, stop = bounds[index], bounds[index + 1]
+        pulses = int(np.sum((env_rises >= start) & (env_rises < stop)))
+        height = measure.swing(time, waves["v(load)"], start, stop)
+        if sent:
+            swings.append(height)
+            errors += int(pulses != 1 or height < SWING_GOOD_V)
+        else:
+            errors += int(pulses != 0 or height >= SWING_PRESENT_V)
+    return {
+        "symbol_errors": errors,
+        "symbols": len(tx_en),
+        "ones": int(np.sum(tx_en)),
+        "min_swing_mv": 1e3 * min(swings) if swings else 0.0,
+    }
+
+
+def ook(folder):
+    vectors = ["v(load)", "v(trig)", "v(tx_en)", "v(xdut.env0)"]
+    return ook_errors(measure.read_wrdata(Path(folder) / "ook.txt", vectors))
+
+
+# START-UP
+
+def startup_figures(waves, tail=5):
+    """Settling of the first pulse's carrier, and the shift of the first ring edge after a short rest."""
+    time = waves["time"]
+    run = waves["v(xdut.run)"]
+    level = logic_level(run)
+    run_rises = measure.crossings(time, run, level, +1)
+    run_falls = measure.crossings(time, run, level, -1)
+    if run_rises.size < 2 or run_falls.size < 1:
+        raise MeasureError("two pulses expected")
+    run_rise = run_rises[0]
+    run_fall = run_falls[run_falls > run_rise][0]
+    lo = waves["v(xdut.lo)"]
+    period_list = measure.periods(time, lo, logic_level(lo), start=run_rise)
+    period_list = period_list[: np.searchsorted(np.cumsum(period_list), run_fall - run_rise)]
+    settled = float(np.median(period_list[-tail:]))
+    supply = waves["v(vdd)"]
+    before = float(np.interp(run_rise, time, supply))
+    during = (time >= run_rise) & (time <= run_fall)
+    trig = measure.crossings(time, waves["v(trig)"], level, +1)
+    ring = measure.crossings(time, waves["v(xdut.pa)"], level, +1)
+    if trig.size < 2:
+        raise MeasureError("two trig edges expected")
+    delays = [ring[ring > edge][0] - edge for edge in trig[:2]]
+    return {
+        "settle_periods": measure.settle_count(period_list, tail=tail),
+        "supply_step_mv": 1e3 * float(np.max(np.abs(supply[during] - before))),
+        "pulse_counts": (run_fall - run_rise) / (3.0 * settled),
+        "carrier_ps": 1e12 * settled,
+        "first_edge_ps": 1e12 * delays[0],
+        "rest_shift_ps": 1e12 * (delays[1] - delays[0]),
+    }
+
+
+def startup(folder):
+    vectors = ["v(xdut.run)", "v(xdut.lo)", "v(vdd)", "v(trig)", "v(xdut.pa)"]
+    return startup_figures(measure.read_wrdata(Path(folder) / "startup.txt", vectors))
+
+
+# ENERGY
+
+def energy(folder):
+    """Supply energy of the third pulse, worst of the centres that the deck ran."""
+    results = {}
+    for path in sorted(Path(folder).glob("energy_*.txt")):
+        waves = measure.read_wrdata(path, ["v(supply)", "i(vsupply)", "v(trig)"])
+        time = waves["time"]
+        edges = measure.crossings(time, waves["v(trig)"], logic_level(waves["v(trig)"]), +1)
+        if edges.size < 3:
+            raise MeasureError(f"{path.name}: fewer than three trig edges")
+        start = edges[2] - 5e-9
+        # the source current flows out of its positive node, so it reads negative
+        results[path.stem] = -measure.energy(time, waves["v(supply)"], waves["i(vsupply)"], start, start + 100e-9)
+    if not results:
+        raise MeasureError("no energy waveform")
+    worst = max(results, key=results.get)
+    return {"pj_per_pulse": 1e12 * results[worst]}
+
+
+# ENVELOPE EDGES
+
+def edge_windows(time, clock, start, stop):
+    """Launch and deadline of each envelope edge, from the clock's rising and falling crossings.
+
+    ENV0 moves at the rising edge where q leaves the programmed count, and ENVi i half-counts later.
+    """
+    level = logic_level(clock)
+    rises = measure.crossings(time, clock, level, +1)
+    half = np.sort(np.concatenate([rises, measure.crossings(time, clock, level, -1)]))
+    windows = {}
+    for line in range(4):
+        for name, count in (("rise", start), ("fall", stop)):
+            launch = int(np.searchsorted(half, rises[count])) + line if count < rises.size else half.size
+            windows[(line, name)] = (half[launch], half[launch + 1]) if launch + 1 < half.size else None
+    return windows
+
+
+def edge_figures(waves, start, stop):
+    time = waves["time"]
+    windows = edge_windows(time, waves["v(xdut.ck)"], start, stop)
+    misplaced = 0
+    margins = []
+    for line in range(4):
+        value = waves[f"v(xdut.env{line})"]
+        level = logic_level(waves["v(xdut.ck)"])
+        try:
+            edges = dict(zip(("rise", "fall"), measure.envelope_edges(time, value, level)))
+        except MeasureError:
+            edges = {}
+        for name in ("rise", "fall"):
+            window = windows[(line, name)]
+            if window is None or name not in edges:
+                misplaced += 1
+                continue
+            margin = min(edges[name] - window[0], window[1] - edges[name])
+            margins.append(margin)
+            misplaced += int(margin < 0)
+    if not margins:
+        raise MeasureError("no envelope edge to place")
+    return {"misplaced": misplaced, "worst_margin_ps": 1e12 * min(margins)}
+
+
+def edges(folder, start, stop):
+    vectors = ["v(xdut.ck)"] + [f"v(xdut.env{line})" for line in range(4)]
+    return edge_figures(measure.read_wrdata(Path(folder) / "edges.txt", vectors), int(start), int(stop))
+
+
+# WAKE
+
+def wake_figures(waves, target_hz):
+    """Centre of the first pulse against the tenth, each from its own envelope window."""
+    time = waves["time"]
+    env0 = waves["v(xdut.env0)"]
+    env3 = waves["v(xdut.env3)"]
+    level = logic_level(env0)
+    rises = measure.crossings(time, env0, level, +1)
+    falls = measure.crossings(time, env3, level, -1)
+    if rises.size < 10 or falls.size < 10:
+        raise MeasureError(f"{rises.size} pulses, ten expected")
+    centres = []
+    for index in (0, 9):
+        centre, _ = measure.centre_and_bandwidth(
+            time, waves["v(load)"], rises[index] - WINDOW_BEFORE_S, falls[index] + WINDOW_AFTER_S)
+        centres.append(centre)
+    return {
+        "first_vs_tenth_pct": 100.0 * (centres[0] / centres[1] - 1.0),
+        "tenth_error_pct": 100.0 * (centres[1] / target_hz - 1.0),
+    }
+
+
+def wake(folder, target_ghz):
+    vectors = ["v(load)", "v(xdut.env0)", "v(xdut.env3)"]
+    return wake_figures(measure.read_wrdata(Path(folder) / "wake.txt", vectors), float(target_ghz) * 1e9)
+
+
+BENCHES = {"pulse": pulse, "ook": ook, "startup": startup, "energy": energy, "edges": edges, "wake": wake}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m model.post {{{'|'.join(BENCHES)}}} [arguments]", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder, *argv[2:])
+    except (MeasureError, OSError, TypeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,171 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def gaussian_burst(centre_hz, sigma_s, span_s=8e-9, step=0.5e-12):
+    time = np.arange(-span_s / 2, span_s / 2, step)
+    return time, np.exp(-time**2 / (2 * sigma_s**2)) * np.cos(2 * math.pi * centre_hz * time)
+
+
+def square(period_s, high_share, cycles, step=1e-12, low=0.0, high=1.0):
+    time = np.arange(0, period_s * cycles, step)
+    phase = (time % period_s) / period_s
+    return time, np.where(phase < high_share, high, low)
+
+
+# SPECTRUM
+
+def test_gaussian_burst_centre_and_width():
+    # |V(f)|^2 falls by 10 dB where (2 pi df sigma)^2 = ln 10, so the width is 2 df
+    sigma = 0.5e-9
+    time, value = gaussian_burst(4.0e9, sigma)
+    centre, width = measure.centre_and_bandwidth(time, value, time[0], time[-1])
+    expected = 2 * math.sqrt(math.log(10)) / (2 * math.pi * sigma)
+    assert centre == pytest.approx(4.0e9, abs=5e6)
+    assert width == pytest.approx(expected, rel=0.01)
+
+
+def test_narrower_burst_is_wider_in_frequency():
+    time, value = gaussian_burst(3.5e9, 0.25e-9)
+    centre, width = measure.centre_and_bandwidth(time, value, time[0], time[-1])
+    assert centre == pytest.approx(3.5e9, abs=5e6)
+    assert width == pytest.approx(2 * math.sqrt(math.log(10)) / (2 * math.pi * 0.25e-9), rel=0.01)
+
+
+def test_spectrum_resolution_is_5_mhz():
+    time, value = gaussian_burst(4.0e9, 0.5e-9)
+    frequency, _ = measure.spectrum(time, value, time[0], time[-1])
+    assert frequency[1] - frequency[0] == pytest.approx(5e6)
+
+
+def test_window_outside_waveform_fails():
+    time, value = gaussian_burst(4.0e9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.spectrum(time, value, time[0] - 1e-9, time[-1])
+
+
+def test_flat_spectrum_has_no_points():
+    frequency = np.linspace(0, 10e9, 101)
+    with pytest.raises(MeasureError):
+        measure.minus_10db_points(frequency, np.ones_like(frequency))
+
+
+# EDGES AND LEVELS
+
+def test_swing_of_sine_is_twice_amplitude():
+    time = np.linspace(0, 4e-9, 4001)
+    value = 0.275 * np.sin(2 * math.pi * 4e9 * time)
+    assert measure.swing(time, value, 0, 4e-9) == pytest.approx(0.55, rel=1e-3)
+
+
+def test_crossing_directions_are_not_swapped():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, value, 0.5, +1) == pytest.approx([0.5])
+    assert measure.crossings(time, value, 0.5, -1) == pytest.approx([2.5])
+
+
+def test_duty_of_thirty_percent_square():
+    time, value = square(250e-12, 0.3, 20)
+    assert measure.duty(time, value, 0.5, 0, 5e-9) == pytest.approx(0.3, abs=0.01)
+
+
+def test_half_cycles_find_the_runt():
+    time = np.arange(0, 2e-9, 1e-12)
+    value = np.where((time > 0.2e-9) & (time < 0.45e-9), 1.0, 0.0)
+    value = np.where((time > 0.7e-9) & (time < 0.73e-9), 1.0, value)
+    halves = measure.half_cycles(time, value, 0.5, 0, 2e-9)
+    assert halves.min() == pytest.approx(30e-12, abs=2e-12)
+
+
+def test_periods_and_settling():
+    period_list = [1.10, 1.05, 1.021, 1.0, 1.0, 1.005, 1.0, 0.999, 1.0]
+    assert measure.settle_count(period_list) == 3
+    assert measure.settle_count([1.0] * 8) == 0
+
+
+def test_settling_needs_enough_periods():
+    with pytest.raises(MeasureError):
+        measure.settle_count([1.0, 1.0, 1.0])
+
+
+def test_period_of_square():
+    time, value = square(300e-12, 0.5, 10)
+    assert measure.periods(time, value, 0.5) == pytest.approx(np.full(8, 300e-12), abs=2e-12)
+
+
+def test_envelope_edges_order():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where((time > 2e-9) & (time < 5e-9), 1.8, 0.0)
+    rise, fall = measure.envelope_edges(time, value, 0.9)
+    assert rise == pytest.approx(2e-9, abs=2e-12)
+    assert fall == pytest.approx(5e-9, abs=2e-12)
+
+
+def test_envelope_that_never_rises_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.envelope_edges(time, np.zeros_like(time), 0.9)
+
+
+# ENERGY
+
+def test_energy_of_constant_power():
+    time = np.linspace(0, 100e-9, 1001)
+    voltage = np.full_like(time, 1.8)
+    current = np.full_like(time, 1e-3)
+    assert measure.energy(time, voltage, current, 0, 100e-9) == pytest.approx(180e-12, rel=1e-6)
+
+
+def test_energy_sign_follows_current():
+    time = np.linspace(0, 10e-9, 101)
+    voltage = np.full_like(time, 1.8)
+    assert measure.energy(time, voltage, -np.full_like(time, 1e-3), 0, 10e-9) < 0
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("values", [{"a": -2.5, "b": 1.0}, {"b": 1.0, "a": -2.5}])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values) == "a"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst({})
+
+
+# READING
+
+def test_read_wrdata_case():
+    waves = measure.read_wrdata(CASES / "wrdata_small.txt", ["v(load)", "v(xdut.env0)"])
+    assert waves["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert waves["v(load)"] == pytest.approx([0.0, 0.1, -0.1])
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["v(load)"])
+
+
+def test_read_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "wrdata_garbled.txt", ["v(load)"])
+
+
+def test_read_missing_vector_fails():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "wrdata_small.txt", ["v(out)"])
+
+
+def test_non_monotonic_time_fails():
+    with pytest.raises(MeasureError):
+        measure.swing(np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0]), 0, 2)
