@@ -2,11 +2,11 @@
 * CODE SEARCH ON THE CARRIER PERIOD
 * For each target in $targets the carrier period is measured on pa over three ring periods. It rises
 * with the code, so six halvings leave the pair of codes around the target, both appended to $codes.
-* The nearer of the two by carrier period goes to $nearest. Search pulses start at 5 ns because the
+* The nearer of the two by carrier period goes to $nearest. Search pulses start at 1.5 ns because the
 * operating point already holds the armed state.
 set codes = ( )
 set nearest = ( )
-alterparam t_trig = 5e-9
+alterparam t_trig = 1.5e-9
 foreach target $targets
   set lo = 0
   set hi = 63
@@ -17,7 +17,7 @@ foreach target $targets
     set mid = "$&mid"
     alterparam code = $mid
     reset
-    tran 2p 16n 4n
+    tran 20p 8n
     meas tran ring_a when v(xdut.pa)=0.8 rise=3
     meas tran ring_b when v(xdut.pa)=0.8 rise=6
     let miss = (ring_b - ring_a) / 9 * $target - 1

@@ -1,5 +1,5 @@
 * energy: supply energy of the third pulse at 10 MHz, worst of the three centres
-.param code=32 start=1 stop=3 t_trig=60n
+.param code=32 start=1 stop=3 t_trig=1.5n
 .include benches/fixture.sp
 .include benches/single_trig.sp
 .control
@@ -12,11 +12,10 @@ set wr_singlescale
 set wr_vecnames
 
 * THREE PULSES AT EACH CENTRE
-alterparam t_trig = 60e-9
 foreach code $nearest
   alterparam code = $code
   reset
-  tran 2p 360n
+  tran 100p 305n
   wrdata energy_$code v(supply) i(vsupply) v(trig)
 end
 .endc

@@ -1,5 +1,5 @@
 * pulse35: one pulse on the code nearest 3.5 GHz
-.param code=32 start=1 stop=3 t_trig=60n
+.param code=32 start=1 stop=3 t_trig=1.5n
 .include benches/fixture.sp
 .include benches/single_trig.sp
 .control

@@ -4,11 +4,10 @@ set wr_singlescale
 set wr_vecnames
 
 * PULSES AT THE TWO NEAREST CODES
-alterparam t_trig = 60e-9
 foreach code $codes
   alterparam code = $code
   reset
-  tran 1p 72n 58n
+  tran 10p 12n
   wrdata pulse_code$code v(load) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 end
 
@@ -16,7 +15,7 @@ end
 if $with_mid > 0
   alterparam code = 32
   reset
-  tran 1p 72n 58n
+  tran 10p 12n
   wrdata pulse_mid v(load) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 end
 .endc

@@ -43,12 +43,14 @@ xtg4_n slave_f trig_b slave_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xtg4_p slave_f trig_d slave_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RUN AND RUN_B
-xrun_n1 q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86            $ taper towards the head switch gate
+xrun_n1 q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86            $ isolates the latch node
 xrun_p1 q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xrun_n2 run q_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ run feeds the ring and the rst and oe gates
+xrun_n2 run q_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ run feeds the rst and oe gates
 xrun_p2 run q_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrunb_n run_b q vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ head pfet gate and pull-downs, about 40 fF
-xrunb_p run_b q vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrunb_n1 run_pre q_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58      $ taper of four towards run_b
+xrunb_p1 run_pre q_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrunb_n2 run_b run_pre vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74  $ head pfet gate and holds, up to 200 fF
+xrunb_p2 run_b run_pre vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.74
 
 * COUNTER RESET
 xrst_n rst run vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ resets about sixteen flops
