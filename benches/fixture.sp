@@ -6,6 +6,11 @@
 .include spice/envelope.sp
 .include spice/ludpulse_tx.sp
 
+* SOLVER
+* KLU halves the transient time of the whole macro. No bench of the whole macro runs .noise, which
+* KLU would break.
+.option klu
+
 * SUPPLY THROUGH 0.5 OHMS AND 1 NH
 vsupply supply 0 {vdd}
 rsupply supply supply_wire 0.5
