@@ -1,6 +1,6 @@
 .control
 * CODE SEARCH ON THE CARRIER PERIOD
-* For each target in $targets the carrier period is measured on pa over three ring periods. It rises
+* For each target in $targets the carrier period is measured on pa over two ring periods. It rises
 * with the code, so six halvings leave the pair of codes around the target, both appended to $codes.
 * The nearer of the two by carrier period goes to $nearest. Search pulses start at 1.5 ns because the
 * operating point already holds the armed state.
@@ -17,10 +17,10 @@ foreach target $targets
     set mid = "$&mid"
     alterparam code = $mid
     reset
-    tran 20p 8n
-    meas tran ring_a when v(xdut.pa)=0.8 rise=3
-    meas tran ring_b when v(xdut.pa)=0.8 rise=6
-    let miss = (ring_b - ring_a) / 9 * $target - 1
+    tran 20p 10n
+    meas tran ring_a when v(xdut.pa)=0.8 rise=2
+    meas tran ring_b when v(xdut.pa)=0.8 rise=4
+    let miss = (ring_b - ring_a) / 6 * $target - 1
     let size = abs(miss)
     if miss < 0
       set lo = $mid

@@ -3,18 +3,18 @@
 .include benches/fixture.sp
 
 * STIMULUS
-* pd clears the macro for the first 2 ns. trig rises every 100 ns from 60 ns, and tx_en changes
+* pd clears the macro for the first 0.5 ns. trig rises every 100 ns from 60 ns, and tx_en changes
 * 50 ns ahead of the trig edge that it gates.
 vtrig trig_src 0 pulse(0 {vdd} 60n 100p 100p 50n 100n)
 vtx_en tx_en_src 0 pwl(0 {vdd} 110n {vdd} 110.1n 0 210n 0 210.1n {vdd} 410n {vdd} 410.1n 0 510n 0 510.1n {vdd})
-vprebias prebias_src 0 pwl(0 0 2n 0 2.1n {vdd} 60n {vdd} 60.1n 0)
-vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vprebias prebias_src 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
+vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 
 .control
 save v(load) v(trig) v(tx_en) v(xdut.env0)
 set wr_singlescale
 set wr_vecnames
-tran 2p 660n
+tran 100p 660n
 wrdata ook.txt v(load) v(trig) v(tx_en) v(xdut.env0)
 .endc
 .end

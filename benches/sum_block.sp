@@ -123,6 +123,7 @@ let state = 0
 let t_cross = 0
 let t_edge = 0
 let min_half = 1
+let t_min_half = 0
 let edges = 0
 while k < count
   if tv[k] > t_env
@@ -137,7 +138,10 @@ while k < count
     if here > hyst
       if state < 1
         if state < 0
-          let min_half = min(min_half, t_cross - t_edge)
+          if t_cross - t_edge < min_half
+            let min_half = t_cross - t_edge
+            let t_min_half = t_edge
+          end
         end
         let t_edge = t_cross
         let state = 1
@@ -147,7 +151,10 @@ while k < count
     if here < -hyst
       if state > -1
         if state > 0
-          let min_half = min(min_half, t_cross - t_edge)
+          if t_cross - t_edge < min_half
+            let min_half = t_cross - t_edge
+            let t_min_half = t_edge
+          end
         end
         let t_edge = t_cross
         let state = -1
@@ -158,12 +165,14 @@ while k < count
   let k = k + 1
 end
 let min_half_ps = 1e12 * min_half
+let min_half_at_dcells = (t_min_half - t_env) / dcell
 let dcell_ps = 1e12 * dcell
 
 echo "dcell_ps = $&dcell_ps"
 echo "swing_mv = $&swing_mv"
 echo "duty_pct = $&duty_pct"
 echo "min_half_ps = $&min_half_ps"
+echo "min_half_at_dcells = $&min_half_at_dcells"
 echo "out_edges = $&edges"
 echo "mid_v = $&mid_v"
 echo "pair_ma = $&pair_ma"

@@ -24,7 +24,7 @@ alterparam t_wake = 20e-9
 alterparam t_arm = 106e-9
 alterparam t_trig = 140e-9
 reset
-tran 2p 1050n 130n
+tran 100p 1050n 130n
 wrdata wake.txt v(load) v(xdut.env0) v(xdut.env3)
 .endc
 .end

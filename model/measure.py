@@ -174,15 +174,15 @@ def periods(time, value, level, start=-math.inf):
     return np.diff(rising)
 
 
-def settle_count(period_list, tolerance=0.02, tail=5):
+def settle_count(period_list, tolerance=0.02, least=6):
     """Periods from the start until every later period lies within tolerance of the settled one.
 
-    The settled period is the median of the last `tail` periods.
+    The settled period is the median of the whole list, which the few start-up periods cannot move.
     """
     period_list = np.asarray(period_list, dtype=float)
-    if period_list.size < tail + 1:
-        raise MeasureError(f"need more than {tail} periods to judge settling")
-    settled = float(np.median(period_list[-tail:]))
+    if period_list.size < least:
+        raise MeasureError(f"need {least} or more periods to judge settling")
+    settled = float(np.median(period_list))
     outside = np.nonzero(np.abs(period_list / settled - 1.0) > tolerance)[0]
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 

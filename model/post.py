@@ -110,8 +110,9 @@ def ook(folder):
 
 # START-UP
 
-def startup_figures(waves, tail=5):
-    """Settling of the first pulse's carrier, and the shift of the first ring edge after a short rest."""
+def startup_figures(waves):
+    """Settling of the first pulse's carrier, the supply step before the first envelope edge, and the
+    shift of the first ring edge after a short rest."""
     time = waves["time"]
     run = waves["v(xdut.run)"]
     level = logic_level(run)
@@ -121,12 +122,13 @@ def startup_figures(waves, tail=5):
         raise MeasureError("two pulses expected")
     run_rise = run_rises[0]
     run_fall = run_falls[run_falls > run_rise][0]
-    lo = waves["v(xdut.lo)"]
+    lo = waves["v(xdut.xsum.lo)"]
     period_list = measure.periods(time, lo, logic_level(lo), start=run_rise)
     period_list = period_list[: np.searchsorted(np.cumsum(period_list), run_fall - run_rise)]
-    settled = float(np.median(period_list[-tail:]))
+    envelope_start, _ = measure.envelope_edges(time, waves["v(xdut.env0)"], level)
     supply = waves["v(vdd)"]
     before = float(np.interp(run_rise, time, supply))
+    ring_only = (time >= run_rise) & (time <= envelope_start)
     during = (time >= run_rise) & (time <= run_fall)
     trig = measure.crossings(time, waves["v(trig)"], level, +1)
     ring = measure.crossings(time, waves["v(xdut.pa)"], level, +1)
@@ -134,17 +136,18 @@ def startup_figures(waves, tail=5):
         raise MeasureError("two trig edges expected")
     delays = [ring[ring > edge][0] - edge for edge in trig[:2]]
     return {
-        "settle_periods": measure.settle_count(period_list, tail=tail),
-        "supply_step_mv": 1e3 * float(np.max(np.abs(supply[during] - before))),
-        "pulse_counts": (run_fall - run_rise) / (3.0 * settled),
-        "carrier_ps": 1e12 * settled,
+        "settle_periods": measure.settle_count(period_list),
+        "supply_step_mv": 1e3 * float(np.max(np.abs(supply[ring_only] - before))),
+        "supply_droop_mv": 1e3 * float(np.max(np.abs(supply[during] - before))),
+        "pulse_counts": (run_fall - run_rise) / (3.0 * float(np.median(period_list))),
+        "carrier_ps": 1e12 * float(np.median(period_list)),
         "first_edge_ps": 1e12 * delays[0],
         "rest_shift_ps": 1e12 * (delays[1] - delays[0]),
     }
 
 
 def startup(folder):
-    vectors = ["v(xdut.run)", "v(xdut.lo)", "v(vdd)", "v(trig)", "v(xdut.pa)"]
+    vectors = ["v(xdut.run)", "v(xdut.xsum.lo)", "v(vdd)", "v(trig)", "v(xdut.pa)", "v(xdut.env0)"]
     return startup_figures(measure.read_wrdata(Path(folder) / "startup.txt", vectors))
 
 

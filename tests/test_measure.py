@@ -92,6 +92,11 @@ def test_periods_and_settling():
     assert measure.settle_count([1.0] * 8) == 0
 
 
+def test_settling_against_the_median():
+    # a drift late in the pulse does not count as start-up
+    assert measure.settle_count([1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.01, 1.01]) == 0
+
+
 def test_settling_needs_enough_periods():
     with pytest.raises(MeasureError):
         measure.settle_count([1.0, 1.0, 1.0])

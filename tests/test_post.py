@@ -123,11 +123,14 @@ def test_startup_counts_slow_first_periods():
     # pa rises 300 ps after the first trig and 320 ps after the second
     pa = np.where((time >= 1.1e-9) & (time < 1.3e-9), VDD, 0.0)
     pa = np.where((time >= second + 0.22e-9) & (time < second + 0.5e-9), VDD, pa)
-    supply = np.where(time > 1e-9, VDD - 0.006, VDD)
-    figures = post.startup_figures({"time": time, "v(xdut.run)": run, "v(xdut.lo)": lo, "v(vdd)": supply,
-                                    "v(trig)": trig, "v(xdut.pa)": pa})
+    # 6 mV step at run, 15 mV more once the envelope starts at 3 ns
+    supply = np.where(time > 1e-9, VDD - 0.006, VDD) - np.where(time > 3.05e-9, 0.015, 0.0)
+    env0 = np.where((time >= 3e-9) & (time < 8e-9), VDD, 0.0)
+    figures = post.startup_figures({"time": time, "v(xdut.run)": run, "v(xdut.xsum.lo)": lo, "v(vdd)": supply,
+                                    "v(trig)": trig, "v(xdut.pa)": pa, "v(xdut.env0)": env0})
     assert figures["settle_periods"] == 2
     assert figures["supply_step_mv"] == pytest.approx(6.0, abs=0.1)
+    assert figures["supply_droop_mv"] == pytest.approx(21.0, abs=0.1)
     assert figures["carrier_ps"] == pytest.approx(250, abs=1)
     assert figures["pulse_counts"] == pytest.approx(len(lengths) / 3, abs=0.5)
     assert figures["first_edge_ps"] == pytest.approx(300, abs=2)
