@@ -17,7 +17,7 @@ foreach target $targets
     set mid = "$&mid"
     alterparam code = $mid
     reset
-    tran 20p 10n
+    tran 50p 10n
     meas tran ring_a when v(xdut.pa)=0.8 rise=2
     meas tran ring_b when v(xdut.pa)=0.8 rise=4
     let miss = (ring_b - ring_a) / 6 * $target - 1

@@ -15,7 +15,7 @@ set wr_vecnames
 foreach code $nearest
   alterparam code = $code
   reset
-  tran 100p 305n
+  tran 1n 305n
   wrdata energy_$code v(supply) i(vsupply) v(trig)
 end
 .endc

@@ -14,7 +14,7 @@ vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 save v(load) v(trig) v(tx_en) v(xdut.env0)
 set wr_singlescale
 set wr_vecnames
-tran 100p 660n
+tran 1n 660n
 wrdata ook.txt v(load) v(trig) v(tx_en) v(xdut.env0)
 .endc
 .end

@@ -1,5 +1,5 @@
 * wake: first pulse after deep power-down against the tenth, 4.5 GHz code, Start = 1
-.param code=32 start=1 stop=3 t_trig=5n t_wake=1n t_arm=2n
+.param code=32 start=1 stop=3 t_trig=1.5n t_wake=0.2n t_arm=0.8n
 .include benches/fixture.sp
 
 * STIMULUS
@@ -24,7 +24,7 @@ alterparam t_wake = 20e-9
 alterparam t_arm = 106e-9
 alterparam t_trig = 140e-9
 reset
-tran 100p 1050n 130n
+tran 1n 1050n 130n
 wrdata wake.txt v(load) v(xdut.env0) v(xdut.env3)
 .endc
 .end
