@@ -156,7 +156,7 @@ def startup(folder):
 def energy(folder):
     """Supply energy of the third pulse, worst of the centres that the deck ran."""
     results = {}
-    for path in sorted(Path(folder).glob("energy_*.txt")):
+    for path in sorted(Path(folder).glob("energy_*")):
         waves = measure.read_wrdata(path, ["v(supply)", "i(vsupply)", "v(trig)"])
         time = waves["time"]
         edges = measure.crossings(time, waves["v(trig)"], logic_level(waves["v(trig)"]), +1)

@@ -152,10 +152,10 @@ def energy_waves(current):
             "v(trig)": trig}
 
 
-@pytest.mark.parametrize("names", [("energy_3g5", "energy_4g5"), ("energy_4g5", "energy_3g5")])
+@pytest.mark.parametrize("names", [("energy_36", "energy_23"), ("energy_23", "energy_36")])
 def test_energy_picks_the_worst_centre(tmp_path, names):
-    write_wrdata(tmp_path / f"{names[0]}.txt", energy_waves(1e-3))
-    write_wrdata(tmp_path / f"{names[1]}.txt", energy_waves(2e-3))
+    write_wrdata(tmp_path / names[0], energy_waves(1e-3))
+    write_wrdata(tmp_path / names[1], energy_waves(2e-3))
     assert post.energy(tmp_path)["pj_per_pulse"] == pytest.approx(360, rel=0.01)
 
 
