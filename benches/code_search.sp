@@ -4,6 +4,7 @@
 * with the code, so six halvings leave the pair of codes around the target, both appended to $codes.
 * The nearer of the two by carrier period goes to $nearest. Search pulses start at 1.5 ns because the
 * operating point already holds the armed state.
+save v(xdut.pa)
 set codes = ( )
 set nearest = ( )
 alterparam t_trig = 1.5e-9

@@ -1,5 +1,6 @@
-* startup: carrier settling from run with Start = 1 and Stop = 12, then a start after a short rest
-.param code=24 start=1 stop=12 t_trig=1.5n
+* startup: carrier settling from run with Start = 1 and Stop = 12, then a start after a short rest,
+* on the 4.0 GHz code of this corner
+.param code=32 start=1 stop=12 t_trig=1.5n
 .include benches/fixture.sp
 
 * STIMULUS
@@ -11,6 +12,12 @@ vtx_en tx_en_src 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 
 .control
+set targets = ( 4.0e9 )
+.endc
+.include benches/code_search.sp
+.control
+alterparam code = $nearest
+reset
 save v(xdut.run) v(xdut.xsum.lo) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
 set wr_singlescale
 set wr_vecnames
