@@ -15,9 +15,7 @@ def plot_pulse(folder, target_ghz, png):
     path = Path(folder) / f"pulse_code{figures['code']}"
     waves = measure.read_wrdata(path, post.PULSE_VECTORS)
     time = waves["time"]
-    level = post.logic_level(waves["v(xdut.env0)"])
-    first, _ = measure.envelope_edges(time, waves["v(xdut.env0)"], level)
-    _, last = measure.envelope_edges(time, waves["v(xdut.env3)"], level)
+    first, last = post.pulse_edges(waves)
     start, stop = first - post.WINDOW_BEFORE_S, last + post.WINDOW_AFTER_S
     frequency, magnitude = measure.spectrum(time, waves["v(load)"], start, stop)
     decibels = 20 * np.log10(np.maximum(magnitude / magnitude.max(), 1e-6))
@@ -49,8 +47,7 @@ def main(argv):
     except (measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

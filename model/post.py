@@ -18,16 +18,29 @@ def logic_level(value):
     return 0.5 * (float(np.max(value)) + float(np.min(value)))
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 # ONE PULSE
+
+def pulse_edges(waves):
+    """First and last envelope edge of one pulse."""
+    time = waves["time"]
+    level = logic_level(waves["v(xdut.env0)"])
+    first, _ = measure.envelope_edges(time, waves["v(xdut.env0)"], level)
+    _, last = measure.envelope_edges(time, waves["v(xdut.env3)"], level)
+    return first, last
+
 
 def pulse_figures(waves, target_hz):
     """Centre error, bandwidth, swing, duty and shortest half-cycle of one pulse across the load."""
     time = waves["time"]
     load = waves["v(load)"]
     level = logic_level(waves["v(xdut.env0)"])
-    first, _ = measure.envelope_edges(time, waves["v(xdut.env0)"], level)
+    first, last = pulse_edges(waves)
     three_start, _ = measure.envelope_edges(time, waves["v(xdut.env2)"], level)
-    _, last = measure.envelope_edges(time, waves["v(xdut.env3)"], level)
     start, stop = first - WINDOW_BEFORE_S, last + WINDOW_AFTER_S
     centre, width = measure.centre_and_bandwidth(time, load, start, stop)
     # duty is taken where three or more slices drive, around the pulse's own baseline
@@ -260,8 +273,7 @@ def main(argv):
     except (MeasureError, OSError, TypeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
