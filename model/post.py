@@ -77,10 +77,15 @@ def pulse(folder, target_ghz):
     code = best_code(results)
     figures = dict(results[code])
     figures["code"] = code
-    mid_path = Path(folder) / "pulse_mid.txt"
+    mid_path = Path(folder) / "pulse_mid"
     if mid_path.exists():
-        mid = pulse_figures(measure.read_wrdata(mid_path, PULSE_VECTORS), target_hz)
-        figures["untrimmed_error_pct"] = mid["centre_error_pct"]
+        # the mid code is far from the target at the fast and slow corners, where its pulse may be
+        # malformed; that is reported, and the trimmed figures stand
+        try:
+            mid = pulse_figures(measure.read_wrdata(mid_path, PULSE_VECTORS), target_hz)
+            figures["untrimmed_error_pct"] = mid["centre_error_pct"]
+        except MeasureError as error:
+            print(f"note: the untrimmed pulse at the mid code was not measured: {error}")
     return figures
 
 

@@ -238,3 +238,22 @@ def test_pulse_folder_picks_the_nearer_code(tmp_path, centres):
     assert figures["code"] == (13 if centres[1] == 4.05e9 else 12)
     assert figures["centre_error_pct"] == pytest.approx(1.25, abs=0.3)
     assert "untrimmed_error_pct" not in figures
+
+
+def test_untrimmed_pulse_is_reported(tmp_path, capsys):
+    waves, _ = triangle_pulse(4.0e9)
+    write_wrdata(tmp_path / "pulse_code12", {name: value[::4] for name, value in waves.items()})
+    mid, _ = triangle_pulse(3.8e9)
+    write_wrdata(tmp_path / "pulse_mid", {name: value[::4] for name, value in mid.items()})
+    assert post.pulse(tmp_path, "4.0")["untrimmed_error_pct"] == pytest.approx(-5.0, abs=0.3)
+
+
+def test_unmeasurable_untrimmed_pulse_is_a_note(tmp_path, capsys):
+    waves, _ = triangle_pulse(4.0e9)
+    write_wrdata(tmp_path / "pulse_code12", {name: value[::4] for name, value in waves.items()})
+    flat = {name: np.zeros_like(value[::4]) for name, value in waves.items()}
+    flat["time"] = waves["time"][::4]
+    write_wrdata(tmp_path / "pulse_mid", flat)
+    figures = post.pulse(tmp_path, "4.0")
+    assert "untrimmed_error_pct" not in figures
+    assert "not measured" in capsys.readouterr().out

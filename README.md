@@ -18,7 +18,56 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse`, 2026-12-19, 8 cores). Every figure is from the schematic with estimated wire loads, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. The verdict of that run was SIGNOFF FAIL before signoff/pending listed the rows that are not met. The OOK function is met at tt_27C_1v80 and ff_m20C_1v98. At both ss corners the sum block does not pass the 4.0 and 4.5 GHz carriers, which is the main open design item.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -1.0035 | % | ss_m20C_1v62 | -1.0035 | 0.92855 | met on the schematic |
+| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 |  | % |  |  |  | not measured |
+| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 |  | % |  |  |  | not measured |
+| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.63438 | GHz | tt_27C_1v80 | 0.63438 | 0.67006 | met on the schematic |
+| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 |  | GHz |  |  |  | not measured |
+| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 |  | GHz |  |  |  | not measured |
+| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 580.94 | mV | ss_85C_1v62 | 580.94 | 1019.5 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 |  | mV |  |  |  | not measured |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 |  | mV |  |  |  | not measured |
+| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | -27.932 | % | ss_85C_1v62 | -27.932 | -0.0041489 | missed on the schematic |
+| oscillation and envelope edges on their half-counts, 15 samples each at -20 and 85 C, 4.5 GHz code (transistors) | at most 0 | 3 | edges | ss_m20C_1v62 sample 6 | 0 | 3 | missed on the schematic |
+| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 93.712 | pJ | tt_27C_1v80 | 93.712 | 93.712 | met on the schematic |
+| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.065784 | uA | tt_27C_1v80 | 0.065784 | 0.065784 | met on the schematic |
+| OOK pattern sent by the whole circuit: symbols whose pulse is missing, extra or malformed (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 3 | symbols | ss_85C_1v62 | 0 | 3 | missed on the schematic |
+| LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 1 | periods | ss_85C_1v62 | 0 | 1 | met on the schematic |
+| model against transistors on pulse centre frequency, worst of the three centres | at least -3, at most 3 |  | % |  |  |  | not measured |
+| largest side lobe of the shaped pulse below that of a rectangular envelope of equal length (model) | at least 8 |  | dB |  |  |  | not measured (stretch) |
+| self-checking bench of the power sequencer against its model | at most 0 |  | failures |  |  |  | not measured |
+| sequencer outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the sequencer after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+
+A row reads "not measured" when any of its runs gave no value. The 4.0 and 4.5 GHz rows have no value at the ss corners, where no carrier reaches the output. At tt_27C_1v80 and ff_m20C_1v98 they are met in the same run: centre +0.55% and +0.70% at 4.0 GHz, +0.55% and +0.04% at 4.5 GHz, bandwidth 0.73 to 0.86 GHz, swing 747 to 1016 mV. signoff/pending gives every unmet row with its figures.
+
+At tt_27C_1v80 the pulse benches also printed the duty at `out` and the shortest half-cycle in the pulse (same run):
+
+| Figure | 3.5 GHz | 4.0 GHz | 4.5 GHz |
+|---|---|---|---|
+| code | 36 | 30 | 23 |
+| duty at out (%) | 55.2 | 57.6 | 60.9 |
+| shortest half-cycle (ps) | 83 | 103 | 83 |
+| centre at the mid code 32, untrimmed (%) | | -2.62 | |
+
+The untrimmed centre at code 32 was measured at tt only: at ff_m20C_1v98 that code runs near 7 GHz and its pulse is malformed, and at the ss corners the 4.0 GHz carrier does not reach the output. The figure above comes from the post script rerun on the run's own waveforms, after a fix to the name of the mid-code waveform file.
+
+At every corner the start-up bench printed the supply step before the first envelope edge and the shift of the first ring edge after a short rest (same run):
+
+| Start-up figure | tt_27C_1v80 | ss_85C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 |
+|---|---|---|---|---|
+| supply step before the envelope (mV) | 10.3 | 8.7 | 7.7 | 14.2 |
+| first ring edge after trig (ps) | 729 | 1026 | 1065 | 569 |
+| shift after 25 ns of rest (ps) | 1.5 | 3.0 | 1.6 | 0.9 |
+| pulse length, Start 1 and Stop 12 (counts) | 14.8 | 15.3 | 15.3 | 14.5 |
+
 
 ## Getting started
 
@@ -29,7 +78,7 @@ make typical    # one pulse at tt_27C_1v80 on the 4.0 GHz code: centre, bandwidt
 make test       # the measurement tests, then `signoff run signoff/ludpulse.toml` whole, then signoff/pending
 ```
 
-`.ci/run` installs the packages and runs `make test`.
+`.ci/run` installs the packages and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py) from the schematic at tt_27C_1v80.
 
 The tools are ngspice (45 or newer), Python 3 with the packages in requirements.txt, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row and part not yet met or built, with its reason.
 
@@ -70,7 +119,21 @@ The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on
 
 Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The measurement code is in `model/` and is tested by `tests/`.
 
-CPU_TABLE
+The CPU time of each run, taken from the file times in the sign-off run folder (one ngspice thread a run, eight runs at a time, run `ludpulse` above):
+
+| Bench | Runs | CPU at tt (s) | Longest run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| pulse35 | 4 | 144 | 169 | 564 |
+| pulse40 | 4 | 157 | 195 | 652 |
+| pulse45 | 4 | 140 | 173 | 559 |
+| startup | 4 | 188 | 223 | 734 |
+| wake | 4 | 213 | 284 | 883 |
+| edges | 30 | | 111 | 2714 |
+| energy | 1 | 364 | 364 | 364 |
+| sleep | 1 | 13 | 13 | 13 |
+| ook | 4 | 141 | 175 | 581 |
+
+The whole run took 114 CPU-minutes and 17 minutes on 8 cores, so a 2-core machine needs about an hour. The energy bench (364 s) and the edges samples (about 90 s each) are over their planned 4 and 1 minutes, though every run is under 8 minutes.
 
 ## Documents
 
