@@ -3,7 +3,7 @@ PYTHON ?= python3
 TYPICAL := tt_27C_1v80
 SIM := build/signoff/ludpulse.sim
 
-.PHONY: all test pytest typical pending clean
+.PHONY: all test pytest typical block pending clean
 
 all:
 	signoff validate $(CONFIG)
@@ -24,6 +24,13 @@ pending:
 typical:
 	signoff sim $(CONFIG) pulse40 --corner $(TYPICAL)
 	$(PYTHON) -m model.plot $(SIM).pulse40/spec/pulse40/$(TYPICAL) 4.0 doc/pulse40_typical.png
+
+# BLOCK BENCHES
+BENCH ?= ring_osc
+CORNER ?= $(TYPICAL)
+
+block:
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 envelope and counter bench
+.include spice/counter_stage.sp
 .include spice/counter.sp
 .include spice/envelope.sp
 

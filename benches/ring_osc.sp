@@ -7,6 +7,8 @@ ring oscillator delay versus code, start-up and idle current
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b5={floor(code/32)-2*floor(code/64)}
 
+.include spice/ring.sp
+
 * SUPPLY
 vsup vdd 0 {vdd}
 vring vdd vdd_ring 0
@@ -52,14 +54,14 @@ set table = $curplot
 * The first eight codes are the coarse points, in rising order, with both sides of every
 * segment boundary. Entries 8 to 13 are filled in afterwards, two for each target delay.
 let coarse = 8
-let todo = vector(14)*0
-let todo[1] = 15
-let todo[2] = 16
-let todo[3] = 31
-let todo[4] = 32
-let todo[5] = 47
-let todo[6] = 48
-let todo[7] = 63
+let wanted = vector(14)*0
+let wanted[1] = 15
+let wanted[2] = 16
+let wanted[3] = 31
+let wanted[4] = 32
+let wanted[5] = 47
+let wanted[6] = 48
+let wanted[7] = 63
 let dtab = vector(14)*0
 let utab = vector(14)*0
 let targets = vector(3)
@@ -71,7 +73,7 @@ let i = 0
 let dguess = 200
 
 while i lt nrun
-  let c = todo[i]
+  let c = wanted[i]
   let s = floor(c/16)
   let u = 16*(s ge 1) + 16*(s ge 2) + 32*(s ge 3) + (1 + (s ge 2) + 2*(s ge 3))*(c - 16*s)
   let utab[i] = u
@@ -82,7 +84,7 @@ while i lt nrun
   let known = -1
   let k = 0
   while k lt i
-    if todo[k] eq c
+    if wanted[k] eq c
       let known = k
     end
     let k = k + 1
@@ -198,8 +200,8 @@ while i lt nrun
         end
         let cc = cc + 1
       end
-      let todo[coarse + 2*j] = best
-      let todo[coarse + 1 + 2*j] = best + 1
+      let wanted[coarse + 2*j] = best
+      let wanted[coarse + 1 + 2*j] = best + 1
       let j = j + 1
     end
     let nrun = coarse + 6
@@ -228,19 +230,19 @@ let monotonic = (d16 gt d15) and (d32 gt d31) and (d48 gt d47)
 echo "monotonic = $&monotonic"
 
 * STEP AT THE TARGETS
-let code_d111 = todo[coarse]
+let code_d111 = wanted[coarse]
 let d_d111 = dtab[coarse]
 let step_d111 = (dtab[coarse + 1] - dtab[coarse])/dtab[coarse]*100
 echo "code_d111 = $&code_d111"
 echo "d_at_code_d111_ps = $&d_d111"
 echo "step_d111_pct = $&step_d111"
-let code_d125 = todo[coarse + 2]
+let code_d125 = wanted[coarse + 2]
 let d_d125 = dtab[coarse + 2]
 let step_d125 = (dtab[coarse + 3] - dtab[coarse + 2])/dtab[coarse + 2]*100
 echo "code_d125 = $&code_d125"
 echo "d_at_code_d125_ps = $&d_d125"
 echo "step_d125_pct = $&step_d125"
-let code_d143 = todo[coarse + 4]
+let code_d143 = wanted[coarse + 4]
 let d_d143 = dtab[coarse + 4]
 let step_d143 = (dtab[coarse + 5] - dtab[coarse + 4])/dtab[coarse + 4]*100
 echo "code_d143 = $&code_d143"

@@ -3,6 +3,7 @@ Sum block: combiner, four slices and output pair driven as in a pulse
 * Carrier half-period per corner: 4.0 GHz at tt, 4.5 GHz at ss and 3.5 GHz at ff.
 .param dcell={vdd < 1.7 ? 111p : (vdd > 1.9 ? 143p : 125p)}
 .param tedge=100p
+.include spice/sum_block.sp
 .param t_oe=2n
 .param t_run=62n
 .param t_env={t_run + 6*dcell + 150p}

@@ -101,7 +101,8 @@ it and says plainly where no run covers it yet. Figures quoted here are from the
        pull-downs release with the head switch and the ``pa`` precharge releases after a short
        delay, so ``pb`` is high and ``pc`` low when ``pa`` rises first.
      - The startup bench prints first_edge_ps and rest_shift_ps (a start after 25 ns of rest against
-       one from the operating point): 0.9 to 3.0 ps at the four corners in run ``ludpulse``.
+       one from the operating point): 0.9 to 3.0 ps at the four corners in run ``ludpulse``. The
+       project row ring_rest_start holds it within 5 ps at every corner.
    * - DR13
      - The node budget had no wire. Some 250 um of bank wiring per phase closes the tuning range
        after extraction.

@@ -135,6 +135,8 @@ The CPU time of each run, taken from the file times in the sign-off run folder (
 
 The whole run took 114 CPU-minutes and 17 minutes on 8 cores, so a 2-core machine needs about an hour. The energy bench (364 s) and the edges samples (about 90 s each) are over their planned 4 and 1 minutes, though every run is under 8 minutes.
 
+The block benches (`benches/ring_osc.sp`, `benches/sum_block.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=ring_osc CORNER=ss_m20C_1v62`.
+
 ## Documents
 
 - doc/design_review.rst holds the review findings and what covers each.
