@@ -101,8 +101,8 @@ The tools are ngspice (45 or newer), Python 3 with the packages in requirements.
 |---|---|---|
 | delay_cell | spice/delay_cell.sp | inverter on `vr`, 124-unit segmented MIM bank decoded on vdd |
 | ring | spice/ring.sp | three delay cells, head pfet, one rest hold a phase, delayed `pa` release |
-| combiner | spice/combiner.sp | mirror majority of the three phases, buffer to the slices |
-| pp_slice | spice/pp_slice.sp | enable latches, NAND2 and NOR2 predrivers, push-pull drivers |
+| combiner | spice/combiner.sp | majority of the three phases from six NAND2 pair detectors, seven-stage buffer to the slices |
+| pp_slice | spice/pp_slice.sp | enable latches, NAND2 predrivers on `lo_b` and on `lo`, push-pull drivers |
 | output_pair | spice/output_pair.sp | diode-connected pfet and nfet with switches |
 | sum_block | spice/sum_block.sp | combiner, four slices and the output pair |
 | clock_buffer | spice/clock_buffer.sp | `pa` to `ck` and `ck_b`, and dummies on `pb` and `pc` |
@@ -113,7 +113,7 @@ The tools are ngspice (45 or newer), Python 3 with the packages in requirements.
 | pulse_ctl | spice/pulse_ctl.sp | `trig` samples `tx_en` into `run`, cleared by `done` or `pd` |
 | ludpulse_tx | spice/ludpulse_tx.sp | top level with 240 pF of decoupling, 180 pF of it damped |
 
-The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on the always-on supply.
+The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on the always-on supply. The NMOS side of each slice takes NAND2 of `lo` and its latched enable followed by an inverter chain, which is the NOR2 of `lo_b` and the latched `env_b` in another form.
 
 ## Benches
 

@@ -19,6 +19,15 @@ Each note gives what failed in simulation, why, and what changed. All were seen 
 - **Pair starved at ss.** With the pfet switch on the drain side, the diode pfet saw only about half of vdd of gate drive at ss_m20C_1v62, and mid-rail sat 9 to 10% low. The switch moved to the vdd side.
 - **Buffer chain swallowed the carrier in the whole transmitter.** Driven by the ring's own phases at tt (D = 123 ps), the majority output reached only 1.46 V and the third buffer stage stopped toggling, so `lo_b` never switched and the swing was 34 mV. The block bench had fed the phases through kit buffers, whose edges are much sharper than the loaded ring nodes.
 
+- **Mirror majority too slow at ss.** Its output edges were 156 and 99 ps at ss_85C_1v62 even lightly loaded, longer than the 111 ps half-cycle, so it swung only about 1 V. Its own parasitics grow with its drive. Six NAND2 detectors, one for each pair of phases both high or both low, now drive a single-device majority node.
+- **Current-summing majority.** Three inverters sharing one output settled where the saturated pfets meet the linear nfet, at 0.19 and 0.35 V at ss_m20C_1v62, not at thirds of the supply. It was dropped.
+- **NAND2 into NAND3 majority.** Its single pull-up pfet was too weak against three stacks, and the output reached only 0.88 V at ss. It was dropped.
+- **Buffer shortened the high time.** With six stages the duty of `lo_b` fell to 39% at ss_m20C_1v62, because the majority node's pfet rise and nfet fall were left unpaired. Seven stages flip the polarity and pair them.
+- **NOR2 pulse lost at ss.** The NOR2's pfet stack shortened the NMOS gate pulse until the inverter chain dropped it. The NMOS side now uses NAND2 of `lo` and the latched enable.
+- **PMOS predriver pulse lost at ss_m20C_1v62.** At a fan-out of 3.4 and a P/N ratio of 3 the gate pulse vanished. The chains now have four stages at a fan-out of 2 or less.
+- **NMOS enable latch stuck at ss_85C_1v62.** With `lo_b` high for only about 96 ps the storage node stayed at mid-level. The write devices went to 2.5 and 1.2 um.
+- **Still open: no carrier at the ss corners in the whole transmitter.** The block bench passes the 111 ps half-cycle at ss_m20C_1v62 with kit-buffer phases, but driven by the ring at 4.0 and 4.5 GHz the ss corners give no carrier at `out` (run `ludpulse`). This is on the pending list.
+
 ## Counter and envelope
 
 - **Duplicate instance names.** Two devices in `counter_stage` and two in `envelope` shared a name and ngspice stopped with "device already exists". They were renamed.
