@@ -143,6 +143,7 @@ def startup_figures(waves):
     lo = waves["v(xdut.xsum.lo)"]
     period_list = measure.periods(time, lo, logic_level(lo), start=run_rise)
     period_list = period_list[: np.searchsorted(np.cumsum(period_list), run_fall - run_rise)]
+    settled = float(np.median(period_list))
     envelope_start, _ = measure.envelope_edges(time, waves["v(xdut.env0)"], level)
     supply = waves["v(vdd)"]
     before = float(np.interp(run_rise, time, supply))
@@ -157,8 +158,8 @@ def startup_figures(waves):
         "settle_periods": measure.settle_count(period_list),
         "supply_step_mv": 1e3 * float(np.max(np.abs(supply[ring_only] - before))),
         "supply_droop_mv": 1e3 * float(np.max(np.abs(supply[during] - before))),
-        "pulse_counts": (run_fall - run_rise) / (3.0 * float(np.median(period_list))),
-        "carrier_ps": 1e12 * float(np.median(period_list)),
+        "pulse_counts": (run_fall - run_rise) / (3.0 * settled),
+        "carrier_ps": 1e12 * settled,
         "first_edge_ps": 1e12 * delays[0],
         "rest_shift_ps": 1e12 * (delays[1] - delays[0]),
     }
