@@ -117,6 +117,17 @@ def centre_and_bandwidth(time, value, start, stop):
     return 0.5 * (low + high), high - low
 
 
+def harmonic_dbc(time, value, start, stop, centre, width, order=2):
+    """Largest magnitude within one width of order times the centre, against the spectral peak."""
+    frequency, magnitude = spectrum(time, value, start, stop)
+    if not (centre > 0 and width > 0):
+        raise MeasureError("harmonic needs a positive centre and width")
+    band = np.abs(frequency - order * centre) <= width
+    if not band.any() or order * centre + width > frequency[-1]:
+        raise MeasureError(f"harmonic {order} lies outside the spectrum")
+    return 20.0 * math.log10(float(magnitude[band].max()) / float(magnitude.max()))
+
+
 # EDGES AND LEVELS
 
 def crossings(time, value, level, direction=0):

@@ -47,13 +47,17 @@ def pulse_figures(waves, target_hz):
     _, three_end = measure.envelope_edges(time, waves["v(xdut.env1)"], level)
     inside = (time >= start) & (time <= stop)
     baseline = float(np.mean(load[inside]))
+    shortest = float(measure.half_cycles(time, load, baseline, first, last).min())
     return {
         "centre_hz": centre,
         "centre_error_pct": 100.0 * (centre / target_hz - 1.0),
         "bw_ghz": width / 1e9,
         "swing_mv": 1e3 * measure.swing(time, load, first, last + WINDOW_AFTER_S),
         "duty_pct": 100.0 * measure.duty(time, load, baseline, three_start, three_end),
-        "min_half_ps": 1e12 * float(measure.half_cycles(time, load, baseline, first, last).min()),
+        "min_half_ps": 1e12 * shortest,
+        # a half-cycle of the carrier is one cell delay D
+        "min_half_ratio": shortest * 2.0 * centre,
+        "harmonic2_dbc": measure.harmonic_dbc(time, load, start, stop, centre, width),
     }
 
 

@@ -16,11 +16,15 @@ def envelope_lines(time, first, half):
             for i in range(4)}
 
 
-def triangle_pulse(centre_hz, periods=10.5, first=5e-9, amplitude=0.3):
+def triangle_pulse(centre_hz, periods=10.5, first=5e-9, amplitude=0.3, high_share=None):
     time = np.arange(0, first + 12e-9, STEP)
     length = periods / centre_hz
     shape = np.clip(1 - np.abs((time - first - length / 2) / (length / 2)), 0, None)
-    waves = {"time": time, "v(load)": amplitude * shape * np.sin(2 * math.pi * centre_hz * (time - first))}
+    carrier = np.sin(2 * math.pi * centre_hz * (time - first))
+    if high_share is not None:
+        phase = (centre_hz * (time - first)) % 1.0
+        carrier = np.where(phase < high_share, 1.0, -1.0)
+    waves = {"time": time, "v(load)": amplitude * shape * carrier}
     waves.update(envelope_lines(time, first, length / 7))
     return waves, length
 
@@ -52,6 +56,22 @@ def test_runt_half_cycle_is_seen():
     spike = (time > 6.0e-9) & (time < 6.02e-9)
     waves["v(load)"] = np.where(spike, -0.2, waves["v(load)"])
     assert post.pulse_figures(waves, 4.0e9)["min_half_ps"] < 0.5 * clean
+
+
+def test_half_cycle_ratio_of_a_clean_carrier_is_one():
+    waves, _ = triangle_pulse(4.0e9)
+    assert post.pulse_figures(waves, 4.0e9)["min_half_ratio"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_square_carrier_duty_and_second_harmonic():
+    # a square wave of duty d has its second harmonic at |sin(2 pi d)| / (2 sin(pi d)) of the first
+    balanced = post.pulse_figures(triangle_pulse(4.0e9, high_share=0.5)[0], 4.0e9)
+    skewed = post.pulse_figures(triangle_pulse(4.0e9, high_share=0.57)[0], 4.0e9)
+    expected = 20 * math.log10(abs(math.sin(2 * math.pi * 0.57)) / (2 * math.sin(math.pi * 0.57)))
+    assert balanced["duty_pct"] == pytest.approx(50, abs=1)
+    assert skewed["duty_pct"] == pytest.approx(57, abs=1)
+    assert balanced["harmonic2_dbc"] < -35
+    assert skewed["harmonic2_dbc"] == pytest.approx(expected, abs=1.0)
 
 
 @pytest.mark.parametrize("results", [
