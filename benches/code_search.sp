@@ -1,27 +1,35 @@
 .control
 * CODE SEARCH ON THE CARRIER PERIOD
-* For each target in $targets the carrier period is measured on pa over two ring periods. It rises
-* with the code, so six halvings leave the pair of codes around the target, both appended to $codes.
-* The nearer of the two by carrier period goes to $nearest. Search pulses start at 1.5 ns because the
-* operating point already holds the armed state.
+* For each target in $targets the carrier period is a third of one ring period on pa. It rises with
+* the code, so six halvings leave the pair of codes around the target, both appended to $codes. The
+* nearer of the two by carrier period goes to $nearest. The code pins are moved with alter, which
+* keeps the parsed circuit and its mismatch sample, because an alterparam and reset would parse the
+* whole macro again at every step. Search pulses start at 1.5 ns because the operating point already
+* holds the armed state.
 save v(xdut.pa)
 set codes = ( )
 set nearest = ( )
 alterparam t_trig = 1.5e-9
+reset
 foreach target $targets
   set lo = 0
   set hi = 63
   set miss_lo = 1
   set miss_hi = 1
   repeat 6
-    let mid = floor(($lo + $hi) / 2)
-    set mid = "$&mid"
-    alterparam code = $mid
-    reset
-    tran 50p 10n
+    let code = floor(($lo + $hi) / 2)
+    set mid = "$&code"
+    let vio = @vbench[dc]
+    alter vcode0 dc = vio * (code - 2 * floor(code / 2))
+    alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
+    alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
+    alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
+    alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
+    alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
+    tran 50p 8n
     meas tran ring_a when v(xdut.pa)=0.8 rise=2
-    meas tran ring_b when v(xdut.pa)=0.8 rise=4
-    let miss = (ring_b - ring_a) / 6 * $target - 1
+    meas tran ring_b when v(xdut.pa)=0.8 rise=3
+    let miss = (ring_b - ring_a) / 3 * $target - 1
     let size = abs(miss)
     if miss < 0
       set lo = $mid

@@ -12,11 +12,17 @@ set wr_singlescale
 set wr_vecnames
 
 * THREE PULSES AT EACH CENTRE
-foreach code $nearest
-  alterparam code = $code
-  reset
+foreach centre_code $nearest
+  let code = $centre_code
+  let vio = @vbench[dc]
+  alter vcode0 dc = vio * (code - 2 * floor(code / 2))
+  alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
+  alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
+  alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
+  alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
+  alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
   tran 1n 305n
-  wrdata energy_$code v(supply) i(vsupply) v(trig)
+  wrdata energy_$centre_code v(supply) i(vsupply) v(trig)
 end
 .endc
 .end
