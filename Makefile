@@ -9,9 +9,15 @@ all:
 	signoff validate $(CONFIG)
 
 # TESTS
-test: pytest
-	signoff validate $(CONFIG)
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# Every configuration runs, and the first failure decides the exit status once all have run.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: pytest layout
+	status=0; \
+	for config in $(CONFIGS); do \
+	  signoff validate $$config && signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
