@@ -41,3 +41,4 @@ Each note gives what failed in simulation, why, and what changed. All were seen 
 
 - **Benches far too slow.** A 16 ns single pulse took 176 CPU-seconds because the transient's print step of 2 ps also capped the internal step. The benches now give a print step of 10 to 100 ps and leave the step to the truncation-error control, which gave 34 s for the same pulse.
 - **Power-up state of the run flop.** The operating point left the `pulse_ctl` flop set, so every bench began with a stray pulse. Each bench now holds `pd` for its first 0.5 ns, which clears the flop.
+- **Benches timed out on a slower machine.** A clean clone on a machine about 1.9 times slower ran the energy, startup and wake benches past their 8-minute limit. Most of their time went to the code searches, because each step's alterparam and reset parsed the whole macro again (about 20 s at tt). The searches now move the code pins with alter, which keeps the parsed circuit and its mismatch sample, and measure one ring period in an 8 ns transient. The energy bench takes its three codes from a two-point line of carrier period against bank units with one measured correction.
