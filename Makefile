@@ -3,7 +3,7 @@ PYTHON ?= python3
 TYPICAL := tt_27C_1v80
 SIM := build/signoff/ludpulse.sim
 
-.PHONY: all test pytest typical block pending clean
+.PHONY: all test pytest typical block pending layout clean
 
 all:
 	signoff validate $(CONFIG)
@@ -31,6 +31,12 @@ CORNER ?= $(TYPICAL)
 
 block:
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
+
+# LAYOUT
+PYTHON_EXE ?= /opt/eda/bin/python
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
 
 clean:
 	rm -rf build

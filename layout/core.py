@@ -1,0 +1,598 @@
+"""Draws the ring and the counter stage on SKY130 with klayout.db shapes."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+GATE_PITCH = 0.43
+TRACK_PITCH = 0.45
+SLOT = 0.5  # centre spacing of met2 verticals
+UNIT = 1.84  # MIM pitch inside a group
+GROUP_GAP = 1.6  # capm spacing between groups: 1.34 um from a leg to the next group
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Sheet:
+    """One cell being drawn, with the met2 verticals already placed."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.verticals = []  # (x, y0, y1)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.075)
+        self.box("m1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box("m2", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.1)
+        self.box("m2", x - 0.15, y - 0.19, x + 0.15, y + 0.19)
+        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.1)
+        self.box("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def free(self, x, y0, y1):
+        return all(abs(x - vx) >= SLOT or y1 < vy0 - 0.3 or y0 > vy1 + 0.3 for vx, vy0, vy1 in self.verticals)
+
+    def vertical(self, x, y0, y1):
+        y0, y1 = sorted((y0, y1))
+        self.verticals.append((x, y0, y1))
+        self.box("m2", x - 0.15, y0 - 0.16, x + 0.15, y1 + 0.16)
+
+
+# DEVICE ROWS
+# A row element is a fet (kind, finger width, terminals alternating diffusion and gate nets,
+# None for an uncontacted series node), a tap (kind, net) or a gap (width).
+
+def fet(kind, width, *terminals):
+    return ("fet", kind, width, list(terminals))
+
+
+def tap(kind, net):
+    return ("tap", kind, 0.6, [net])
+
+
+def gap(width):
+    return ("gap", None, width, [])
+
+
+def element_length(element):
+    what, _, width, terminals = element
+    if what == "gap":
+        return width
+    if what == "tap":
+        return 0.41
+    gates = len(terminals) // 2
+    return 0.58 + 0.15 * gates + 0.28 * (gates - 1)
+
+
+class Row:
+    """Diffusions aligned on the source side at y = base. Gates point away from the
+    source side, up when flip is False. Each terminal gets an li line to the row's edge."""
+
+    def __init__(self, sheet, x0, base, elements, flip=False, spacing=0.27):
+        self.sheet, self.base, self.flip = sheet, base, flip
+        self.sd_terms, self.gate_terms = [], []
+        tallest = max(e[2] for e in elements if e[0] != "gap")
+        self.sd_edge = self.y(-0.35)
+        self.gate_edge = self.y(tallest + 1.2)
+        x = x0
+        runs = []  # well runs: (kind, body net, x0, x1, tallest)
+        for element in elements:
+            length = element_length(element)
+            what, kind, width, terminals = element
+            if what == "fet":
+                self.draw_fet(x, kind, width, terminals)
+            elif what == "tap":
+                self.draw_tap(x, kind, terminals[0])
+            if what != "gap":
+                runs.append((kind, terminals[0] if what == "tap" else None, x, x + length, width, what))
+            x += length + (spacing if what != "gap" else 0)
+        self.x1 = x - spacing
+        self.draw_wells_and_implants(runs)
+
+    def y(self, local):
+        return self.base - local if self.flip else self.base + local
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.sheet.box(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def sd_column(self, cx, width, net, diff_layer="diff"):
+        count = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+        first = width / 2 - (count - 1) * 0.34 / 2
+        for k in range(count):
+            cy = first + k * 0.34
+            self.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        top = first + (count - 1) * 0.34 + 0.085 + 0.08
+        self.box("li", cx - 0.085, -0.35, cx + 0.085, top)
+        self.sd_terms.append((net, cx))
+
+    def draw_fet(self, x, kind, width, terminals):
+        length = element_length(("fet", kind, width, terminals))
+        self.box("diff", x, 0, x + length, width)
+        gates = terminals[1::2]
+        for j, net in enumerate(terminals[0::2]):
+            if net is not None:
+                self.sd_column(x + (0.145 if j == 0 else 0.58 + (j - 1) * GATE_PITCH), width, net)
+        for k, net in enumerate(gates):
+            gx = x + 0.29 + k * GATE_PITCH + 0.075
+            low = width + (0.28 if k % 2 == 0 else 0.82)
+            self.box("poly", gx - 0.075, -0.13, gx + 0.075, low - 0.08)
+            self.box("poly", gx - 0.135, low - 0.08, gx + 0.135, low + 0.25)
+            self.box("licon", gx - 0.085, low, gx + 0.085, low + 0.17)
+            self.box("li", gx - 0.085, low - 0.08, gx + 0.085, self.tallest_gate_local())
+            self.gate_terms.append((net, gx))
+        top = width + (0.99 if len(gates) > 1 else 0.45)
+        self.box("npc", x + 0.13, width + 0.18, x + length - 0.13, top + 0.1)
+
+    def tallest_gate_local(self):
+        return abs(self.gate_edge - self.base)
+
+    def draw_tap(self, x, kind, net):
+        self.box("tap", x, 0, x + 0.41, 0.6)
+        self.sd_column(x + 0.205, 0.6, net)
+
+    def draw_wells_and_implants(self, runs):
+        # Implants reach halfway into each gap so that neighbours of one type merge.
+        for k, (kind, _, x0, x1, width, what) in enumerate(runs):
+            left = x0 - 0.135 if k == 0 or runs[k - 1][3] < x0 - 0.6 else (runs[k - 1][3] + x0) / 2
+            right = x1 + 0.135 if k == len(runs) - 1 or runs[k + 1][2] > x1 + 0.6 else (x1 + runs[k + 1][2]) / 2
+            implant = {("fet", "n"): "nsdm", ("fet", "p"): "psdm", ("tap", "p"): "psdm", ("tap", "n"): "nsdm"}[(what, kind)]
+            self.box(implant, left, -0.13, right, max(width, 0.6) + 0.13)
+        well = None
+        for kind, _, x0, x1, width, what in runs:
+            inside = kind == "p" if what == "fet" else kind == "n"
+            if inside and well and x0 - well[1] < 1.0:
+                well = [well[0], x1, max(well[2], width)]
+            else:
+                if well:
+                    self.box("nwell", well[0] - 0.18, -0.3, well[1] + 0.18, max(well[2] + 0.18, 0.6))
+                well = [x0, x1, width] if inside else None
+        if well:
+            self.box("nwell", well[0] - 0.18, -0.3, well[1] + 0.18, max(well[2] + 0.18, 0.6))
+
+
+# CHANNELS
+# One-sided channels: li lines come from the row on one side, met1 tracks run along.
+
+class Channel:
+    def __init__(self, sheet, terms, edge, direction, span, fixed=(), own_rows=False, extra=()):
+        self.sheet, self.edge, self.direction, self.span = sheet, edge, direction, span
+        nets = {}
+        for net, x in terms:
+            nets.setdefault(net, []).append(x)
+        for net in list(fixed) + list(extra):
+            nets.setdefault(net, [])
+        self.rows = []  # each row: list of [x0, x1, net]
+        self.tracks = {}  # net -> row index
+        for net in fixed:
+            self.rows.append([[span[0], span[1], net]])
+            self.tracks[net] = len(self.rows) - 1
+        rest = sorted((n for n in nets if n not in self.tracks), key=lambda n: min(nets[n]) if nets[n] else span[0])
+        for net in rest:
+            xs = nets[net] or [span[0]]
+            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+            if x1 - x0 < 0.8:
+                x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
+            if net in extra:
+                x0, x1 = span
+            placed = False
+            if not own_rows and net not in extra:
+                for index, row in enumerate(self.rows):
+                    if self.rows[index][0][2] in fixed:
+                        continue
+                    if row[-1][1] + 1.2 < x0:
+                        row.append([x0, x1, net])
+                        self.tracks[net] = index
+                        placed = True
+                        break
+            if not placed:
+                self.rows.append([[x0, x1, net]])
+                self.tracks[net] = len(self.rows) - 1
+        self.nets = nets
+        self.far = self.y_of(len(self.rows) - 1) + direction * 0.45
+
+    def height(self):
+        return abs(self.far - self.edge)
+
+    def y_of(self, index):
+        return self.edge + self.direction * (0.5 + index * TRACK_PITCH)
+
+    def segment(self, net):
+        for seg in self.rows[self.tracks[net]]:
+            if seg[2] == net:
+                return seg
+
+    def window(self, net):
+        row = self.rows[self.tracks[net]]
+        k = next(i for i, seg in enumerate(row) if seg[2] == net)
+        left = row[k - 1][1] + 0.55 if k > 0 else self.span[0] - 20
+        right = row[k + 1][0] - 0.55 if k + 1 < len(row) else self.span[1] + 20
+        return left, right
+
+    def draw(self):
+        for net, xs in self.nets.items():
+            y = self.y_of(self.tracks[net])
+            for x in xs:
+                self.sheet.box("li", x - 0.085, self.edge, x + 0.085, y + self.direction * 0.1)
+                self.sheet.square("mcon", x, y, 0.085)
+        for row in self.rows:
+            for x0, x1, net in row:
+                y = self.y_of(self.tracks[net])
+                self.sheet.box("m1", x0, y - 0.115, x1, y + 0.115)
+
+    def reach(self, net, x):
+        seg = self.segment(net)
+        seg[0], seg[1] = min(seg[0], x - 0.3), max(seg[1], x + 0.3)
+
+
+def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, prefer=None):
+    """Joins a net's tracks in several channels with one met2 vertical, optionally down to a
+    given y (a drop to the cell's edge) and to met3 points (x fixed)."""
+    holders = [c for c in channels if net in c.tracks]
+    ys = [c.y_of(c.tracks[net]) for c in holders] + [y for _, y in m3_points]
+    if down_to is not None:
+        ys.append(down_to)
+    if up_to is not None:
+        ys.append(up_to)
+    y0, y1 = min(ys), max(ys)
+    if at is None:
+        left, right = -1e9, 1e9
+        for c in holders:
+            w = c.window(net)
+            left, right = max(left, w[0]), min(right, w[1])
+        segs = [c.segment(net) for c in holders]
+        centre = sum((s[0] + s[1]) / 2 for s in segs) / len(segs)
+        if prefer is not None:
+            centre = prefer
+        centre = min(max(centre, left), right)
+        at = None
+        for step in range(400):
+            for x in (centre + step * 0.05, centre - step * 0.05):
+                if left <= x <= right and sheet.free(snap(x), y0, y1):
+                    at = snap(x)
+                    break
+            if at is not None:
+                break
+        if at is None:
+            raise RuntimeError(f"no room for a vertical on {net} in {sheet.cell.name}")
+    elif not sheet.free(at, y0, y1):
+        raise RuntimeError(f"the vertical of {net} in {sheet.cell.name} is blocked")
+    sheet.vertical(at, y0, y1)
+    for c in holders:
+        c.reach(net, at)
+        sheet.via1(at, c.y_of(c.tracks[net]))
+    for _, y in m3_points:
+        sheet.via2(at, y)
+    return at
+
+
+# MIM ARRAYS
+
+def mim_blocks(sheet, x0, y0, blocks):
+    """Draws 1 x 1 um cap_mim_m3_1 units. blocks: list of (columns, [(net, rows), ...] from the
+    bottom). Returns the bottom-plate contacts {net: (x, y)}, the via3 points of the top plate
+    and the array's right and top edges."""
+    contacts, tops = {}, []
+    x, top = x0, y0
+    for columns, stack in blocks:
+        y = y0
+        for slot, (net, rows) in enumerate(stack):
+            for column in range(columns):
+                for row in range(rows):
+                    ux, uy = x + column * UNIT, y + row * UNIT
+                    sheet.box("capm", ux, uy, ux + 1, uy + 1)
+                    sheet.square("via3", ux + 0.5, uy + 0.5, 0.1)
+                    tops.append((ux + 0.5, uy + 0.5))
+            right, last = x + (columns - 1) * UNIT, y + (rows - 1) * UNIT
+            sheet.box("m3", x - 0.14, y - 0.14, right + 1.14, last + 1.14)
+            # each group's bottom-plate leg and via2 sit in a slot of their own
+            vx = x + 0.5 + (0, 0.5, -0.5)[slot]
+            sheet.box("m3", vx - 0.2, y - 0.75, vx + 0.2, y)
+            sheet.via2(vx, y - 0.5)
+            contacts[net] = (vx, y - 0.5)
+            # an upper group's leg keeps 1.34 um from the capm below it
+            y = last + UNIT + 1.25
+            top = max(top, last + 1.14)
+        x += (columns - 1) * UNIT + 1 + GROUP_GAP
+    return contacts, tops, x - GROUP_GAP, top
+
+
+def top_plate(sheet, tops, y_bar):
+    columns = sorted({tx for tx, _ in tops})
+    for cx in columns:
+        ys = [ty for tx, ty in tops if abs(tx - cx) < 1e-6]
+        sheet.box("m4", cx - 0.3, y_bar - 0.3, cx + 0.3, max(ys) + 0.3)
+    sheet.box("m4", columns[0] - 0.3, y_bar - 0.3, columns[-1] + 0.3, y_bar + 0.3)
+    return columns[0], columns[-1]
+
+
+def drawn_height(terms, **options):
+    scratch = Sheet(db.Layout(), "scratch")
+    return Channel(scratch, terms, 0, 1, (0, 1), **options).height()
+
+
+def probe_row(elements, flip=False):
+    scratch = Sheet(db.Layout(), "scratch")
+    return Row(scratch, 0, 0, elements, flip)
+
+
+# DELAY CELL
+
+CODE = ["c0", "c1", "c2", "c3", "c4", "c5"]
+
+# decode gate: output, inputs (the one next to the output first), NAND or NOR
+DECODE = [("seg13", "c4", "c5", "nor"), ("seg3", "c4", "c5", "nand")]
+DECODE += [(f"top{k}", f"c{k}", "seg3", "nand") for k in range(4)]
+DECODE += [(f"upper{k}", f"c{k}", "c5", "nand") for k in range(4)]
+
+# switch: bank net, gate, width, fingers
+SWITCH = {
+    "all0": ("c0", 0.45, 1), "upper0": ("upper0", 0.45, 1), "top0": ("top0", 0.9, 1),
+    "all1": ("c1", 0.9, 1), "upper1": ("upper1", 0.9, 1), "top1": ("top1", 1.8, 2),
+    "all2": ("c2", 1.8, 2), "upper2": ("upper2", 1.8, 2), "top2": ("top2", 3.6, 2),
+    "all3": ("c3", 3.6, 2), "upper3": ("upper3", 3.6, 2), "top3": ("top3", 7.2, 4),
+    "base13": ("seg13", 7.2, 4), "base23": ("c5", 7.2, 4), "base3": ("seg3", 14.4, 6),
+}
+
+# MIM blocks, left to right: (columns, [(group, rows), ...] from the bottom)
+BANK = [(4, [("base3", 8)]), (2, [("base13", 8)]), (2, [("base23", 8)]), (2, [("top3", 8)]),
+        (1, [("top2", 8)]), (1, [("all3", 8)]), (1, [("upper3", 8)]),
+        (1, [("top1", 4), ("all2", 4)]), (1, [("upper2", 4), ("top0", 2), ("all1", 2)]),
+        (1, [("upper1", 2), ("all0", 1), ("upper0", 1)])]
+
+
+def switch(group):
+    gate, width, fingers = SWITCH[group]
+    finger = width / fingers
+    bank = "bank_" + group
+    if fingers == 1:
+        return fet("n", finger, bank, gate, "vss")
+    terms = ["vss"]
+    for k in range(fingers):
+        terms += [gate, bank if k % 2 == 0 else "vss"]
+    return fet("n", finger, *terms)
+
+
+def decode_strips(kind):
+    strips = []
+    for out, near, far, logic in DECODE:
+        inv = out + "_b"
+        if kind == "n":
+            if logic == "nand":
+                strips.append(fet("n", 0.42, out, inv, "vss", far, None, near, inv))
+            else:
+                strips.append(fet("n", 0.42, out, inv, "vss", near, inv, far, "vss"))
+        else:
+            if logic == "nand":
+                strips.append(fet("p", 0.42, out, inv, "vdd", far, inv, near, "vdd"))
+            else:
+                strips.append(fet("p", 0.42, out, inv, "vdd", near, None, far, inv))
+    return strips
+
+
+def with_taps(strips, kind, net, every=4, space=0.0):
+    elements = [tap(kind, net)]
+    for k, strip in enumerate(strips):
+        if k % every:
+            elements.append(gap(space))
+        elements.append(strip)
+        if k % every == every - 1 or k == len(strips) - 1:
+            elements.append(tap(kind, net))
+    return elements
+
+
+def delay_cell(layout):
+    sheet = Sheet(layout, "delay_cell")
+
+    # SWITCH ROW, INVERTER AT ITS LEFT END
+    order = [group for _, stack in BANK for group, _ in stack]
+    switches = [switch(group) for group in order]
+    r3 = [tap("n", "vr"), fet("p", 6.7, "vr", "in", "out", "in", "vr"), tap("n", "vr"), gap(0.7),
+          tap("p", "vss"), fet("n", 1.7, "vss", "in", "out", "in", "vss")]
+    r3 += with_taps(switches, "p", "vss", every=5)
+    row3 = Row(sheet, 0, 0, r3, flip=True)
+
+    r1 = with_taps(decode_strips("n"), "p", "vss", space=0.6)
+    r2 = with_taps(decode_strips("p"), "n", "vdd", space=0.6)
+    width = max(row3.x1, probe_row(r1).x1, 36.0)
+    span = (-5.0, width + 0.3)
+
+    c5 = Channel(sheet, row3.gate_terms, row3.gate_edge, -1, span, fixed=["c0", "c1", "c2", "c3", "c5"], own_rows=True)
+    c6 = Channel(sheet, row3.sd_terms, row3.sd_edge, 1, span, fixed=["vss", "vr"], own_rows=True)
+
+    # MIM BANK
+    bar = c6.far + 0.8
+    array_y = bar + 2.0
+    contacts, tops, array_right, array_top = mim_blocks(sheet, 0.6, array_y, BANK)
+    first_column, last_column = top_plate(sheet, tops, bar)
+
+    # DECODE ROWS ABOVE THE BANK
+    probe1 = probe_row(r1)
+    c1_height = drawn_height(probe1.sd_terms, fixed=["vss"])
+    base1 = array_top + 0.8 + c1_height + 0.35
+    row1 = Row(sheet, 0, base1, r1)
+    c1 = Channel(sheet, row1.sd_terms, row1.sd_edge, -1, span, fixed=["vss"])
+    c2 = Channel(sheet, row1.gate_terms, row1.gate_edge, 1, span, fixed=CODE)
+    probe2 = probe_row(r2, flip=True)
+    c3_height = drawn_height(probe2.gate_terms, fixed=CODE)
+    base2 = c2.far + 0.3 + c3_height + abs(probe2.gate_edge)
+    row2 = Row(sheet, 0, base2, r2, flip=True)
+    c3 = Channel(sheet, row2.gate_terms, row2.gate_edge, -1, span, fixed=CODE)
+    c4 = Channel(sheet, row2.sd_terms, row2.sd_edge, 1, span, fixed=["vdd"])
+    channels = [c5, c6, c1, c2, c3, c4]
+
+    # BANK AND TOP PLATE
+    for group, point in contacts.items():
+        link(sheet, "bank_" + group, [c6], at=point[0], m3_points=[point])
+    bottom = c5.far - 0.3
+    drops = {}
+    drops["out"] = link(sheet, "out", [c6], down_to=bottom, m3_points=[], up_to=bar)
+    sheet.via2(drops["out"], bar)
+    sheet.via3(drops["out"], bar)
+    sheet.box("m4", min(first_column, drops["out"]) - 0.3, bar - 0.3, max(last_column, drops["out"]) + 0.3, bar + 0.3)
+
+    # PORT DROPS AND LOCAL NETS
+    drops["in"] = link(sheet, "in", channels, down_to=bottom)
+    for net in ["vr", "vss", "vdd"] + CODE:
+        drops[net] = link(sheet, net, channels, down_to=bottom, prefer=-4.7)
+    local = sorted({n for c in channels for n in c.tracks} - set(drops) - {"bank_" + g for g in contacts})
+    for net in local:
+        if sum(net in c.tracks for c in channels) > 1:
+            link(sheet, net, channels)
+    for c in channels:
+        c.draw()
+    return sheet, drops, bottom, width
+
+
+# RING
+
+PHASES = {"xa": ("pc", "pa"), "xb": ("pa", "pb"), "xc": ("pb", "pc")}  # in, out
+BUS = CODE + ["vdd", "vr"]
+SHIELDED = ["vss", "pa", "vss", "pb", "vss", "pc", "vss"]
+
+
+def dummy_row(sheet, x, base, kind):
+    # Shorted copies of the devices at the other end of a delay cell's switch row.
+    if kind == "n":
+        net, elements = "vss", [tap("p", "vss"), fet("n", 2.4, *["vss"] * 13)]
+    else:
+        net, elements = "vdd", [tap("n", "vdd"), fet("p", 6.7, *["vdd"] * 5), tap("n", "vdd")]
+    row = Row(sheet, x, base, elements, flip=True)
+    span = (x - 0.3, row.x1 + 0.3)
+    up = Channel(sheet, row.sd_terms, row.sd_edge, 1, span, fixed=[net])
+    down = Channel(sheet, row.gate_terms, row.gate_edge, -1, span, fixed=[net])
+    return row, [up, down], net
+
+
+def ring(layout):
+    cell_sheet, drops, bottom, width = delay_cell(layout)
+    sheet = Sheet(layout, "ring")
+    box = cell_sheet.cell.dbbox()
+    pitch = box.width() + 1.0
+    lift = -bottom + 0.3
+
+    # BUS
+    bus_y, y = {}, -0.8
+    for net in BUS:
+        bus_y[net] = y
+        y -= 0.9
+    shield_y = []
+    y -= 0.2
+    for net in SHIELDED:
+        if net == "vss":
+            shield_y.append(y)
+        else:
+            bus_y[net] = y
+        y -= 1.1
+    phase_floor = bus_y["pc"]
+    bus_y["vss"] = shield_y[0]
+
+    # DUMMIES AND DELAY CELLS IN ONE ROW
+    left_row, left_channels, _ = dummy_row(sheet, 0, lift, "n")
+    x0 = left_row.x1 + 1.5 - box.left
+    for k, name in enumerate(PHASES):
+        xc = x0 + k * pitch
+        sheet.cell.insert(db.DCellInstArray(cell_sheet.cell.cell_index(), db.DTrans(db.DVector(xc, lift))))
+        inp, out = PHASES[name]
+        for net, x in drops.items():
+            target = {"in": inp, "out": out}.get(net, net)
+            ax = xc + x
+            low = phase_floor - 0.3 if target in ("pa", "pb", "pc") else bus_y[target]
+            sheet.vertical(ax, low, lift + bottom)
+            sheet.via2(ax, bus_y[target])
+    x_right = x0 + box.left + 3 * pitch + 0.5
+    right_row, right_channels, _ = dummy_row(sheet, x_right, lift, "p")
+    for channels, net in ((left_channels, "vss"), (right_channels, "vdd")):
+        x = link(sheet, net, channels, down_to=bus_y[net])
+        sheet.via2(x, bus_y[net])
+        for c in channels:
+            c.draw()
+
+    # HEAD SWITCH, HOLDS AND PRECHARGE DELAY
+    hold = lambda gate, phase: fet("n", 1.9, "vss", gate, phase, gate, "vss", gate, phase, gate, "vss")
+    head = ["vdd"]
+    for k in range(38):
+        head += ["run_b", "vr" if k % 2 == 0 else "vdd"]
+    elements = [tap("p", "vss"), hold("hold", "pa"), tap("p", "vss"), hold("run_b", "pb"), tap("p", "vss"),
+                hold("run_b", "pc"), tap("p", "vss"), fet("n", 1.0, "hold", "hold_b", "vss"),
+                fet("n", 0.5, "hold_b", "run_b", "vss"), tap("p", "vss"), gap(0.7),
+                tap("n", "vdd"), fet("p", 1.0, "hold_b", "run_b", "vdd"), fet("p", 2.0, "hold", "hold_b", "vdd"),
+                fet("p", 5.0, *head), tap("n", "vdd")]
+    xd = right_row.x1 + 2.5
+    probe = Row(Sheet(db.Layout(), "scratch"), xd, 0, elements)
+    height = drawn_height(probe.sd_terms)
+    devices = Row(sheet, xd, 0.5 + height + 0.35, elements)
+    span = (xd - 0.3, devices.x1 + 8.0)
+    below = Channel(sheet, devices.sd_terms, devices.sd_edge, -1, span, fixed=["vss"])
+    above = Channel(sheet, devices.gate_terms, devices.gate_edge, 1, span)
+    contacts, tops, _, _ = mim_blocks(sheet, devices.x1 + 2.0, above.far + 3.0, [(3, [("vss", 1)])])
+    top_bar = above.far + 1.2
+    first_column, last_column = top_plate(sheet, tops, top_bar)
+    x = link(sheet, "hold_b", [below, above], up_to=top_bar)
+    sheet.via2(x, top_bar)
+    sheet.via3(x, top_bar)
+    sheet.box("m4", min(first_column, x) - 0.3, top_bar - 0.3, max(last_column, x) + 0.3, top_bar + 0.3)
+    link(sheet, "hold", [below, above])
+    for net in ["pa", "pb", "pc", "vss", "vdd", "vr"]:
+        low = phase_floor - 0.3 if net in ("pa", "pb", "pc") else bus_y[net]
+        x = link(sheet, net, [below], down_to=low)
+        sheet.via2(x, bus_y[net])
+    link(sheet, "vss", [below], at=contacts["vss"][0], m3_points=[contacts["vss"]])
+    below.draw()
+    above.draw()
+
+    # BUS TRACKS, SHIELDS AND PORTS
+    x_end = devices.x1 + 8.0
+    for net, y in bus_y.items():
+        sheet.box("m3", -1.0, y - 0.2, x_end, y + 0.2)
+    for y in shield_y:
+        sheet.box("m3", -2.0, y - 0.2, x_end, y + 0.2)
+    sheet.box("m3", -2.0, shield_y[-1] - 0.2, -1.6, shield_y[0] + 0.2)
+    for net in CODE + ["vdd", "vss", "pa", "pb", "pc"]:
+        sheet.label("m3", -0.4, bus_y[net], net)
+    track = above.y_of(above.tracks["run_b"])
+    sheet.label("m1", above.segment("run_b")[0] + 0.2, track, "run_b")
+    sheet.box("m3", -1.0, bus_y["c0"] + 0.8, 0.0, bus_y["c0"] + 1.8)
+    sheet.label("m3", -0.5, bus_y["c0"] + 1.3, "run")
+    return sheet
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = ring(layout)
+    top.cell.write(str(folder / "ring.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
