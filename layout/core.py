@@ -329,7 +329,7 @@ def top_plate(sheet, tops, y_bar):
     columns = sorted({tx for tx, _ in tops})
     for cx in columns:
         ys = [ty for tx, ty in tops if abs(tx - cx) < 1e-6]
-        sheet.box("m4", cx - 0.3, y_bar - 0.3, cx + 0.3, max(ys) + 0.3)
+        sheet.box("m4", cx - 0.2, min(y_bar, min(ys)) - 0.2, cx + 0.2, max(y_bar, max(ys)) + 0.2)
     sheet.box("m4", columns[0] - 0.3, y_bar - 0.3, columns[-1] + 0.3, y_bar + 0.3)
     return columns[0], columns[-1]
 
@@ -476,7 +476,6 @@ def delay_cell(layout):
 
 PHASES = {"xa": ("pc", "pa"), "xb": ("pa", "pb"), "xc": ("pb", "pc")}  # in, out
 BUS = CODE + ["vdd", "vr"]
-SHIELDED = ["vss", "pa", "vss", "pb", "vss", "pc", "vss"]
 
 
 def dummy_row(sheet, x, base, kind):
@@ -492,6 +491,18 @@ def dummy_row(sheet, x, base, kind):
     return row, [up, down], net
 
 
+def ring_devices():
+    hold = lambda gate, phase: fet("n", 1.9, "vss", gate, phase, gate, "vss", gate, phase, gate, "vss")
+    head = ["vdd"]
+    for k in range(38):
+        head += ["run_b", "vr" if k % 2 == 0 else "vdd"]
+    return [tap("p", "vss"), hold("hold", "pa"), tap("p", "vss"), hold("run_b", "pb"), tap("p", "vss"),
+            hold("run_b", "pc"), tap("p", "vss"), fet("n", 1.0, "hold", "hold_b", "vss"),
+            fet("n", 0.5, "hold_b", "run_b", "vss"), tap("p", "vss"), gap(0.7),
+            tap("n", "vdd"), fet("p", 1.0, "hold_b", "run_b", "vdd"), fet("p", 2.0, "hold", "hold_b", "vdd"),
+            fet("p", 5.0, *head), tap("n", "vdd")]
+
+
 def ring(layout):
     cell_sheet, drops, bottom, width = delay_cell(layout)
     sheet = Sheet(layout, "ring")
@@ -499,25 +510,25 @@ def ring(layout):
     pitch = box.width() + 1.0
     lift = -bottom + 0.3
 
-    # BUS
-    bus_y, y = {}, -0.8
-    for net in BUS:
-        bus_y[net] = y
-        y -= 0.9
-    shield_y = []
-    y -= 0.2
-    for net in SHIELDED:
+    # BUS, PHASES NEXT TO THE CELLS, EACH BETWEEN TWO VSS SHIELDS
+    bus_y, shield_y, y = {}, [], -0.8
+    for net in ["vss", "pa", "vss", "pb", "vss", "pc", "vss"]:
         if net == "vss":
             shield_y.append(y)
         else:
             bus_y[net] = y
-        y -= 1.1
-    phase_floor = bus_y["pc"]
-    bus_y["vss"] = shield_y[0]
+        y -= 1.9
+    y += 1.9 - 1.2
+    for net in BUS:
+        bus_y[net] = y
+        y -= 0.9
+    phase_floor = bus_y["pc"] - 0.3
+    bus_bottom = y + 0.9 - 0.5
 
     # DUMMIES AND DELAY CELLS IN ONE ROW
     left_row, left_channels, _ = dummy_row(sheet, 0, lift, "n")
     x0 = left_row.x1 + 1.5 - box.left
+    phase_span = [1e9, -1e9]
     for k, name in enumerate(PHASES):
         xc = x0 + k * pitch
         sheet.cell.insert(db.DCellInstArray(cell_sheet.cell.cell_index(), db.DTrans(db.DVector(xc, lift))))
@@ -525,73 +536,124 @@ def ring(layout):
         for net, x in drops.items():
             target = {"in": inp, "out": out}.get(net, net)
             ax = xc + x
-            low = phase_floor - 0.3 if target in ("pa", "pb", "pc") else bus_y[target]
+            if target in ("pa", "pb", "pc"):
+                low = phase_floor
+                phase_span = [min(phase_span[0], ax), max(phase_span[1], ax)]
+            else:
+                low = shield_y[0] if target == "vss" else bus_y[target]
             sheet.vertical(ax, low, lift + bottom)
-            sheet.via2(ax, bus_y[target])
+            sheet.via2(ax, bus_y[target] if target != "vss" else shield_y[0])
     x_right = x0 + box.left + 3 * pitch + 0.5
     right_row, right_channels, _ = dummy_row(sheet, x_right, lift, "p")
     for channels, net in ((left_channels, "vss"), (right_channels, "vdd")):
-        x = link(sheet, net, channels, down_to=bus_y[net])
-        sheet.via2(x, bus_y[net])
+        target = shield_y[0] if net == "vss" else bus_y[net]
+        x = link(sheet, net, channels, down_to=target)
+        sheet.via2(x, target)
         for c in channels:
             c.draw()
+    x_end = right_row.x1 + 1.0
 
-    # HEAD SWITCH, HOLDS AND PRECHARGE DELAY
-    hold = lambda gate, phase: fet("n", 1.9, "vss", gate, phase, gate, "vss", gate, phase, gate, "vss")
-    head = ["vdd"]
-    for k in range(38):
-        head += ["run_b", "vr" if k % 2 == 0 else "vdd"]
-    elements = [tap("p", "vss"), hold("hold", "pa"), tap("p", "vss"), hold("run_b", "pb"), tap("p", "vss"),
-                hold("run_b", "pc"), tap("p", "vss"), fet("n", 1.0, "hold", "hold_b", "vss"),
-                fet("n", 0.5, "hold_b", "run_b", "vss"), tap("p", "vss"), gap(0.7),
-                tap("n", "vdd"), fet("p", 1.0, "hold_b", "run_b", "vdd"), fet("p", 2.0, "hold", "hold_b", "vdd"),
-                fet("p", 5.0, *head), tap("n", "vdd")]
-    xd = right_row.x1 + 2.5
+    # HEAD SWITCH, HOLDS AND PRECHARGE DELAY, BELOW THE BUS
+    elements = ring_devices()
+    xd = x0 + box.left + 2.0
     probe = Row(Sheet(db.Layout(), "scratch"), xd, 0, elements)
-    height = drawn_height(probe.sd_terms)
-    devices = Row(sheet, xd, 0.5 + height + 0.35, elements)
+    above_height = drawn_height(probe.gate_terms)
+    base = bus_bottom - 0.5 - above_height - abs(probe.gate_edge)
+    devices = Row(sheet, xd, base, elements)
     span = (xd - 0.3, devices.x1 + 8.0)
     below = Channel(sheet, devices.sd_terms, devices.sd_edge, -1, span, fixed=["vss"])
     above = Channel(sheet, devices.gate_terms, devices.gate_edge, 1, span)
-    contacts, tops, _, _ = mim_blocks(sheet, devices.x1 + 2.0, above.far + 3.0, [(3, [("vss", 1)])])
-    top_bar = above.far + 1.2
+    contacts, tops, _, _ = mim_blocks(sheet, devices.x1 + 2.0, below.far - 4.5, [(3, [("vss", 1)])])
+    top_bar = below.far - 1.5
     first_column, last_column = top_plate(sheet, tops, top_bar)
-    x = link(sheet, "hold_b", [below, above], up_to=top_bar)
+    x = link(sheet, "hold_b", [below, above], down_to=top_bar)
     sheet.via2(x, top_bar)
     sheet.via3(x, top_bar)
     sheet.box("m4", min(first_column, x) - 0.3, top_bar - 0.3, max(last_column, x) + 0.3, top_bar + 0.3)
     link(sheet, "hold", [below, above])
     for net in ["pa", "pb", "pc", "vss", "vdd", "vr"]:
-        low = phase_floor - 0.3 if net in ("pa", "pb", "pc") else bus_y[net]
-        x = link(sheet, net, [below], down_to=low)
-        sheet.via2(x, bus_y[net])
+        target = shield_y[-1] if net == "vss" else bus_y[net]
+        x = link(sheet, net, [below], up_to=target)
+        sheet.via2(x, target)
+        if net in ("pa", "pb", "pc"):
+            phase_span = [min(phase_span[0], x), max(phase_span[1], x)]
     link(sheet, "vss", [below], at=contacts["vss"][0], m3_points=[contacts["vss"]])
     below.draw()
     above.draw()
+    x_end = max(x_end, devices.x1 + 8.0)
 
-    # BUS TRACKS, SHIELDS AND PORTS
-    x_end = devices.x1 + 8.0
+    # BUS TRACKS AND PORTS
     for net, y in bus_y.items():
-        sheet.box("m3", -1.0, y - 0.2, x_end, y + 0.2)
+        if net in ("pa", "pb", "pc"):
+            sheet.box("m3", phase_span[0] - 0.5, y - 0.2, phase_span[1] + 0.5, y + 0.2)
+        else:
+            sheet.box("m3", -1.0, y - 0.2, x_end, y + 0.2)
     for y in shield_y:
         sheet.box("m3", -2.0, y - 0.2, x_end, y + 0.2)
     sheet.box("m3", -2.0, shield_y[-1] - 0.2, -1.6, shield_y[0] + 0.2)
-    for net in CODE + ["vdd", "vss", "pa", "pb", "pc"]:
+    for net in CODE + ["vdd"]:
         sheet.label("m3", -0.4, bus_y[net], net)
+    sheet.label("m3", -0.4, shield_y[0], "vss")
+    for net in ("pa", "pb", "pc"):
+        sheet.label("m3", phase_span[0] - 0.3, bus_y[net], net)
     track = above.y_of(above.tracks["run_b"])
     sheet.label("m1", above.segment("run_b")[0] + 0.2, track, "run_b")
-    sheet.box("m3", -1.0, bus_y["c0"] + 0.8, 0.0, bus_y["c0"] + 1.8)
-    sheet.label("m3", -0.5, bus_y["c0"] + 1.3, "run")
+    sheet.box("m3", -3.2, shield_y[0] - 0.5, -2.6, shield_y[0] + 0.5)
+    sheet.label("m3", -2.9, shield_y[0], "run")
+    return sheet
+
+
+# COUNTER STAGE
+
+def counter_stage(layout):
+    sheet = Sheet(layout, "counter_stage")
+    n_row = [tap("p", "vss"), fet("n", 0.42, "rst_b", "rst", "vss"),
+             fet("n", 1.0, "stage1", "toggle", None, "rst_b", "vss"),
+             fet("n", 2.0, "stage2", "stage1", None, "ck", "vss"),
+             fet("n", 2.0, "stage3", "ck", None, "stage2", "vss"),
+             fet("n", 2.5, "q", "stage3", "vss"), tap("p", "vss"),
+             fet("n", 1.5, "q_b", "q", "vss"), fet("n", 0.84, "en_b", "en", "vss"),
+             fet("n", 1.0, "toggle", "en", "q_b"), fet("n", 1.0, "toggle", "en_b", "q"), tap("p", "vss")]
+    p_row = [tap("n", "vdd"), fet("p", 0.42, "rst_b", "rst", "vdd"),
+             fet("p", 3.0, "vdd", "toggle", None, "ck", "stage1"),
+             fet("p", 0.42, "stage1", "rst_b", "vdd"), fet("p", 1.0, "stage2", "ck", "vdd"),
+             fet("p", 4.0, "stage3", "stage2", "vdd"), fet("p", 0.42, "stage3", "rst_b", "vdd"),
+             fet("p", 4.5, "q", "stage3", "vdd"), tap("n", "vdd"),
+             fet("p", 3.5, "q_b", "q", "vdd"), fet("p", 2.0, "en_b", "en", "vdd"),
+             fet("p", 1.5, "toggle", "en_b", "q_b"), fet("p", 1.5, "toggle", "en", "q"), tap("n", "vdd")]
+    ports = ["ck", "rst", "en", "q", "q_b"]
+    probe = probe_row(n_row)
+    n_sd_height = drawn_height(probe.sd_terms, fixed=["vss"])
+    lower = Row(sheet, 0, n_sd_height + 0.85, n_row)
+    width = max(lower.x1, probe_row(p_row).x1)
+    span = (-3.0, width + 0.3)
+    n_sd = Channel(sheet, lower.sd_terms, lower.sd_edge, -1, span, fixed=["vss"])
+    n_gate = Channel(sheet, lower.gate_terms, lower.gate_edge, 1, span)
+    probe = probe_row(p_row, flip=True)
+    p_gate_height = drawn_height(probe.gate_terms)
+    upper = Row(sheet, 0, n_gate.far + 0.8 + p_gate_height + abs(probe.gate_edge), p_row, flip=True)
+    p_gate = Channel(sheet, upper.gate_terms, upper.gate_edge, -1, span)
+    p_sd = Channel(sheet, upper.sd_terms, upper.sd_edge, 1, span, fixed=["vdd"])
+    channels = [n_sd, n_gate, p_gate, p_sd]
+    for net in sorted({n for c in channels for n in c.tracks}):
+        if sum(net in c.tracks for c in channels) > 1:
+            link(sheet, net, channels)
+    for c in channels:
+        c.draw()
+    for net in ports + ["vdd", "vss"]:
+        holder = next(c for c in channels if net in c.tracks)
+        segment = holder.segment(net)
+        sheet.label("m1", segment[0] + 0.15, holder.y_of(holder.tracks[net]), net)
     return sheet
 
 
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = ring(layout)
-    top.cell.write(str(folder / "ring.gds"))
+    for name, build in (("ring", ring), ("counter_stage", counter_stage)):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        build(layout).cell.write(str(folder / f"{name}.gds"))
 
 
 if __name__ == "__main__":

@@ -4,8 +4,6 @@
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96  $ code 0 delay and code step within budget at both ss corners
 xmp out in vr vr sky130_fd_pr__pfet_01v8 w=13.4 l=0.15 nf=2 ad=1.943 as=3.886 pd=13.98 ps=27.96  $ rise and fall balanced between the two ss corners
 
-cw_out out vss 10f  $ estimated wire load, bank and phase wiring
-
 * SEGMENT DECODE
 xseg13_pa seg13_mid c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size, static decode
 xseg13_pb seg13_b c5 seg13_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size, static decode

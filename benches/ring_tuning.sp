@@ -1,0 +1,182 @@
+ring tuning at the three centres, ring loaded by the combiner and the clock buffers
+.option klu
+.param code=0
+.param b0={code-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b5={floor(code/32)-2*floor(code/64)}
+
+.include spice/combiner.sp
+.include spice/clock_buffer.sp
+
+* SUPPLY
+vsup vdd 0 {vdd}
+vhalf half 0 {vdd/2}
+
+* RUN AND CODE, CHIP INPUTS
+vrun run_in 0 pwl(0 0 1n 0 1.1n {vdd})
+vrun_b run_b_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+xbuf_run run_in 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+xbuf_run_b run_b_in 0 0 vdd vdd run_b sky130_fd_sc_hd__buf_2
+vc0 code_in0 0 {vdd*b0}
+vc1 code_in1 0 {vdd*b1}
+vc2 code_in2 0 {vdd*b2}
+vc3 code_in3 0 {vdd*b3}
+vc4 code_in4 0 {vdd*b4}
+vc5 code_in5 0 {vdd*b5}
+xbuf_c0 code_in0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xbuf_c1 code_in1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xbuf_c2 code_in2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xbuf_c3 code_in3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xbuf_c4 code_in4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xbuf_c5 code_in5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
+
+xdut run run_b c0 c1 c2 c3 c4 c5 pa pb pc vdd 0 ring
+
+* NEXT STAGES
+xcombiner pa pb pc lo lo_b vdd 0 combiner
+xclock pa ck ck_b vdd 0 clock_buffer
+xdummy_b pb dummy_b_ck dummy_b_ck_b vdd 0 clock_buffer
+xdummy_c pc dummy_c_ck dummy_c_ck_b vdd 0 clock_buffer
+
+.save v(pa) v(half)
+
+.control
+setplot new
+set table = $curplot
+let ftab = vector(64)*0
+let utab = vector(64)*0
+let c = 0
+while c lt 64
+  let s = floor(c/16)
+  let utab[c] = 16*(s ge 1) + 16*(s ge 2) + 32*(s ge 3) + (1 + (s ge 2) + 2*(s ge 3))*(c - 16*s)
+  let c = c + 1
+end
+let targets = vector(3)
+let targets[0] = 4.5
+let targets[1] = 4.0
+let targets[2] = 3.5
+let chosen = vector(3)*0
+let errors = vector(3)*0
+let runs = 0
+
+* PROBES
+* Two codes give the delay per unit, from which each search starts.
+let probes = vector(2)
+let probes[0] = 16
+let probes[1] = 48
+let i = 0
+while i lt 2
+  let c = probes[i]
+  set cs = "$&c"
+  alterparam code = $cs
+  reset
+  tran 2p 10n
+  let vh = v(half)[0]
+  meas tran tr3 when v(pa)=$&vh rise=3
+  meas tran tr6 when v(pa)=$&vh rise=6
+  let f = 3/((tr6 - tr3)/3)*1e-9
+  set fs = "$&f"
+  set tp = $curplot
+  setplot $table
+  destroy $tp
+  let ftab[c] = $fs
+  let runs = runs + 1
+  echo "code $cs carrier $fs GHz"
+  let i = i + 1
+end
+let d16 = 1/(2*ftab[16])
+let d48 = 1/(2*ftab[48])
+let slope = (d48 - d16)/(utab[48] - utab[16])
+
+* SEARCH AT EACH CENTRE
+* Steps one code at a time from the predicted code until the carrier crosses the target,
+* then keeps the nearer of the two codes.
+let j = 0
+while j lt 3
+  let ft = targets[j]
+  let ustar = utab[16] + (1/(2*ft) - d16)/slope
+  let c = 0
+  let k = 0
+  while k lt 64
+    if utab[k] le ustar
+      let c = k
+    end
+    let k = k + 1
+  end
+  let previous = -1
+  let steps = 0
+  let searching = 1
+  while searching gt 0
+    if ftab[c] eq 0
+      set cs = "$&c"
+      let tstop = 1.6e-9 + 7*3/ft*1.25e-9
+      set ts = "$&tstop"
+      alterparam code = $cs
+      reset
+      tran 2p $ts
+      let vh = v(half)[0]
+      meas tran tr3 when v(pa)=$&vh rise=3
+      meas tran tr6 when v(pa)=$&vh rise=6
+      let f = 3/((tr6 - tr3)/3)*1e-9
+      set fs = "$&f"
+      set tp = $curplot
+      setplot $table
+      destroy $tp
+      let ftab[c] = $fs
+      let runs = runs + 1
+      echo "code $cs carrier $fs GHz"
+    end
+    let direction = 1
+    if ftab[c] lt ft
+      let direction = -1
+    end
+    let best = c
+    if previous ge 0
+      if (ftab[previous] - ft)*(ftab[c] - ft) le 0
+        let searching = 0
+        if abs(ftab[previous] - ft) lt abs(ftab[c] - ft)
+          let best = previous
+        end
+      end
+    end
+    if (c + direction lt 0) or (c + direction gt 63) or (steps ge 8)
+      let searching = 0
+    end
+    if searching gt 0
+      let previous = c
+      let c = c + direction
+      let steps = steps + 1
+    end
+  end
+  let chosen[j] = best
+  let errors[j] = (ftab[best] - ft)/ft*100
+  let j = j + 1
+end
+
+* FIGURES
+let worst = errors[0]
+if abs(errors[1]) gt abs(worst)
+  let worst = errors[1]
+end
+if abs(errors[2]) gt abs(worst)
+  let worst = errors[2]
+end
+let code_4g5 = chosen[0]
+let code_4g0 = chosen[1]
+let code_3g5 = chosen[2]
+let error_4g5 = errors[0]
+let error_4g0 = errors[1]
+let error_3g5 = errors[2]
+echo "code_4g5 = $&code_4g5"
+echo "error_4g5_pct = $&error_4g5"
+echo "code_4g0 = $&code_4g0"
+echo "error_4g0_pct = $&error_4g0"
+echo "code_3g5 = $&code_3g5"
+echo "error_3g5_pct = $&error_3g5"
+echo "simulations = $&runs"
+echo "centre_error_pct = $&worst"
+.endc
+.end
