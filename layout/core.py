@@ -326,12 +326,10 @@ def mim_blocks(sheet, x0, y0, blocks):
 
 
 def top_plate(sheet, tops, y_bar):
-    columns = sorted({tx for tx, _ in tops})
-    for cx in columns:
-        ys = [ty for tx, ty in tops if abs(tx - cx) < 1e-6]
-        sheet.box("m4", cx - 0.2, min(y_bar, min(ys)) - 0.2, cx + 0.2, max(y_bar, max(ys)) + 0.2)
-    sheet.box("m4", columns[0] - 0.3, y_bar - 0.3, columns[-1] + 0.3, y_bar + 0.3)
-    return columns[0], columns[-1]
+    # One plate over the whole array: its edge, not its area, couples to the substrate.
+    xs, ys = [tx for tx, _ in tops], [ty for _, ty in tops]
+    sheet.box("m4", min(xs) - 0.5, min(y_bar, min(ys)) - 0.5, max(xs) + 0.5, max(y_bar, max(ys)) + 0.5)
+    return min(xs), max(xs)
 
 
 def drawn_height(terms, **options):
@@ -423,7 +421,7 @@ def delay_cell(layout):
     r1 = with_taps(decode_strips("n"), "p", "vss", space=0.6)
     r2 = with_taps(decode_strips("p"), "n", "vdd", space=0.6)
     width = max(row3.x1, probe_row(r1).x1, 36.0)
-    span = (-5.0, width + 0.3)
+    span = (-0.3, width + 0.3)
 
     c5 = Channel(sheet, row3.gate_terms, row3.gate_edge, -1, span, fixed=["c0", "c1", "c2", "c3", "c5"], own_rows=True)
     c6 = Channel(sheet, row3.sd_terms, row3.sd_edge, 1, span, fixed=["vss", "vr"], own_rows=True)
@@ -462,7 +460,7 @@ def delay_cell(layout):
     # PORT DROPS AND LOCAL NETS
     drops["in"] = link(sheet, "in", channels, down_to=bottom)
     for net in ["vr", "vss", "vdd"] + CODE:
-        drops[net] = link(sheet, net, channels, down_to=bottom, prefer=-4.7)
+        drops[net] = link(sheet, net, channels, down_to=bottom, prefer=probe1.x1 + 1.0)
     local = sorted({n for c in channels for n in c.tracks} - set(drops) - {"bank_" + g for g in contacts})
     for net in local:
         if sum(net in c.tracks for c in channels) > 1:
