@@ -183,21 +183,26 @@ class Row:
 # One-sided channels: li lines come from the row on one side, met1 tracks run along.
 
 class Channel:
-    def __init__(self, sheet, terms, edge, direction, span, fixed=(), own_rows=False, extra=()):
+    def __init__(self, sheet, terms, edge, direction, span, fixed=(), own_rows=False, extra=(), reach=None, near=()):
         self.sheet, self.edge, self.direction, self.span = sheet, edge, direction, span
         nets = {}
         for net, x in terms:
             nets.setdefault(net, []).append(x)
+        reach = reach or {}
         for net in list(fixed) + list(extra):
             nets.setdefault(net, [])
         self.rows = []  # each row: list of [x0, x1, net]
         self.tracks = {}  # net -> row index
+        for net in near:
+            xs = nets[net]
+            self.rows.append([[min(xs) - 0.3, max(xs) + 0.3, net]])
+            self.tracks[net] = len(self.rows) - 1
         for net in fixed:
             self.rows.append([[span[0], span[1], net]])
             self.tracks[net] = len(self.rows) - 1
         rest = sorted((n for n in nets if n not in self.tracks), key=lambda n: min(nets[n]) if nets[n] else span[0])
         for net in rest:
-            xs = nets[net] or [span[0]]
+            xs = (nets[net] + reach.get(net, [])) or [span[0]]
             x0, x1 = min(xs) - 0.3, max(xs) + 0.3
             if x1 - x0 < 0.8:
                 x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
@@ -206,7 +211,7 @@ class Channel:
             placed = False
             if not own_rows and net not in extra:
                 for index, row in enumerate(self.rows):
-                    if self.rows[index][0][2] in fixed:
+                    if self.rows[index][0][2] in fixed or self.rows[index][0][2] in near:
                         continue
                     if row[-1][1] + 1.2 < x0:
                         row.append([x0, x1, net])
@@ -253,7 +258,7 @@ class Channel:
         seg[0], seg[1] = min(seg[0], x - 0.3), max(seg[1], x + 0.3)
 
 
-def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, prefer=None):
+def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, prefer=None, lanes=()):
     """Joins a net's tracks in several channels with one met2 vertical, optionally down to a
     given y (a drop to the cell's edge) and to met3 points (x fixed)."""
     holders = [c for c in channels if net in c.tracks]
@@ -274,7 +279,11 @@ def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, 
             centre = prefer
         centre = min(max(centre, left), right)
         at = None
-        for step in range(400):
+        for x in sorted(lanes, key=lambda lane: abs(lane - centre)):
+            if left <= x <= right and sheet.free(snap(x), y0, y1):
+                at = snap(x)
+                break
+        for step in range(400 if at is None else 0):
             for x in (centre + step * 0.05, centre - step * 0.05):
                 if left <= x <= right and sheet.free(snap(x), y0, y1):
                     at = snap(x)
@@ -410,21 +419,46 @@ def with_taps(strips, kind, net, every=4, space=0.0):
 def delay_cell(layout):
     sheet = Sheet(layout, "delay_cell")
 
-    # SWITCH ROW, INVERTER AT ITS LEFT END
-    order = [group for _, stack in BANK for group, _ in stack]
-    switches = [switch(group) for group in order]
-    r3 = [tap("n", "vr"), fet("p", 6.7, "vr", "in", "out", "in", "vr"), tap("n", "vr"), gap(0.7),
-          tap("p", "vss"), fet("n", 1.7, "vss", "in", "out", "in", "vss")]
-    r3 += with_taps(switches, "p", "vss", every=5)
+    # SWITCH ROW, EACH SWITCH UNDER ITS GROUP, INVERTER AT THE RIGHT END
+    scratch = Sheet(db.Layout(), "scratch")
+    slots, _, array_right, _ = mim_blocks(scratch, 0.6, 0, BANK)
+    groups = [group for _, stack in BANK for group, _ in stack]
+    tail = [tap("p", "vss"), fet("n", 1.7, "vss", "in", "out", "in", "vss"), tap("p", "vss"), gap(0.7),
+            tap("n", "vr"), fet("p", 6.7, "vr", "in", "out", "in", "vr"), tap("n", "vr")]
+    length = lambda elements: sum(element_length(e) + (0.27 if e[0] != "gap" else 0) for e in elements)
+    r3, x = [tap("p", "vss")], 0.68
+    for k, group in enumerate(groups):
+        element = switch(group)
+        rest = length([switch(g) for g in groups[k:]]) + 0.68 * ((len(groups) - 1) // 5 - k // 5) + length(tail)
+        target = min(slots[group][0] - element_length(element) / 2, array_right - rest)
+        if target > x + 0.05:
+            r3.append(gap(target - x))
+            x = target
+        r3.append(element)
+        x += element_length(element) + 0.27
+        if k % 5 == 4:
+            r3.append(tap("p", "vss"))
+            x += 0.68
+    r3 += tail
     row3 = Row(sheet, 0, 0, r3, flip=True)
 
     r1 = with_taps(decode_strips("n"), "p", "vss", space=0.6)
     r2 = with_taps(decode_strips("p"), "n", "vdd", space=0.6)
-    width = max(row3.x1, probe_row(r1).x1, 36.0)
+    width = max(row3.x1, probe_row(r1).x1, array_right + 0.6)
     span = (-0.3, width + 0.3)
 
-    c5 = Channel(sheet, row3.gate_terms, row3.gate_edge, -1, span, fixed=["c0", "c1", "c2", "c3", "c5"], own_rows=True)
-    c6 = Channel(sheet, row3.sd_terms, row3.sd_edge, 1, span, fixed=["vss", "vr"], own_rows=True)
+    # verticals that cross the bank run between its blocks, not under the plates
+    lanes = [0.0, -0.5]
+    x = 0.6
+    for columns, _ in BANK[:-1]:
+        x += (columns - 1) * UNIT + 1 + GROUP_GAP
+        lanes += [x - GROUP_GAP / 2 - 0.25, x - GROUP_GAP / 2 + 0.25]
+    lanes += [array_right + 0.6, array_right + 1.1]
+
+    c5 = Channel(sheet, row3.gate_terms, row3.gate_edge, -1, span, fixed=["c0", "c1", "c2", "c3", "c5"], own_rows=True,
+                 near=["in"])
+    c6 = Channel(sheet, row3.sd_terms, row3.sd_edge, 1, span, fixed=["vss", "vr"], near=["out"],
+                 reach={"bank_" + g: [point[0]] for g, point in slots.items()})
 
     # MIM BANK
     bar = c6.far + 0.8
@@ -460,11 +494,12 @@ def delay_cell(layout):
     # PORT DROPS AND LOCAL NETS
     drops["in"] = link(sheet, "in", channels, down_to=bottom)
     for net in ["vr", "vss", "vdd"] + CODE:
-        drops[net] = link(sheet, net, channels, down_to=bottom, prefer=probe1.x1 + 1.0)
+        drops[net] = link(sheet, net, channels, down_to=bottom, lanes=lanes)
     local = sorted({n for c in channels for n in c.tracks} - set(drops) - {"bank_" + g for g in contacts})
     for net in local:
         if sum(net in c.tracks for c in channels) > 1:
-            link(sheet, net, channels)
+            crossing = net in c5.tracks or net in c6.tracks
+            link(sheet, net, channels, lanes=lanes if crossing else ())
     for c in channels:
         c.draw()
     return sheet, drops, bottom, width
@@ -524,7 +559,7 @@ def ring(layout):
     bus_bottom = y + 0.9 - 0.5
 
     # DUMMIES AND DELAY CELLS IN ONE ROW
-    left_row, left_channels, _ = dummy_row(sheet, 0, lift, "n")
+    left_row, left_channels, _ = dummy_row(sheet, 0, lift, "p")
     x0 = left_row.x1 + 1.5 - box.left
     phase_span = [1e9, -1e9]
     for k, name in enumerate(PHASES):
@@ -542,8 +577,8 @@ def ring(layout):
             sheet.vertical(ax, low, lift + bottom)
             sheet.via2(ax, bus_y[target] if target != "vss" else shield_y[0])
     x_right = x0 + box.left + 3 * pitch + 0.5
-    right_row, right_channels, _ = dummy_row(sheet, x_right, lift, "p")
-    for channels, net in ((left_channels, "vss"), (right_channels, "vdd")):
+    right_row, right_channels, _ = dummy_row(sheet, x_right, lift, "n")
+    for channels, net in ((left_channels, "vdd"), (right_channels, "vss")):
         target = shield_y[0] if net == "vss" else bus_y[net]
         x = link(sheet, net, channels, down_to=target)
         sheet.via2(x, target)
@@ -553,7 +588,7 @@ def ring(layout):
 
     # HEAD SWITCH, HOLDS AND PRECHARGE DELAY, BELOW THE BUS
     elements = ring_devices()
-    xd = x0 + box.left + 2.0
+    xd = phase_span[0] - 1.0
     probe = Row(Sheet(db.Layout(), "scratch"), xd, 0, elements)
     above_height = drawn_height(probe.gate_terms)
     base = bus_bottom - 0.5 - above_height - abs(probe.gate_edge)
