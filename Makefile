@@ -3,7 +3,7 @@ PYTHON ?= python3
 TYPICAL := tt_27C_1v80
 SIM := build/signoff/ludpulse.sim
 
-.PHONY: all test pytest typical block pending layout clean
+.PHONY: all test pytest typical block pending layout pictures clean
 
 all:
 	signoff validate $(CONFIG)
@@ -37,6 +37,10 @@ PYTHON_EXE ?= /opt/eda/bin/python
 
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
+
+pictures: layout
+	$(PYTHON) layout/picture.py build/gds/ring.gds doc/ring.png
+	$(PYTHON) layout/picture.py build/gds/counter_stage.gds doc/counter_stage.png
 
 clean:
 	rm -rf build

@@ -65,19 +65,24 @@ let runs = 0
 * PROBES
 * Two codes give the delay per unit, from which each search starts.
 let probes = vector(2)
-let probes[0] = 16
-let probes[1] = 48
+let probes[0] = 0
+let probes[1] = 32
 let i = 0
 while i lt 2
   let c = probes[i]
   set cs = "$&c"
   alterparam code = $cs
   reset
-  tran 2p 10n
+  tran 5p 12n
   let vh = v(half)[0]
-  meas tran tr3 when v(pa)=$&vh rise=3
-  meas tran tr6 when v(pa)=$&vh rise=6
-  let f = 3/((tr6 - tr3)/3)*1e-9
+  let tr2 = 0
+  let tr4 = 0
+  meas tran tr2 when v(pa)=$&vh rise=2
+  meas tran tr4 when v(pa)=$&vh rise=4
+  let f = 0.001
+  if tr4 gt tr2
+    let f = 3/((tr4 - tr2)/2)*1e-9
+  end
   set fs = "$&f"
   set tp = $curplot
   setplot $table
@@ -87,9 +92,9 @@ while i lt 2
   echo "code $cs carrier $fs GHz"
   let i = i + 1
 end
-let d16 = 1/(2*ftab[16])
-let d48 = 1/(2*ftab[48])
-let slope = (d48 - d16)/(utab[48] - utab[16])
+let d0 = 1/(2*ftab[0])
+let d32 = 1/(2*ftab[32])
+let slope = (d32 - d0)/(utab[32] - utab[0])
 
 * SEARCH AT EACH CENTRE
 * Steps one code at a time from the predicted code until the carrier crosses the target,
@@ -97,7 +102,7 @@ let slope = (d48 - d16)/(utab[48] - utab[16])
 let j = 0
 while j lt 3
   let ft = targets[j]
-  let ustar = utab[16] + (1/(2*ft) - d16)/slope
+  let ustar = (1/(2*ft) - d0)/slope
   let c = 0
   let k = 0
   while k lt 64
@@ -112,15 +117,20 @@ while j lt 3
   while searching gt 0
     if ftab[c] eq 0
       set cs = "$&c"
-      let tstop = 1.6e-9 + 7*3/ft*1.25e-9
+      let tstop = 2e-9 + 6*3/ft*1e-9
       set ts = "$&tstop"
       alterparam code = $cs
       reset
-      tran 2p $ts
+      tran 5p $ts
       let vh = v(half)[0]
-      meas tran tr3 when v(pa)=$&vh rise=3
-      meas tran tr6 when v(pa)=$&vh rise=6
-      let f = 3/((tr6 - tr3)/3)*1e-9
+      let tr2 = 0
+      let tr4 = 0
+      meas tran tr2 when v(pa)=$&vh rise=2
+      meas tran tr4 when v(pa)=$&vh rise=4
+      let f = 0.001
+      if tr4 gt tr2
+        let f = 3/((tr4 - tr2)/2)*1e-9
+      end
       set fs = "$&f"
       set tp = $curplot
       setplot $table
