@@ -492,7 +492,8 @@ def delay_cell(layout):
     sheet.box("m4", min(first_column, drops["out"]) - 0.3, bar - 0.3, max(last_column, drops["out"]) + 0.3, bar + 0.3)
 
     # PORT DROPS AND LOCAL NETS
-    drops["in"] = link(sheet, "in", channels, down_to=bottom)
+    # in and out switch in opposite directions, so their drops are kept apart
+    drops["in"] = link(sheet, "in", channels, down_to=bottom, prefer=drops["out"] - 3.0)
     for net in ["vr", "vss", "vdd"] + CODE:
         drops[net] = link(sheet, net, channels, down_to=bottom, lanes=lanes)
     local = sorted({n for c in channels for n in c.tracks} - set(drops) - {"bank_" + g for g in contacts})
