@@ -1,5 +1,3 @@
-"""Draws the ring and the counter stage on SKY130 with klayout.db shapes."""
-
 import sys
 from pathlib import Path
 

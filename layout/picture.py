@@ -1,5 +1,3 @@
-"""Plots a drawn cell from its GDS: diffusion, poly, metals and MIM, flattened."""
-
 import sys
 
 import klayout.db as db
