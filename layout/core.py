@@ -443,15 +443,12 @@ def delay_cell(layout):
     r1 = with_taps(decode_strips("n"), "p", "vss", space=0.6)
     r2 = with_taps(decode_strips("p"), "n", "vdd", space=0.6)
     width = max(row3.x1, probe_row(r1).x1, array_right + 0.6)
-    span = (-0.3, width + 0.3)
+    span = (-5.5, width + 5.5)
 
-    # verticals that cross the bank run between its blocks, not under the plates
-    lanes = [0.0, -0.5]
-    x = 0.6
-    for columns, _ in BANK[:-1]:
-        x += (columns - 1) * UNIT + 1 + GROUP_GAP
-        lanes += [x - GROUP_GAP / 2 - 0.25, x - GROUP_GAP / 2 + 0.25]
-    lanes += [array_right + 0.6, array_right + 1.1]
+    # Verticals that cross the bank run in margins beside it, because the bottom plates' own
+    # capacitance to other nets is left in series with every off switch.
+    lanes = [-0.6 - 0.5 * k for k in range(10)] + [width + 0.6 + 0.5 * k for k in range(10)]
+    outputs = [out for out, _, _, _ in DECODE]
 
     c5 = Channel(sheet, row3.gate_terms, row3.gate_edge, -1, span, fixed=["c0", "c1", "c2", "c3", "c5"], own_rows=True,
                  near=["in"])
@@ -466,17 +463,17 @@ def delay_cell(layout):
 
     # DECODE ROWS ABOVE THE BANK
     probe1 = probe_row(r1)
-    c1_height = drawn_height(probe1.sd_terms, fixed=["vss"])
+    c1_height = drawn_height(probe1.sd_terms, fixed=["vss"], extra=outputs)
     base1 = array_top + 0.8 + c1_height + 0.35
     row1 = Row(sheet, 0, base1, r1)
-    c1 = Channel(sheet, row1.sd_terms, row1.sd_edge, -1, span, fixed=["vss"])
-    c2 = Channel(sheet, row1.gate_terms, row1.gate_edge, 1, span, fixed=CODE)
+    c1 = Channel(sheet, row1.sd_terms, row1.sd_edge, -1, span, fixed=["vss"], extra=outputs)
+    c2 = Channel(sheet, row1.gate_terms, row1.gate_edge, 1, span, fixed=CODE, extra=["seg3"])
     probe2 = probe_row(r2, flip=True)
-    c3_height = drawn_height(probe2.gate_terms, fixed=CODE)
+    c3_height = drawn_height(probe2.gate_terms, fixed=CODE, extra=["seg3"])
     base2 = c2.far + 0.3 + c3_height + abs(probe2.gate_edge)
     row2 = Row(sheet, 0, base2, r2, flip=True)
-    c3 = Channel(sheet, row2.gate_terms, row2.gate_edge, -1, span, fixed=CODE)
-    c4 = Channel(sheet, row2.sd_terms, row2.sd_edge, 1, span, fixed=["vdd"])
+    c3 = Channel(sheet, row2.gate_terms, row2.gate_edge, -1, span, fixed=CODE, extra=["seg3"])
+    c4 = Channel(sheet, row2.sd_terms, row2.sd_edge, 1, span, fixed=["vdd"], extra=outputs)
     channels = [c5, c6, c1, c2, c3, c4]
 
     # BANK AND TOP PLATE
