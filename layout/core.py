@@ -102,7 +102,7 @@ class Row:
         self.sd_edge = self.y(-0.35)
         self.gate_edge = self.y(tallest + 1.2)
         x = x0
-        runs = []  # well runs: (kind, body net, x0, x1, tallest)
+        runs = []  # (kind, tap net, x0, x1, width, element type)
         for element in elements:
             length = element_length(element)
             what, kind, width, terminals = element
@@ -122,7 +122,7 @@ class Row:
     def box(self, layer, x0, y0, x1, y1):
         self.sheet.box(layer, x0, self.y(y0), x1, self.y(y1))
 
-    def sd_column(self, cx, width, net, diff_layer="diff"):
+    def sd_column(self, cx, width, net):
         count = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
         first = width / 2 - (count - 1) * 0.34 / 2
         for k in range(count):
@@ -333,7 +333,7 @@ def mim_blocks(sheet, x0, y0, blocks):
 
 
 def top_plate(sheet, tops, y_bar):
-    # One plate over the whole array: its edge, not its area, couples to the substrate.
+    # one met4 plate over the whole array joins the units' top plates
     xs, ys = [tx for tx, _ in tops], [ty for _, ty in tops]
     sheet.box("m4", min(xs) - 0.5, min(y_bar, min(ys)) - 0.5, max(xs) + 0.5, max(y_bar, max(ys)) + 0.5)
     return min(xs), max(xs)
