@@ -1,7 +1,5 @@
 * LEVELS ABOVE THE LEAF CELLS
-.include spice/ring.sp
 .include spice/sum_block.sp
-.include spice/counter_stage.sp
 .include spice/counter.sp
 .include spice/envelope.sp
 .include spice/ludpulse_tx.sp
