@@ -1,12 +1,5 @@
 ring tuning at the three centres, ring loaded by the combiner and the clock buffers
 .option klu
-.param code=0
-.param b0={code-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)}
-.param b5={floor(code/32)-2*floor(code/64)}
 
 .include spice/combiner.sp
 .include spice/clock_buffer.sp
@@ -20,12 +13,12 @@ vrun run_in 0 pwl(0 0 1n 0 1.1n {vdd})
 vrun_b run_b_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xbuf_run run_in 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xbuf_run_b run_b_in 0 0 vdd vdd run_b sky130_fd_sc_hd__buf_2
-vc0 code_in0 0 {vdd*b0}
-vc1 code_in1 0 {vdd*b1}
-vc2 code_in2 0 {vdd*b2}
-vc3 code_in3 0 {vdd*b3}
-vc4 code_in4 0 {vdd*b4}
-vc5 code_in5 0 {vdd*b5}
+vc0 code_in0 0 0
+vc1 code_in1 0 0
+vc2 code_in2 0 0
+vc3 code_in3 0 0
+vc4 code_in4 0 0
+vc5 code_in5 0 0
 xbuf_c0 code_in0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
 xbuf_c1 code_in1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
 xbuf_c2 code_in2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
@@ -36,7 +29,7 @@ xbuf_c5 code_in5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
 xdut run run_b c0 c1 c2 c3 c4 c5 pa pb pc vdd 0 ring
 
 * NEXT STAGES
-xcombiner pa pb pc lo lo_b vdd 0 combiner
+xcombiner pa pb pc lo_b vdd 0 combiner
 xclock pa ck ck_b vdd 0 clock_buffer
 xdummy_b pb dummy_b_ck dummy_b_ck_b vdd 0 clock_buffer
 xdummy_c pc dummy_c_ck dummy_c_ck_b vdd 0 clock_buffer
@@ -61,40 +54,87 @@ let targets[2] = 3.5
 let chosen = vector(3)*0
 let errors = vector(3)*0
 let runs = 0
+let supply = 0
 
-* PROBES
-* Two codes give the delay per unit, from which each search starts.
-let probes = vector(2)
-let probes[0] = 0
-let probes[1] = 32
-let i = 0
-while i lt 2
-  let c = probes[i]
-  set cs = "$&c"
-  alterparam code = $cs
-  reset
-  tran 5p 12n
-  let vh = v(half)[0]
-  let tr2 = 0
-  let tr4 = 0
-  meas tran tr2 when v(pa)=$&vh rise=2
-  meas tran tr4 when v(pa)=$&vh rise=4
-  let f = 0.001
-  if tr4 gt tr2
-    let f = 3/((tr4 - tr2)/2)*1e-9
-  end
-  set fs = "$&f"
-  set tp = $curplot
-  setplot $table
-  destroy $tp
-  let ftab[c] = $fs
-  let runs = runs + 1
-  echo "code $cs carrier $fs GHz"
-  let i = i + 1
+* CODE 0
+* Every run moves the code pins with alter and measures two ring periods after the first
+* rising edge of pa, in a transient of about four and a half expected ring periods.
+let c = 0
+let tstop = 6e-9
+let level = supply
+let v = level*(floor(c/1) - 2*floor(c/2))
+alter vc0 dc = $&v
+let v = level*(floor(c/2) - 2*floor(c/4))
+alter vc1 dc = $&v
+let v = level*(floor(c/4) - 2*floor(c/8))
+alter vc2 dc = $&v
+let v = level*(floor(c/8) - 2*floor(c/16))
+alter vc3 dc = $&v
+let v = level*(floor(c/16) - 2*floor(c/32))
+alter vc4 dc = $&v
+let v = level*(floor(c/32) - 2*floor(c/64))
+alter vc5 dc = $&v
+set ts = "$&tstop"
+tran 5p $ts
+let vh = v(half)[0]
+let tr2 = 0
+let tr4 = 0
+meas tran tr2 when v(pa)=$&vh rise=2
+meas tran tr4 when v(pa)=$&vh rise=4
+let f = 0.001
+if tr4 gt tr2
+  let f = 3/((tr4 - tr2)/2)*1e-9
 end
+set fs = "$&f"
+set vs = "$&vh"
+set tp = $curplot
+setplot $table
+destroy $tp
+let ftab[c] = $fs
+let supply = 2*$vs
+let runs = runs + 1
+echo "code $&c carrier $fs GHz"
+
+* CODE 63
+* The bank at code 63 is at most about three times the code 0 delay.
+let c = 63
+let tstop = 1.5e-9 + 4.5*3.2*3/ftab[0]*1e-9
+let level = supply
+let v = level*(floor(c/1) - 2*floor(c/2))
+alter vc0 dc = $&v
+let v = level*(floor(c/2) - 2*floor(c/4))
+alter vc1 dc = $&v
+let v = level*(floor(c/4) - 2*floor(c/8))
+alter vc2 dc = $&v
+let v = level*(floor(c/8) - 2*floor(c/16))
+alter vc3 dc = $&v
+let v = level*(floor(c/16) - 2*floor(c/32))
+alter vc4 dc = $&v
+let v = level*(floor(c/32) - 2*floor(c/64))
+alter vc5 dc = $&v
+set ts = "$&tstop"
+tran 5p $ts
+let vh = v(half)[0]
+let tr2 = 0
+let tr4 = 0
+meas tran tr2 when v(pa)=$&vh rise=2
+meas tran tr4 when v(pa)=$&vh rise=4
+let f = 0.001
+if tr4 gt tr2
+  let f = 3/((tr4 - tr2)/2)*1e-9
+end
+set fs = "$&f"
+set vs = "$&vh"
+set tp = $curplot
+setplot $table
+destroy $tp
+let ftab[c] = $fs
+let supply = 2*$vs
+let runs = runs + 1
+echo "code $&c carrier $fs GHz"
 let d0 = 1/(2*ftab[0])
-let d32 = 1/(2*ftab[32])
-let slope = (d32 - d0)/(utab[32] - utab[0])
+let d63 = 1/(2*ftab[63])
+let slope = (d63 - d0)/utab[63]
 
 * SEARCH AT EACH CENTRE
 * Steps one code at a time from the predicted code until the carrier crosses the target,
@@ -116,11 +156,21 @@ while j lt 3
   let searching = 1
   while searching gt 0
     if ftab[c] eq 0
-      set cs = "$&c"
-      let tstop = 2e-9 + 6*3/ft*1e-9
+      let tstop = 1.5e-9 + 4.5*1.1*3/ft*1e-9
+      let level = supply
+      let v = level*(floor(c/1) - 2*floor(c/2))
+      alter vc0 dc = $&v
+      let v = level*(floor(c/2) - 2*floor(c/4))
+      alter vc1 dc = $&v
+      let v = level*(floor(c/4) - 2*floor(c/8))
+      alter vc2 dc = $&v
+      let v = level*(floor(c/8) - 2*floor(c/16))
+      alter vc3 dc = $&v
+      let v = level*(floor(c/16) - 2*floor(c/32))
+      alter vc4 dc = $&v
+      let v = level*(floor(c/32) - 2*floor(c/64))
+      alter vc5 dc = $&v
       set ts = "$&tstop"
-      alterparam code = $cs
-      reset
       tran 5p $ts
       let vh = v(half)[0]
       let tr2 = 0
@@ -132,12 +182,14 @@ while j lt 3
         let f = 3/((tr4 - tr2)/2)*1e-9
       end
       set fs = "$&f"
+      set vs = "$&vh"
       set tp = $curplot
       setplot $table
       destroy $tp
       let ftab[c] = $fs
+      let supply = 2*$vs
       let runs = runs + 1
-      echo "code $cs carrier $fs GHz"
+      echo "code $&c carrier $fs GHz"
     end
     let direction = 1
     if ftab[c] lt ft
@@ -180,12 +232,20 @@ let code_3g5 = chosen[2]
 let error_4g5 = errors[0]
 let error_4g0 = errors[1]
 let error_3g5 = errors[2]
+let carrier_code0 = ftab[0]
+let carrier_code63 = ftab[63]
+let d_code0 = d0*1e3
+let d_code63 = d63*1e3
 echo "code_4g5 = $&code_4g5"
 echo "error_4g5_pct = $&error_4g5"
 echo "code_4g0 = $&code_4g0"
 echo "error_4g0_pct = $&error_4g0"
 echo "code_3g5 = $&code_3g5"
 echo "error_3g5_pct = $&error_3g5"
+echo "carrier_code0_ghz = $&carrier_code0"
+echo "d_code0_ps = $&d_code0"
+echo "carrier_code63_ghz = $&carrier_code63"
+echo "d_code63_ps = $&d_code63"
 echo "simulations = $&runs"
 echo "centre_error_pct = $&worst"
 .endc

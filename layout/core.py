@@ -333,7 +333,8 @@ def mim_blocks(sheet, x0, y0, blocks):
 
 
 def top_plate(sheet, tops, y_bar):
-    # one met4 plate over the whole array joins the units' top plates
+    # One met4 plate over the whole array joins the units' top plates. Its overlap with the
+    # bottom plates adds to a group's capacitance when its switch is on.
     xs, ys = [tx for tx, _ in tops], [ty for _, ty in tops]
     sheet.box("m4", min(xs) - 0.5, min(y_bar, min(ys)) - 0.5, max(xs) + 0.5, max(y_bar, max(ys)) + 0.5)
     return min(xs), max(xs)
@@ -360,11 +361,11 @@ DECODE += [(f"upper{k}", f"c{k}", "c5", "nand") for k in range(4)]
 
 # switch: bank net, gate, width, fingers
 SWITCH = {
-    "all0": ("c0", 0.45, 1), "upper0": ("upper0", 0.45, 1), "top0": ("top0", 0.9, 1),
-    "all1": ("c1", 0.9, 1), "upper1": ("upper1", 0.9, 1), "top1": ("top1", 1.8, 2),
-    "all2": ("c2", 1.8, 2), "upper2": ("upper2", 1.8, 2), "top2": ("top2", 3.6, 2),
-    "all3": ("c3", 3.6, 2), "upper3": ("upper3", 3.6, 2), "top3": ("top3", 7.2, 4),
-    "base13": ("seg13", 7.2, 4), "base23": ("c5", 7.2, 4), "base3": ("seg3", 14.4, 6),
+    "all0": ("c0", 0.42, 1), "upper0": ("upper0", 0.42, 1), "top0": ("top0", 0.45, 1),
+    "all1": ("c1", 0.45, 1), "upper1": ("upper1", 0.45, 1), "top1": ("top1", 0.9, 1),
+    "all2": ("c2", 0.9, 1), "upper2": ("upper2", 0.9, 1), "top2": ("top2", 1.8, 2),
+    "all3": ("c3", 1.8, 2), "upper3": ("upper3", 1.8, 2), "top3": ("top3", 3.6, 2),
+    "base13": ("seg13", 3.6, 2), "base23": ("c5", 3.6, 2), "base3": ("seg3", 7.2, 4),
 }
 
 # MIM blocks, left to right: (columns, [(group, rows), ...] from the bottom)
@@ -372,6 +373,10 @@ BANK = [(4, [("base3", 8)]), (2, [("base13", 8)]), (2, [("base23", 8)]), (2, [("
         (1, [("top2", 8)]), (1, [("all3", 8)]), (1, [("upper3", 8)]),
         (1, [("top1", 4), ("all2", 4)]), (1, [("upper2", 4), ("top0", 2), ("all1", 2)]),
         (1, [("upper1", 2), ("all0", 1), ("upper0", 1)])]
+
+
+INVERTER_N = ["vss", "in", "out", "in", "vss"]
+INVERTER_P = ["vr", "in", "out", "in", "vr"]
 
 
 def switch(group):
@@ -421,8 +426,8 @@ def delay_cell(layout):
     scratch = Sheet(db.Layout(), "scratch")
     slots, _, array_right, _ = mim_blocks(scratch, 0.6, 0, BANK)
     groups = [group for _, stack in BANK for group, _ in stack]
-    tail = [tap("p", "vss"), fet("n", 1.7, "vss", "in", "out", "in", "vss"), tap("p", "vss"), gap(0.7),
-            tap("n", "vr"), fet("p", 6.7, "vr", "in", "out", "in", "vr"), tap("n", "vr")]
+    tail = [tap("p", "vss"), fet("n", 2.45, *INVERTER_N), tap("p", "vss"), gap(0.7),
+            tap("n", "vr"), fet("p", 9.65, *INVERTER_P), tap("n", "vr")]
     length = lambda elements: sum(element_length(e) + (0.27 if e[0] != "gap" else 0) for e in elements)
     r3, x = [tap("p", "vss")], 0.68
     for k, group in enumerate(groups):
@@ -505,14 +510,16 @@ def delay_cell(layout):
 
 PHASES = {"xa": ("pc", "pa"), "xb": ("pa", "pb"), "xc": ("pb", "pc")}  # in, out
 BUS = CODE + ["vdd", "vr"]
+PHASE_PITCH = 2.5
+PHASE_CLEAR = 3.0
 
 
 def dummy_row(sheet, x, base, kind):
     # Shorted copies of the devices at the other end of a delay cell's switch row.
     if kind == "n":
-        net, elements = "vss", [tap("p", "vss"), fet("n", 2.4, *["vss"] * 13)]
+        net, elements = "vss", [tap("p", "vss"), fet("n", 1.8, *["vss"] * 9)]
     else:
-        net, elements = "vdd", [tap("n", "vdd"), fet("p", 6.7, *["vdd"] * 5), tap("n", "vdd")]
+        net, elements = "vdd", [tap("n", "vdd"), fet("p", 9.65, *["vdd"] * 5), tap("n", "vdd")]
     row = Row(sheet, x, base, elements, flip=True)
     span = (x - 0.3, row.x1 + 0.3)
     up = Channel(sheet, row.sd_terms, row.sd_edge, 1, span, fixed=[net])
@@ -539,20 +546,21 @@ def ring(layout):
     pitch = box.width() + 1.0
     lift = -bottom + 0.3
 
-    # BUS, PHASES NEXT TO THE CELLS, EACH BETWEEN TWO VSS SHIELDS
-    bus_y, shield_y, y = {}, [], -0.8
-    for net in ["vss", "pa", "vss", "pb", "vss", "pc", "vss"]:
-        if net == "vss":
-            shield_y.append(y)
-        else:
-            bus_y[net] = y
-        y -= 1.9
-    y += 1.9 - 1.2
+    # BUS, PHASES NEXT TO THE CELLS
+    # The phases keep wide and equal spacing to each other and to the vss and bus tracks, because
+    # a shield beside each phase doubled its wire load.
+    bus_y, shield_y = {}, [-0.8]
+    y = -0.8 - PHASE_CLEAR
+    for net in ["pa", "pb", "pc"]:
+        bus_y[net] = y
+        y -= PHASE_PITCH
+    y += PHASE_PITCH - PHASE_CLEAR
     for net in BUS:
         bus_y[net] = y
         y -= 0.9
+    shield_y.append(y)
     phase_floor = bus_y["pc"] - 0.3
-    bus_bottom = y + 0.9 - 0.5
+    bus_bottom = y - 0.5
 
     # DUMMIES AND DELAY CELLS IN ONE ROW
     left_row, left_channels, _ = dummy_row(sheet, 0, lift, "p")

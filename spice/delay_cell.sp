@@ -1,8 +1,8 @@
 .subckt delay_cell in out vr vdd vss c0 c1 c2 c3 c4 c5
 
 * INVERTER
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96  $ code 0 delay and code step within budget at both ss corners
-xmp out in vr vr sky130_fd_pr__pfet_01v8 w=13.4 l=0.15 nf=2 ad=1.943 as=3.886 pd=13.98 ps=27.96  $ rise and fall balanced between the two ss corners
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=4.9 l=0.15 nf=2 ad=0.7105 as=1.421 pd=5.48 ps=10.96  $ code 0 delay within budget at both ss corners with the extracted wiring and bank residual
+xmp out in vr vr sky130_fd_pr__pfet_01v8 w=19.3 l=0.15 nf=2 ad=2.7985 as=5.597 pd=19.88 ps=39.76  $ rise and fall balanced between the two ss corners
 
 * SEGMENT DECODE
 xseg13_pa seg13_mid c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size, static decode
@@ -81,62 +81,62 @@ xtop3_inv_n top3 top3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * BIT 0, EVERY SEGMENT
 xcap_all0 out bank_all0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ 1 unit
-xsw_all0 bank_all0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ 0.45 um a unit keeps the off residual small
+xsw_all0 bank_all0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
 
 * BIT 0, SEGMENTS 2 AND 3
 xcap_upper0 out bank_upper0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ 1 unit
-xsw_upper0 bank_upper0 upper0 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ 0.45 um a unit keeps the off residual small
+xsw_upper0 bank_upper0 upper0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
 
 * BIT 0, SEGMENT 3
 xcap_top0 out bank_top0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2  $ 2 units
-xsw_top0 bank_top0 top0 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 0.45 um a unit keeps the off residual small
+xsw_top0 bank_top0 top0 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 1, EVERY SEGMENT
 xcap_all1 out bank_all1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2  $ 2 units
-xsw_all1 bank_all1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 0.45 um a unit keeps the off residual small
+xsw_all1 bank_all1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 1, SEGMENTS 2 AND 3
 xcap_upper1 out bank_upper1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2  $ 2 units
-xsw_upper1 bank_upper1 upper1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 0.45 um a unit keeps the off residual small
+xsw_upper1 bank_upper1 upper1 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 1, SEGMENT 3
 xcap_top1 out bank_top1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mf=4  $ 4 units
-xsw_top1 bank_top1 top1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76  $ 0.45 um a unit keeps the off residual small
+xsw_top1 bank_top1 top1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 2, EVERY SEGMENT
 xcap_all2 out bank_all2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mf=4  $ 4 units
-xsw_all2 bank_all2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76  $ 0.45 um a unit keeps the off residual small
+xsw_all2 bank_all2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 2, SEGMENTS 2 AND 3
 xcap_upper2 out bank_upper2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mf=4  $ 4 units
-xsw_upper2 bank_upper2 upper2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76  $ 0.45 um a unit keeps the off residual small
+xsw_upper2 bank_upper2 upper2 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 2, SEGMENT 3
 xcap_top2 out bank_top2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8  $ 8 units
-xsw_top2 bank_top2 top2 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36  $ 0.45 um a unit keeps the off residual small
+xsw_top2 bank_top2 top2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 3, EVERY SEGMENT
 xcap_all3 out bank_all3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8  $ 8 units
-xsw_all3 bank_all3 c3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36  $ 0.45 um a unit keeps the off residual small
+xsw_all3 bank_all3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 3, SEGMENTS 2 AND 3
 xcap_upper3 out bank_upper3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8  $ 8 units
-xsw_upper3 bank_upper3 upper3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36  $ 0.45 um a unit keeps the off residual small
+xsw_upper3 bank_upper3 upper3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BIT 3, SEGMENT 3
 xcap_top3 out bank_top3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mf=16  $ 16 units
-xsw_top3 bank_top3 top3 vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54  $ 0.45 um a unit keeps the off residual small
+xsw_top3 bank_top3 top3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BASE OF SEGMENTS 1 TO 3
 xcap_base13 out bank_base13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mf=16  $ 16 units
-xsw_base13 bank_base13 seg13 vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54  $ 0.45 um a unit keeps the off residual small
+xsw_base13 bank_base13 seg13 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BASE OF SEGMENTS 2 AND 3
 xcap_base23 out bank_base23 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mf=16  $ 16 units
-xsw_base23 bank_base23 c5 vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54  $ 0.45 um a unit keeps the off residual small
+xsw_base23 bank_base23 c5 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 * BASE OF SEGMENT 3
 xcap_base3 out bank_base3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mf=32  $ 32 units
-xsw_base3 bank_base3 seg3 vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=6 ad=2.088 as=2.784 pd=16.14 ps=21.52  $ 0.45 um a unit keeps the off residual small
+xsw_base3 bank_base3 seg3 vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54  $ 0.225 um a unit halves the junction left at code 0, on resistance still far under D
 
 .ends
