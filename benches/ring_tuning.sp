@@ -53,6 +53,7 @@ let targets[1] = 4.0
 let targets[2] = 3.5
 let chosen = vector(3)*0
 let errors = vector(3)*0
+let steps_pct = vector(3)*0
 let runs = 0
 let supply = 0
 
@@ -96,9 +97,9 @@ let runs = runs + 1
 echo "code $&c carrier $fs GHz"
 
 * CODE 63
-* The bank at code 63 is at most about three times the code 0 delay.
+* The delay at code 63 is up to about four times that at code 0 (slow corners, cap high).
 let c = 63
-let tstop = 1.5e-9 + 4.5*3.2*3/ftab[0]*1e-9
+let tstop = 1.5e-9 + 4.5*5*3/ftab[0]*1e-9
 let level = supply
 let v = level*(floor(c/1) - 2*floor(c/2))
 alter vc0 dc = $&v
@@ -199,6 +200,7 @@ while j lt 3
     if previous ge 0
       if (ftab[previous] - ft)*(ftab[c] - ft) le 0
         let searching = 0
+        let steps_pct[j] = abs(ftab[previous] - ftab[c])/ft*100
         if abs(ftab[previous] - ft) lt abs(ftab[c] - ft)
           let best = previous
         end
@@ -226,6 +228,13 @@ end
 if abs(errors[2]) gt abs(worst)
   let worst = errors[2]
 end
+let step = steps_pct[0]
+if steps_pct[1] gt step
+  let step = steps_pct[1]
+end
+if steps_pct[2] gt step
+  let step = steps_pct[2]
+end
 let code_4g5 = chosen[0]
 let code_4g0 = chosen[1]
 let code_3g5 = chosen[2]
@@ -246,6 +255,7 @@ echo "carrier_code0_ghz = $&carrier_code0"
 echo "d_code0_ps = $&d_code0"
 echo "carrier_code63_ghz = $&carrier_code63"
 echo "d_code63_ps = $&d_code63"
+echo "code_step_pct = $&step"
 echo "simulations = $&runs"
 echo "centre_error_pct = $&worst"
 .endc
