@@ -1,0 +1,82 @@
+# Ring tuning on the extracted ring
+
+The ring_tuning row asks that the nearest code puts the carrier (three times the ring frequency) within 3% of 3.5, 4.0 and 4.5 GHz at every corner, on the extracted ring loaded by the combiner and the three clock buffers. The range closes only if the cell delay at code 0 is short enough at the slow corners and the delay at code 63 long enough at the fast one:
+
+| Budget | Limit | Reason |
+|---|---|---|
+| D(0), ss_85C_1v62 and ss_m20C_1v62 | <= 106 ps | 4.5 GHz needs 111 ps |
+| D(63), ff_m20C_1v98 | >= 150 ps | 3.5 GHz needs 143 ps |
+| code step near the three centres | <= 4% | nearest code within 2% |
+
+The ratio D(63) at ff over D(0) at ss must therefore be at least 1.29, and 1.42 with the budgets' margins. A stronger inverter moves both delays down but lowers the ratio, because at code 0 its own load grows with it while at code 63 the bank dominates. Only loads that are present at code 0 and gone or small at code 63 raise the ratio: the phase wiring to fixed nets, the bottom plates' capacitance to fixed nets, and the switch junctions left in series with each off unit.
+
+All figures below are from the extracted ring (Magic, capacitance only) with benches/ring_tuning.sp through `signoff sim` or `signoff run`. Wiring is per phase net, totals and the part to fixed nets (supplies, code lines, `vr`).
+
+## Previous drawing
+
+The first drawing ran `pa`, `pb` and `pc` on met3 tracks, each between two vss shields over the whole span, with one met4 top plate over each bank.
+
+| Attempt | Change | tt | ss_85C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 |
+|---|---|---|---|---|---|
+| P1 | switches under their groups, one top plate over each bank | | | | |
+| P2 | in and out drops kept 3 um apart | | | | |
+| P3 | verticals moved out from under the plates | -0.69% (codes 3/9/18, 4.80 GHz at code 0) | -26.7% (codes 0/0/0, 3.30 GHz) | -27.6% (0/0/0, 3.26 GHz) | -0.42% (29/37/44, 6.73 GHz) |
+
+P3 moved the tt code 0 carrier from 4.39 to 4.80 GHz. The row still missed at both ss corners by about 27%. Each phase net carried about 73.7 fF of wiring (34 fF of it to fixed nets), and each cell's bottom plates about 31 fF to fixed nets, which stays in series with every off switch.
+
+## Attempts on this drawing
+
+### 1. Phases without shields
+
+The vss shields between the phases were removed. The three phase tracks now sit at an equal 2.5 um pitch, 3 um from the vss track above and the bus below. The met4 top plate was also cut into one strip a column.
+
+- `pa` went from 73.7 to 56.8 fF (fixed nets 28.7 to 22.4 fF). The bottom plates kept 30.4 fF a cell to fixed nets.
+- ss_85C_1v62: D(0) 149 ps (3.35 GHz at code 0), centre error -25.5%. ff_m20C_1v98: D(0) 72.8 ps, D(63) 208 ps, codes 33/39/47, +0.63%. tt and ss_m20C_1v62 were not run.
+- It missed because the shields were only a small part of the load to fixed nets. A 100 um met3 track has about 9 fF of fringe to the substrate without any neighbour.
+
+We then removed the extracted capacitances one group at a time from the netlist at ss_85C_1v62, code 0. Without the phases' capacitance to fixed nets D(0) went from 149 to 124 ps. Without the bottom plates' capacitance to fixed nets it went to 121 ps, and without both to 96 ps. Bottom plates drawn as one island a unit, joined by narrow straps, raised the plates' load to fixed nets from 30.4 to 31.5 fF, because Magic's fringe term (41 aF/um of edge) outweighs the area term (12 aF/um2). That change was dropped.
+
+### 2. Stronger inverter in four fingers
+
+The inverter went from 3.4/13.4 um to 5.0/19.6 um in four fingers.
+
+- ss_85C_1v62: D(0) 118.7 ps (4.21 GHz), codes 0/2/9, centre error -6.4%. D(63) 445 ps.
+- The same width scaled in the extracted netlist had given 110 ps. An operating point at ss_85C_1v62 showed the 1.25 um nfet fingers about 6% weaker per um than 2.55 um ones in the kit's models.
+
+### 3. Inverter in two wide fingers, top plate whole again
+
+The inverter became 5.2/20 um in two fingers. The met4 top plate went back to one sheet over each bank, because its overlap with the bottom plates adds to a group's capacitance when its switch is on (`pa` 72.7 fF in all, 24.7 fF to fixed nets).
+
+- ss_85C_1v62: D(0) 111.4 ps (4.49 GHz), codes 0/5/12, centre error -0.89%.
+- ff_m20C_1v98: D(0) 56.1 ps, D(63) 150.9 ps, codes 49/54/60, centre error +1.49%.
+- Both corners met the row but D(0) missed its 106 ps budget with no margin left at ss_m20C_1v62. The ratio D(63)/D(0) was 1.35.
+
+Scaling every bank switch in the extracted netlist (never below 0.42 um) gave:
+
+| Switch width | D(0), ss_85C_1v62 | D(63), ff_m20C_1v98 |
+|---|---|---|
+| 0.45 um a unit | 111.4 ps | 150.9 ps |
+| 0.30 um a unit | 104.9 ps | 150.2 ps |
+| 0.225 um a unit | 101.4 ps | 149.4 ps |
+| 0.16 um a unit | 98.7 ps | 148.0 ps |
+
+The junction of an off switch is the largest part of the code 0 load, while the on resistance barely shortens the delay at code 63 (by hand, a unit behind 0.225 um at ff has a time constant near 9 ps against a D of 150 ps). Halving the switches raises the ratio to 1.47.
+
+### 4. Narrower switches, inverter trimmed back
+
+Every switch is now 0.225 um a unit (the two single units stay at 0.42 um, the kit's minimum), and the inverter is 4.9/19.3 um in two fingers to give D(63) some margin at ff. This is the state signed off.
+
+| Corner | Codes 4.5/4.0/3.5 GHz | Errors | Code 0 carrier | D(0) | D(63) | Largest step | centre_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 25/34/40 | +0.75/-1.02/-1.57% | 6.93 GHz | 72.1 ps | 256 ps | 3.2% | -1.57 |
+| ss_85C_1v62 | 3/8/15 | +1.04/+0.93/-0.29% | 4.87 GHz | 102.8 ps | 438 ps | 3.0% | +1.04 |
+| ss_m20C_1v62 | 3/7/13 | -1.01/+0.63/+0.28% | 4.83 GHz | 103.6 ps | 454 ps | 2.7% | -1.01 |
+| ff_m20C_1v98 | 49/53/58 | +0.62/+0.08/+0.34% | 9.49 GHz | 52.7 ps | 156 ps | 3.7% | +0.62 |
+
+The largest step is the carrier difference between the two codes on either side of a centre. ring.wiring_fF (all nets of the ring) is 1918 fF against 1927 fF for the previous drawing. DRC, LVS, extraction and the planted switch-gate fault pass. The combiner in this run was the present one behind a wrapper with the new port list (`pa pb pc lo_b vdd vss`), and each phase sees the same single 0.9/2.7 um inverter in both.
+
+## What stays open
+
+- The phase wiring is 72.6 to 73.1 fF a phase in all and 21.7 to 24.7 fF to fixed nets, far above the 10 fF of the plan. The equal-length rule makes every phase span two cell pitches (about 100 um of met3), whose fringe alone is about 9 fF. The drops from each cell to the bus and from the holds up to it add about as much again. Getting near 10 fF needs a floorplan with shorter cells or phases that leave each cell at its own end.
+- `pb` has the other two phases as neighbours, while `pa` has the vss track and `pc` the first code line at 3 um. The totals agree within 0.7%, but the parts to fixed nets differ by 3 fF.
+- The code step at ff_m20C_1v98 near 4.5 GHz is 3.7%, close to the 4% budget.
