@@ -426,8 +426,8 @@ def delay_cell(layout):
     scratch = Sheet(db.Layout(), "scratch")
     slots, _, array_right, _ = mim_blocks(scratch, 0.6, 0, BANK)
     groups = [group for _, stack in BANK for group, _ in stack]
-    tail = [tap("p", "vss"), fet("n", 2.45, *INVERTER_N), tap("p", "vss"), gap(0.7),
-            tap("n", "vr"), fet("p", 9.65, *INVERTER_P), tap("n", "vr")]
+    tail = [tap("p", "vss"), fet("n", 2.6, *INVERTER_N), tap("p", "vss"), gap(0.7),
+            tap("n", "vr"), fet("p", 10.0, *INVERTER_P), tap("n", "vr")]
     length = lambda elements: sum(element_length(e) + (0.27 if e[0] != "gap" else 0) for e in elements)
     r3, x = [tap("p", "vss")], 0.68
     for k, group in enumerate(groups):
@@ -519,7 +519,7 @@ def dummy_row(sheet, x, base, kind):
     if kind == "n":
         net, elements = "vss", [tap("p", "vss"), fet("n", 1.8, *["vss"] * 9)]
     else:
-        net, elements = "vdd", [tap("n", "vdd"), fet("p", 9.65, *["vdd"] * 5), tap("n", "vdd")]
+        net, elements = "vdd", [tap("n", "vdd"), fet("p", 10.0, *["vdd"] * 5), tap("n", "vdd")]
     row = Row(sheet, x, base, elements, flip=True)
     span = (x - 0.3, row.x1 + 0.3)
     up = Channel(sheet, row.sd_terms, row.sd_edge, 1, span, fixed=[net])
@@ -528,7 +528,7 @@ def dummy_row(sheet, x, base, kind):
 
 
 def ring_devices():
-    hold = lambda gate, phase: fet("n", 1.9, "vss", gate, phase, gate, "vss", gate, phase, gate, "vss")
+    hold = lambda gate, phase: fet("n", 3.6, "vss", gate, phase, gate, "vss", gate, phase, gate, "vss")
     head = ["vdd"]
     for k in range(38):
         head += ["run_b", "vr" if k % 2 == 0 else "vdd"]

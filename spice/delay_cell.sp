@@ -1,8 +1,8 @@
 .subckt delay_cell in out vr vdd vss c0 c1 c2 c3 c4 c5
 
 * INVERTER
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=4.9 l=0.15 nf=2 ad=0.7105 as=1.421 pd=5.48 ps=10.96  $ code 0 delay within budget at both ss corners with the extracted wiring and bank residual
-xmp out in vr vr sky130_fd_pr__pfet_01v8 w=19.3 l=0.15 nf=2 ad=2.7985 as=5.597 pd=19.88 ps=39.76  $ rise and fall balanced between the two ss corners
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=0.754 as=1.508 pd=5.78 ps=11.56  $ code 0 delay within budget at both ss corners with the extracted wiring and bank residual
+xmp out in vr vr sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ rise and fall balanced between the two ss corners
 
 * SEGMENT DECODE
 xseg13_pa seg13_mid c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size, static decode

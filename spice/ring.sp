@@ -6,12 +6,12 @@ xb pa pb vr vdd vss c0 c1 c2 c3 c4 c5 delay_cell
 xc pb pc vr vdd vss c0 c1 c2 c3 c4 c5 delay_cell
 
 * HEAD SWITCH
-xhead vr run_b vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=38 ad=27.55 as=29.0 pd=201.0 ps=211.6  $ about 1% mean drop on vr at code 0
+xhead vr run_b vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=38 ad=27.55 as=29.0 pd=201.0 ps=211.6  $ under 2% mean drop on vr at code 0; wider slows the precharge on run_b and lengthens the first period
 
 * PHASE HOLDS
-xhold_a pa hold vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=4 ad=1.102 as=1.653 pd=8.76 ps=13.14  $ holds pa low against cell A until the precharge ends
-xhold_b pb run_b vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=4 ad=1.102 as=1.653 pd=8.76 ps=13.14  $ same as xhold_a for equal phase loads
-xhold_c pc run_b vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=4 ad=1.102 as=1.653 pd=8.76 ps=13.14  $ same as xhold_a for equal phase loads
+xhold_a pa hold vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ holds pa low against the larger cell A until the precharge ends
+xhold_b pb run_b vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ same as xhold_a for equal phase loads
+xhold_c pc run_b vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ same as xhold_a for equal phase loads
 
 * PRECHARGE DELAY
 xd1p hold_b run_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak pull-up into a MIM load sets the precharge delay
