@@ -64,7 +64,7 @@ The junction of an off switch is the largest part of the code 0 load, while the 
 
 ### 4. Narrower switches, inverter trimmed back
 
-Every switch is now 0.225 um a unit (the two single units stay at 0.42 um, the kit's minimum), and the inverter is 4.9/19.3 um in two fingers to give D(63) some margin at ff. This is the state signed off.
+Every switch became 0.225 um a unit (the two single units stay at 0.42 um, the kit's minimum), and the inverter 4.9/19.3 um in two fingers to give D(63) some margin at ff.
 
 | Corner | Codes 4.5/4.0/3.5 GHz | Errors | Code 0 carrier | D(0) | D(63) | Largest step | centre_error_pct |
 |---|---|---|---|---|---|---|---|
@@ -73,10 +73,48 @@ Every switch is now 0.225 um a unit (the two single units stay at 0.42 um, the k
 | ss_m20C_1v62 | 3/7/13 | -1.01/+0.63/+0.28% | 4.83 GHz | 103.6 ps | 454 ps | 2.7% | -1.01 |
 | ff_m20C_1v98 | 49/53/58 | +0.62/+0.08/+0.34% | 9.49 GHz | 52.7 ps | 156 ps | 3.7% | +0.62 |
 
-The largest step is the carrier difference between the two codes on either side of a centre. ring.wiring_fF (all nets of the ring) is 1918 fF against 1927 fF for the previous drawing. DRC, LVS, extraction and the planted switch-gate fault pass. The combiner in this run was the present one behind a wrapper with the new port list (`pa pb pc lo_b vdd vss`), and each phase sees the same single 0.9/2.7 um inverter in both.
+The row and every budget were met. The schematic ring_osc bench then showed that the larger inverter fought the `pa` hold during the precharge. At ff_m20C_1v98 `pa` rose to 0.83 V while held (0.43 V before), `pb` was 0.84 V at its release (0.99 V before), and the first ring period was 6.2% long (0.8% before).
+
+### 5. Holds and head switch
+
+These were run on the schematic with ring_osc at ff_m20C_1v98.
+
+| Change | `pa` while held | First period | vr drop | First edge after `run` |
+|---|---|---|---|---|
+| previous drawing (3.4/13.4 um inverter) | 0.43 V | +0.8% | 1.2% | 496 ps |
+| attempt 4 | 0.83 V | +6.2% | 1.7% | 479 ps |
+| holds 7.6 to 11.2 um | 0.52 V | +3.6% | 1.7% | 522 ps |
+| and head 190 to 274 um | 0.62 V | +5.2% | 1.1% | 633 ps |
+| holds 14.4 um, head 190 um | 0.38 V | +3.2% | 1.7% | 554 ps |
+
+A wider head lowered the drop on `vr` but loaded `run_b`, which slowed the precharge and lengthened the first period, so the head stayed at 190 um. Holds of 14.4 um keep `pa` lower than in the previous drawing. Their drains added about 2 fF to each phase, and D(0) rose to 106.3 ps at ss_85C_1v62 and 107.2 ps at ss_m20C_1v62 (row met, -0.37 to +0.88%).
+
+### 6. Inverter at 5.2/20 um
+
+The inverter went back to 5.2/20 um in two fingers to bring D(0) under its budget again with the wider holds. This is the state signed off.
+
+| Corner | Codes 4.5/4.0/3.5 GHz | Errors | Code 0 carrier | D(0) | D(63) | Largest step | centre_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 27/35/40 | -0.40/-0.62/+1.02% | 6.95 GHz | 72.0 ps | 247 ps | 2.1% | +1.02 |
+| ss_85C_1v62 | 4/9/16 | -1.37/-0.21/+0.16% | 4.87 GHz | 102.6 ps | 421 ps | 2.9% | -1.37 |
+| ss_m20C_1v62 | 3/8/14 | -0.63/-0.59/-0.27% | 4.83 GHz | 103.6 ps | 437 ps | 2.6% | -0.63 |
+| ff_m20C_1v98 | 50/54/60 | -0.36/+0.81/-0.74% | 9.52 GHz | 52.5 ps | 151 ps | 3.7% | +0.81 |
+
+The start-up figures of this state come from ring_osc on the schematic:
+
+| Corner | `pa` while held | `pb` at release | First period | vr drop | First edge after `run` | Duty at code 0 |
+|---|---|---|---|---|---|---|
+| ff_m20C_1v98, previous drawing | 0.43 V | 0.99 V | +0.8% | 1.2% | 496 ps | 52.0% |
+| ff_m20C_1v98 | 0.40 V | 0.99 V | +3.5% | 1.7% | 553 ps | 51.8% |
+| ss_m20C_1v62, previous drawing | 0.44 V | 1.02 V | +0.4% | 0.9% | 1061 ps | 46.9% |
+| ss_m20C_1v62 | 0.57 V | 1.02 V | +2.1% | 1.4% | 1157 ps | 46.5% |
+
+The largest step is the carrier difference between the two codes on either side of a centre. Each phase carries 73.1 to 73.6 fF of wiring, 22.2 to 25.1 fF of it to fixed nets, and ring.wiring_fF (all nets of the ring) is 1923 fF against 1927 fF for the previous drawing. DRC, LVS, extraction and the planted switch-gate fault pass. The combiner in this run was the present one behind a wrapper with the new port list (`pa pb pc lo_b vdd vss`), and each phase sees the same single 0.9/2.7 um inverter in both.
 
 ## What stays open
 
-- The phase wiring is 72.6 to 73.1 fF a phase in all and 21.7 to 24.7 fF to fixed nets, far above the 10 fF of the plan. The equal-length rule makes every phase span two cell pitches (about 100 um of met3), whose fringe alone is about 9 fF. The drops from each cell to the bus and from the holds up to it add about as much again. Getting near 10 fF needs a floorplan with shorter cells or phases that leave each cell at its own end.
+- The phase wiring is 73.1 to 73.6 fF a phase in all and 22.2 to 25.1 fF to fixed nets, far above the 10 fF of the plan. The equal-length rule makes every phase span two cell pitches (about 100 um of met3), whose fringe alone is about 9 fF. The drops from each cell to the bus and from the holds up to it add about as much again. Getting near 10 fF needs a floorplan with shorter cells or phases that leave each cell at its own end.
 - `pb` has the other two phases as neighbours, while `pa` has the vss track and `pc` the first code line at 3 um. The totals agree within 0.7%, but the parts to fixed nets differ by 3 fF.
-- The code step at ff_m20C_1v98 near 4.5 GHz is 3.7%, close to the 4% budget.
+- The largest code step at ff_m20C_1v98 is 3.7%, close to the 4% budget, and D(63) at ff_m20C_1v98 is 151 ps against 150 ps.
+- The first ring period after `run` is 3.5% long at ff_m20C_1v98 and 2.1% at ss_m20C_1v62 on the schematic, against 0.8% and 0.4% before the inverter grew. It follows the larger current drawn on `vr` in the first cycle. The startup row of the whole transmitter was not run here and must show whether the carrier settles within 2% by its third period.
+- `pa` rises to 0.57 V while held at ss_m20C_1v62 (0.44 V before).
