@@ -6,7 +6,7 @@ xb pa pb vr vdd vss c0 c1 c2 c3 c4 c5 delay_cell
 xc pb pc vr vdd vss c0 c1 c2 c3 c4 c5 delay_cell
 
 * HEAD SWITCH
-xhead vr run_b vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=38 ad=27.55 as=29.0 pd=201.0 ps=211.6  $ under 2% mean drop on vr at code 0; wider slows the precharge on run_b and lengthens the first period
+xhead vr run_b vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=38 ad=27.55 as=29.0 pd=201.0 ps=211.6  $ under 2% mean drop on vr at code 0, and a wider head slows the precharge on run_b
 
 * PHASE HOLDS
 xhold_a pa hold vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ holds pa low against the larger cell A until the precharge ends

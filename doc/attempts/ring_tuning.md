@@ -32,7 +32,7 @@ The vss shields between the phases were removed. The three phase tracks now sit 
 
 - `pa` went from 73.7 to 56.8 fF (fixed nets 28.7 to 22.4 fF). The bottom plates kept 30.4 fF a cell to fixed nets.
 - ss_85C_1v62: D(0) 149 ps (3.35 GHz at code 0), centre error -25.5%. ff_m20C_1v98: D(0) 72.8 ps, D(63) 208 ps, codes 33/39/47, +0.63%. tt and ss_m20C_1v62 were not run.
-- It missed because the shields were only a small part of the load to fixed nets. A 100 um met3 track has about 9 fF of fringe to the substrate without any neighbour.
+- It missed because the shields were only a small part of the load to fixed nets. By Magic's coefficients a 100 um met3 track alone has about 9 fF of fringe to the substrate.
 
 We then removed the extracted capacitances one group at a time from the netlist at ss_85C_1v62, code 0. Without the phases' capacitance to fixed nets D(0) went from 149 to 124 ps. Without the bottom plates' capacitance to fixed nets it went to 121 ps, and without both to 96 ps. Bottom plates drawn as one island a unit, joined by narrow straps, raised the plates' load to fixed nets from 30.4 to 31.5 fF, because Magic's fringe term (41 aF/um of edge) outweighs the area term (12 aF/um2). That change was dropped.
 
