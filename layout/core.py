@@ -547,8 +547,8 @@ def ring(layout):
     lift = -bottom + 0.3
 
     # BUS, PHASES NEXT TO THE CELLS
-    # The phases keep wide and equal spacing to each other and to the vss and bus tracks, because
-    # a shield beside each phase doubled its wire load.
+    # The phases keep an equal pitch and stay clear of the vss and bus tracks, because a vss
+    # shield on both sides of each phase added to its load at code 0.
     bus_y, shield_y = {}, [-0.8]
     y = -0.8 - PHASE_CLEAR
     for net in ["pa", "pb", "pc"]:
