@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design work by hand calculation against the kit's model files and the
 sky130_fd_sc_hd Liberty tables. Nothing was simulated in the review itself. A second reading of the
-plan and the specification added DR11 to DR14. Every finding below names the bench or row that covers
-it and says plainly where no run covers it yet. Figures quoted here are from the schematic.
+plan and the specification added DR11 to DR14. The first landed circuit was then reviewed by reading
+its netlists and by a whole-transmitter run with inner nodes saved (DR15 to DR18), and the changed plan
+was read once more (DR19 to DR27). Every finding below names the bench or row that covers it and says
+plainly where no run covers it yet. Figures quoted here name their run and whether they come from the
+schematic or the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +118,6 @@ it and says plainly where no run covers it yet. Figures quoted here are from the
      - In READY with no pulse, ``out`` floats on the coupling capacitor and leaks towards a rail, so
        the next pulse carries a baseline step. ``prebias`` ran only on leaving SLEEP.
      - moderate
-     - The sequencer is to repeat ``prebias``, with ``ready`` and ``tx_en`` low, after a maximum idle
-       time set from the 85 C leakage.
+     - The sequencer repeats ``prebias`` after a maximum idle time in READY set from the 85 C leakage
+       of ``out``. DR19 changed the re-arm so that it leaves ``tx_en`` and ``ready`` alone.
      - Not covered: the sequencer is not built. The rule is kept on the pending list.
