@@ -63,13 +63,15 @@ xdut ck ck_b rst q0 q1 q2 q3 q0_b q1_b q2_b q3_b
 + start0 start1 start2 start3 stop0 stop1 stop2 stop3
 + env0 env1 env2 env3 env0_b env1_b env2_b env3_b done vdd 0 envelope
 
-* SETUP PROBE
-* A spare tspc_dff on the real ck, fed from a kit buffer, gives the setup time of the flops'
-* d input and of their first stage. Its d edge lands t_probe after zero.
+* SETUP PROBES
+* A spare tspc_dff and tspc_dffn on the real ck, fed from a kit buffer, give the setup times of the
+* flops' d input and of the rising-edge flop's first stage. The d edge lands t_probe after zero.
 vprobe probe_src 0 pwl(0 {vdd*(1-probe_rise)} {t_probe} {vdd*(1-probe_rise)} {t_probe+100p} {vdd*probe_rise})
 xbuf_probe probe_src 0 0 vdd vdd probe_d sky130_fd_sc_hd__buf_2
 xprobe probe_d ck rst probe_q vdd 0 tspc_dff
+xprobe_n probe_d ck rst probe_n_q vdd 0 tspc_dffn
 cprobe_q probe_q 0 5f
+cprobe_n_q probe_n_q 0 5f
 
 * COMBINER PHASE INPUTS
 xcombiner_na pa_b pa 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
@@ -112,10 +114,12 @@ cw_env2_b env2_b 0 6f $ estimated wire load
 cw_env3_b env3_b 0 6f $ estimated wire load
 cw_done done 0 2f $ estimated wire load
 
-.save v(vdd) v(temperature) v(pa) v(ck) v(ck_b) v(env0) v(env1) v(env2) v(env3) v(done) v(probe_d) v(probe_q) v(xprobe.stage1)
+.save v(vdd) v(temperature) v(pa) v(ck) v(ck_b) v(env0) v(env1) v(env2) v(env3) v(done) v(probe_d) v(probe_q) v(probe_n_q) v(xprobe.stage1)
 .save v(xdut.start_equal_d0) v(xdut.start_equal_d1) v(xdut.start_equal_d2) v(xdut.start_equal_d3)
 .save v(xdut.stop_equal_d0) v(xdut.stop_equal_d1) v(xdut.stop_equal_d2) v(xdut.stop_equal_d3)
 .save v(xdut.start_hit_s1) v(xdut.stop_match_b) v(xdut.env0_s1) v(xdut.done_next)
+.save v(xdut.start_equal0) v(xdut.start_equal1) v(xdut.start_equal2) v(xdut.start_equal3) v(xdut.first)
+.save v(xdut.start_hit) v(xdut.stop_hit_b)
 .save v(xcount.xbit0.toggle) v(xcount.xbit1.toggle) v(xcount.xbit2.toggle) v(xcount.xbit3.toggle)
 .save v(xcount.next2) v(xcount.next3)
 
@@ -201,9 +205,12 @@ tran 20p 7n
 let half = v(vdd)[0] / 2
 let edge3 = -1
 let edge4 = -1
+let edge3_fall = -1
 meas tran edge3 when v(ck)=$&half rise=3
 meas tran edge4 when v(ck)=$&half rise=4
+meas tran edge3_fall when v(ck)=$&half fall=1 td=$&edge3
 set edge3 = "$&edge3"
+set edge3_fall = "$&edge3_fall"
 let count_time = edge4 - edge3
 set count_time = "$&count_time"
 let count_ps = (edge4 - edge3) * 1e12
@@ -254,6 +261,44 @@ foreach rising 1 0
     set s1_setup_up = $taken_s1
   end
 end
+foreach rising 1 0
+  alterparam probe_rise = $rising
+  set lead_lo = -200e-12
+  set lead_hi = 400e-12
+  set taken_d = 1
+  repeat 7
+    let lead = ($lead_lo + $lead_hi) / 2
+    let t_edge = $edge3_fall - lead - 120e-12
+    set lead = "$&lead"
+    set t_edge = "$&t_edge"
+    alterparam t_probe = $t_edge
+    reset
+    tran 20p 6n
+    let half = v(vdd)[0] / 2
+    let d_cross = -1
+    meas tran d_cross when v(probe_d)=$&half cross=1
+    let check = $edge3_fall + 300e-12
+    let q_after = -1
+    meas tran q_after find v(probe_n_q) at=$&check
+    let taken = (q_after gt half) eq ($rising eq 1)
+    if taken
+      set lead_hi = $lead
+      let lead_d = $edge3_fall - d_cross
+      set taken_d = "$&lead_d"
+    else
+      set lead_lo = $lead
+    end
+  end
+  if $rising = 1
+    set setup_n_up = $taken_d
+  else
+    set setup_n_down = $taken_d
+  end
+end
+let falling_setup_rise_ps = $setup_n_up * 1e12
+let falling_setup_fall_ps = $setup_n_down * 1e12
+echo "falling_setup_rise_ps = $&falling_setup_rise_ps"
+echo "falling_setup_fall_ps = $&falling_setup_fall_ps"
 alterparam t_probe = 20n
 let setup_rise_ps = $setup_up * 1e12
 let setup_fall_ps = $setup_down * 1e12
@@ -270,10 +315,10 @@ echo "stage1_setup_fall_ps = $&stage1_setup_fall_ps"
 * found on the vectors themselves, so no measurement can fail where the ring has stopped.
 set case_starts = ( 1 2 3 4 5 6 7 8 9 10 1 )
 set case_stops = ( 3 4 5 6 7 8 9 10 11 12 12 )
-set paths = ( xcount.xbit0.toggle xcount.xbit1.toggle xcount.xbit2.toggle xcount.xbit3.toggle xcount.next2 xcount.next3 xdut.start_equal_d0 xdut.start_equal_d1 xdut.start_equal_d2 xdut.start_equal_d3 xdut.stop_equal_d0 xdut.stop_equal_d1 xdut.stop_equal_d2 xdut.stop_equal_d3 xdut.stop_match_b xdut.start_hit_s1 xdut.env0_s1 )
+set paths = ( xcount.xbit0.toggle xcount.xbit1.toggle xcount.xbit2.toggle xcount.xbit3.toggle xcount.next2 xcount.next3 xdut.start_equal_d0 xdut.start_equal_d1 xdut.start_equal_d2 xdut.start_equal_d3 xdut.stop_equal_d0 xdut.stop_equal_d1 xdut.stop_equal_d2 xdut.stop_equal_d3 xdut.stop_match_b )
 setplot const
-let rise_worst = vector(17) * 0
-let fall_worst = vector(17) * 0
+let path_worst = vector(17) * 0
+let done_worst = 0
 let hop_worst = vector(3) * 0
 let tally = vector(3) * 0
 let tally[1] = 1
@@ -297,11 +342,6 @@ while case <= 11
   let ck_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
   let ck_up = (v_now gt half) * (v_before le half)
   let ck_down = (v_now le half) * (v_before gt half)
-  let v_now = v(ck_b)[1,n-1]
-  let v_before = v(ck_b)[0,n-2]
-  let ck_b_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
-  let ck_b_up = (v_now gt half) * (v_before le half)
-  let ck_b_down = (v_now le half) * (v_before gt half)
   let v_now = v(env0)[1,n-1]
   let v_before = v(env0)[0,n-2]
   let env0_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
@@ -327,6 +367,10 @@ while case <= 11
   let done_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
   let done_up = (v_now gt half) * (v_before le half)
   let done_down = (v_now le half) * (v_before gt half)
+  let v_now = v(ck_b)[1,n-1]
+  let v_before = v(ck_b)[0,n-2]
+  let ck_b_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
+  let ck_b_up = (v_now gt half) * (v_before le half)
   let rise = vector(40) * 0
   let fall = vector(40) * 0
   let ck_b_rise = vector(40) * 0
@@ -413,8 +457,8 @@ while case <= 11
   echo "  edges in counts from the first rising ck edge: $&counts"
 
 * RING-RATE PATHS
-* Each capture node's last rising and last falling crossing in a count, taken from the rising edge
-* that opens the count.
+* A tspc_dff input's delay is its last rising or falling crossing in a count, from the rising edge
+* that opens the count, plus the setup of that direction.
   let index = 0
   foreach node $paths
     let v_now = v($node)[1,n-1]
@@ -425,29 +469,127 @@ while case <= 11
     let k = 1
     while k < edges
       let inside = (node_at gt rise[k]) * (node_at lt rise[k + 1])
-      let last_up = vecmax(node_up * inside * node_at) - rise[k]
-      let last_down = vecmax(node_down * inside * node_at) - rise[k]
-      if last_up > rise_worst[index]
-        let rise_worst[index] = last_up
+      let last_up = vecmax(node_up * inside * node_at)
+      let last_down = vecmax(node_down * inside * node_at)
+      if last_up > 0
+        let delay = last_up - rise[k] + $setup_up
+        if delay > path_worst[index]
+          let path_worst[index] = delay
+        end
       end
-      if last_down > fall_worst[index]
-        let fall_worst[index] = last_down
+      if last_down > 0
+        let delay = last_down - rise[k] + $setup_down
+        if delay > path_worst[index]
+          let path_worst[index] = delay
+        end
       end
       let k = k + 1
     end
     let index = index + 1
   end
 
+* FLOPS THAT HOLD THEIR OWN GATE
+* A falling first stage is a data path. A rising one waits for ck to fall, so its gate delay is
+* taken from the later of ck falling and the last input edge, and added to that input's arrival.
+  let index = 15
+  while index < 17
+    let input_last = vector(edges + 1) * 0
+    if index = 15
+      set inputs = ( xdut.start_equal0 xdut.start_equal1 xdut.start_equal2 xdut.start_equal3 xdut.first )
+      set stage1 = xdut.start_hit_s1
+    else
+      set inputs = ( xdut.start_hit env0 xdut.stop_hit_b )
+      set stage1 = xdut.env0_s1
+    end
+    foreach node $inputs
+      let v_now = v($node)[1,n-1]
+      let v_before = v($node)[0,n-2]
+      let node_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
+      let node_any = ((v_now gt half) * (v_before le half)) + ((v_now le half) * (v_before gt half))
+      let k = 1
+      while k < edges
+        let inside = (node_at gt rise[k]) * (node_at lt rise[k + 1])
+        let latest = vecmax(node_any * inside * node_at)
+        if latest > input_last[k]
+          let input_last[k] = latest
+        end
+        let k = k + 1
+      end
+    end
+    let v_now = v($stage1)[1,n-1]
+    let v_before = v($stage1)[0,n-2]
+    let node_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
+    let node_up = (v_now gt half) * (v_before le half)
+    let node_down = (v_now le half) * (v_before gt half)
+    let k = 1
+    while k < edges
+      let inside = (node_at gt rise[k]) * (node_at lt rise[k + 1])
+      let last_up = vecmax(node_up * inside * node_at)
+      let last_down = vecmax(node_down * inside * node_at)
+      if last_down > 0
+        let delay = last_down - rise[k] + $s1_setup_down
+        if delay > path_worst[index]
+          let path_worst[index] = delay
+        end
+      end
+      if last_up > 0
+        let launch = input_last[k]
+        if launch = 0
+          let launch = rise[k]
+        end
+        let gate_start = launch
+        if fall[k] > launch
+          let gate_start = fall[k]
+        end
+        let delay = launch - rise[k] + last_up - gate_start + $s1_setup_up
+        if delay > path_worst[index]
+          let path_worst[index] = delay
+        end
+      end
+      let k = k + 1
+    end
+    let index = index + 1
+  end
+
+* DONE
+* done_next is taken by the falling-edge flop, so its arrival is counted from the falling edge
+* that opens the count, and the larger setup of tspc_dffn is added with the figures.
+  let v_now = v(xdut.done_next)[1,n-1]
+  let v_before = v(xdut.done_next)[0,n-2]
+  let node_at = t_before + (half - v_before) * (t_now - t_before) / (v_now - v_before + (v_now eq v_before))
+  let node_any = ((v_now gt half) * (v_before le half)) + ((v_now le half) * (v_before gt half))
+  let k = 1
+  while k < edges - 1
+    let inside = (node_at gt fall[k]) * (node_at lt fall[k + 1])
+    let latest = vecmax(node_any * inside * node_at)
+    if latest - fall[k] > done_worst
+      let done_worst = latest - fall[k]
+    end
+    let k = k + 1
+  end
+
 * HALF-COUNT HOPS
-* Launch edge to the next delay-line flop's d, plus the shortfall of its actual capture edge
-* against half a count and the setup of that edge's direction.
+* Launch edge to the next delay-line latch's input, plus the shortfall of the edge that opens that
+* latch against half a count. A latch open while ck is low opens at the later of ck falling and
+* ck_b rising, and one open while ck is high at ck rising, where ck_b has already fallen.
+  let opening = vector(40) * 0
+  let k = 1
+  while k <= edges
+    let opening[k] = fall[k]
+    if ck_b_rise[k] > fall[k]
+      let opening[k] = ck_b_rise[k]
+    end
+    let k = k + 1
+  end
   let hop = vector(6)
-  let hop[0] = lands[0] - rise[e_start] + count / 2 - (ck_b_rise[e_start] - rise[e_start]) + $setup_up
-  let hop[1] = lands[4] - rise[e_stop] + count / 2 - (ck_b_rise[e_stop] - rise[e_stop]) + $setup_down
-  let hop[2] = lands[1] - ck_b_rise[e_start] + count / 2 - (rise[e_start + 1] - ck_b_rise[e_start]) + $setup_up
-  let hop[3] = lands[5] - ck_b_rise[e_stop] + count / 2 - (rise[e_stop + 1] - ck_b_rise[e_stop]) + $setup_down
-  let hop[4] = lands[2] - rise[e_start + 1] + count / 2 - (ck_b_rise[e_start + 1] - rise[e_start + 1]) + $setup_up
-  let hop[5] = lands[6] - rise[e_stop + 1] + count / 2 - (ck_b_rise[e_stop + 1] - rise[e_stop + 1]) + $setup_down
+  let hop[0] = lands[0] - rise[e_start] + count / 2 - (opening[e_start] - rise[e_start])
+  let hop[1] = lands[4] - rise[e_stop] + count / 2 - (opening[e_stop] - rise[e_stop])
+  let hop[2] = lands[1] - opening[e_start] + count / 2 - (rise[e_start + 1] - opening[e_start])
+  let hop[3] = lands[5] - opening[e_stop] + count / 2 - (rise[e_stop + 1] - opening[e_stop])
+  let hop[4] = lands[2] - rise[e_start + 1] + count / 2 - (opening[e_start + 1] - rise[e_start + 1])
+  let hop[5] = lands[6] - rise[e_stop + 1] + count / 2 - (opening[e_stop + 1] - rise[e_stop + 1])
+  let skew = (ck_b_rise[e_start] - fall[e_start]) * 1e12
+  echo "  ck_b rises $&skew ps after ck falls"
   let j = 0
   while j < 6
     if hop[j] > hop_worst[floor(j / 2)]
@@ -471,17 +613,8 @@ echo "done_off = $&done_off"
 let index = 0
 let envelope_path = 0
 let counter_path = 0
-foreach node $paths
-  let delay_up = rise_worst[index] + $setup_up
-  let delay_down = fall_worst[index] + $setup_down
-  if index > 14
-    let delay_up = rise_worst[index] + $s1_setup_up
-    let delay_down = fall_worst[index] + $s1_setup_down
-  end
-  let delay_ps = delay_up * 1e12
-  if delay_down > delay_up
-    let delay_ps = delay_down * 1e12
-  end
+foreach node $paths xdut.start_hit_s1 xdut.env0_s1
+  let delay_ps = path_worst[index] * 1e12
   let slack_ps = budget_ps - delay_ps
   echo "path $node delay $&delay_ps ps slack $&slack_ps ps"
   if (index > 5) and (delay_ps > envelope_path)
@@ -492,6 +625,14 @@ foreach node $paths
   end
   let index = index + 1
 end
+let done_setup = $setup_n_up
+if $setup_n_down > done_setup
+  let done_setup = $setup_n_down
+end
+let done_path_ps = (done_worst + done_setup) * 1e12
+let done_slack_ps = budget_ps - done_path_ps
+echo "path xdut.done_next delay $&done_path_ps ps slack $&done_slack_ps ps"
+echo "done_path_ps = $&done_path_ps"
 echo "envelope_path_ps = $&envelope_path"
 echo "counter_path_ps = $&counter_path"
 let envelope_slack_ps = budget_ps - envelope_path

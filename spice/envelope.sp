@@ -141,9 +141,33 @@ xmp_rst rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xmn_rst rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DELAY LINE
-xenv1 env0 ck_b rst env1 vdd vss tspc_dff
-xenv2 env1 ck rst env2 vdd vss tspc_dff
-xenv3 env2 ck_b rst env3 vdd vss tspc_dff
+* Three latches, open while ck is low, high and low in turn. Each passes its input at the half-count
+* edge that opens it, and an input that comes after that edge only moves the output later, never by
+* a whole count. Each is a clocked inverter with the clock devices next to its storage node, then
+* an inverter that drives the envelope line.
+xmp_env1_in env1_pull env0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, writes the node within a short half-count
+xmp_env1_open env1_store ck env1_pull vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, writes the node within a short half-count
+xmn_env1_open env1_store ck_b env1_push vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series
+xmn_env1_in env1_push env0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series
+xmp_env1_rst env1_store rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node high in reset only
+xmp_env1_q env1 env1_store vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ a slice pair, the next latch and wire
+xmn_env1_q env1 env1_store vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a slice pair, the next latch and wire
+
+xmp_env2_in env2_pull env1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, writes the node within a short half-count
+xmp_env2_open env2_store ck_b env2_pull vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, writes the node within a short half-count
+xmn_env2_open env2_store ck env2_push vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series
+xmn_env2_in env2_push env1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series
+xmp_env2_rst env2_store rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node high in reset only
+xmp_env2_q env2 env2_store vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ a slice pair, the next latch and wire
+xmn_env2_q env2 env2_store vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a slice pair, the next latch and wire
+
+xmp_env3_in env3_pull env2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, writes the node within a short half-count
+xmp_env3_open env3_store ck env3_pull vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, writes the node within a short half-count
+xmn_env3_open env3_store ck_b env3_push vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series
+xmn_env3_in env3_push env2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series
+xmp_env3_rst env3_store rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node high in reset only
+xmp_env3_q env3 env3_store vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ a slice pair, the next latch and wire
+xmn_env3_q env3 env3_store vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a slice pair, the next latch and wire
 
 * ENVELOPE COMPLEMENTS
 xmp_env0 env0_b env0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one slice latch pair and wire
