@@ -6,7 +6,7 @@ btemperature temperature 0 v={temper}
 .control
 * CODE SEARCH ON THE RING PERIOD
 * The search starts from the code that the corner's delay table predicts (5 at ss_m20C_1v62, 3 at
-* ss_85C_1v62, 23 at tt_27C_1v80 and 40 at ff_m20C_1v98), jumps by the measured error at about 3%
+* ss_85C_1v62, 23 at tt_27C_1v80 and 47 at ff_m20C_1v98), jumps by the measured error at about 3%
 * of the period a code, then steps by one code until the target is bracketed. Each search pulse is
 * cut once pa has run four periods.
 save v(xdut.pa) v(vdd) v(temperature)
@@ -22,7 +22,7 @@ if corner_vdd > 1.7
   let guess = 23
 end
 if corner_vdd > 1.9
-  let guess = 40
+  let guess = 47
 end
 set code_now = "$&guess"
 set best_code = -1
@@ -34,7 +34,7 @@ let step = 0
 while step < 10
   alterparam code = $code_now
   reset
-  tran 20p 5.5n
+  tran 20p 5n
   let half = v(vdd)[0] / 2
   let ring_a = -1
   let ring_b = -1
@@ -81,7 +81,7 @@ set wr_singlescale
 set wr_vecnames
 alterparam code = $best_code
 reset
-tran 20p 8n
+tran 20p 7n
 wrdata edges.txt v(xdut.ck) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 .endc
 .end

@@ -135,7 +135,7 @@ reset
 tran 20p 6n
 let corner_vdd = v(vdd)[0]
 let corner_temp = v(temperature)[0]
-let guess = 4
+let guess = 5
 if corner_temp > 50
   let guess = 2
 end
@@ -143,7 +143,7 @@ if corner_vdd > 1.7
   let guess = 23
 end
 if corner_vdd > 1.9
-  let guess = 40
+  let guess = 47
 end
 set code_now = "$&guess"
 set best_code = -1
@@ -219,7 +219,7 @@ echo "count_ps = $&count_ps"
 * SETUP OF THE TSPC FLOP
 * The probe's d edge is moved against the third rising ck edge by halving. For each direction of
 * d, setup is the shortest d lead that the flop still takes, and the first-stage setup the lead of
-* its stage 1 crossing then. Stage 1 falls for a rising d.
+* its last stage 1 crossing before that edge. Stage 1 falls for a rising d.
 foreach rising 1 0
   alterparam probe_rise = $rising
   set lead_lo = -200e-12
@@ -236,9 +236,13 @@ foreach rising 1 0
     tran 20p 6n
     let half = v(vdd)[0] / 2
     let d_cross = -1
-    let s1_cross = -1
     meas tran d_cross when v(probe_d)=$&half cross=1
-    meas tran s1_cross when v(xprobe.stage1)=$&half cross=1 td=$t_edge
+    let n = length(time)
+    let v_now = v(xprobe.stage1)[1,n-1]
+    let v_before = v(xprobe.stage1)[0,n-2]
+    let stage1_at = time[0,n-2] + (half - v_before) * (time[1,n-1] - time[0,n-2]) / (v_now - v_before + (v_now eq v_before))
+    let stage1_any = ((v_now gt half) * (v_before le half)) + ((v_now le half) * (v_before gt half))
+    let s1_cross = vecmax(stage1_any * (stage1_at lt $edge3) * stage1_at)
     let check = $edge3 + 300e-12
     let q_after = -1
     meas tran q_after find v(probe_q) at=$&check
