@@ -1,8 +1,7 @@
 .subckt envelope ck ck_b rst q0 q1 q2 q3 q0_b q1_b q2_b q3_b start0 start1 start2 start3 stop0 stop1 stop2 stop3 env0 env1 env2 env3 env0_b env1_b env2_b env3_b done vdd vss
+* START - 2 AND STOP - 2 DECODE
 * Each match is taken two counts ahead. A row of bit flops registers q == Start - 2 bit by bit, and
 * the match flop ANDs the row in its own first stage, so start_hit is high while q is Start.
-
-* START - 2 AND STOP - 2 DECODE
 xstart_decode start0 start1 start2 start3 start_minus0 start_minus1 start_minus2 start_minus3 start_minus0_b start_minus1_b start_minus2_b start_minus3_b vdd vss count_decode
 xstop_decode stop0 stop1 stop2 stop3 stop_minus0 stop_minus1 stop_minus2 stop_minus3 stop_minus0_b stop_minus1_b stop_minus2_b stop_minus3_b vdd vss count_decode
 
