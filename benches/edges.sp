@@ -2,22 +2,17 @@
 .param code=5 start=1 stop=3 t_trig=1.5n
 .include benches/fixture.sp
 .include benches/single_trig.sp
-btemperature temperature 0 v={temper}
 .control
 * CODE SEARCH ON THE RING PERIOD
-* The search starts from the code that the corner's delay table predicts (5 at ss_m20C_1v62, 3 at
-* ss_85C_1v62, 23 at tt_27C_1v80 and 47 at ff_m20C_1v98), jumps by the measured error at about 3%
+* The search starts from the code that the corner's delay table predicts (5 at both ss corners, 23 at
+* tt_27C_1v80 and 47 at ff_m20C_1v98), jumps by the measured error at about 3%
 * of the period a code, then steps by one code until the target is bracketed. Each search pulse is
 * cut once pa has run four periods.
-save v(xdut.pa) v(vdd) v(temperature)
+save v(xdut.pa) v(vdd)
 let target = 3 / 4.5e9
 tran 50p 0.1n
 let corner_vdd = v(vdd)[0]
-let corner_temp = v(temperature)[0]
 let guess = 5
-if corner_temp > 50
-  let guess = 3
-end
 if corner_vdd > 1.7
   let guess = 23
 end

@@ -7,7 +7,6 @@ envelope and counter on the ring's own phase
 
 * SUPPLY
 vsupply vdd 0 {vdd}
-btemperature temperature 0 v={temper}
 
 * CHIP INPUTS THROUGH KIT BUFFERS
 * pd is held for the first 0.5 ns so that the run flop starts cleared.
@@ -114,7 +113,7 @@ cw_env2_b env2_b 0 6f $ estimated wire load
 cw_env3_b env3_b 0 6f $ estimated wire load
 cw_done done 0 2f $ estimated wire load
 
-.save v(vdd) v(temperature) v(pa) v(ck) v(ck_b) v(env0) v(env1) v(env2) v(env3) v(done) v(probe_d) v(probe_q) v(probe_n_q) v(xprobe.stage1)
+.save v(vdd) v(pa) v(ck) v(ck_b) v(env0) v(env1) v(env2) v(env3) v(done) v(probe_d) v(probe_q) v(probe_n_q) v(xprobe.stage1)
 .save v(xdut.start_equal_d0) v(xdut.start_equal_d1) v(xdut.start_equal_d2) v(xdut.start_equal_d3)
 .save v(xdut.stop_equal_d0) v(xdut.stop_equal_d1) v(xdut.stop_equal_d2) v(xdut.stop_equal_d3)
 .save v(xdut.start_hit_s1) v(xdut.stop_match_b) v(xdut.env0_s1) v(xdut.done_next)
@@ -134,11 +133,7 @@ let target = 3 / 4.5e9
 reset
 tran 20p 6n
 let corner_vdd = v(vdd)[0]
-let corner_temp = v(temperature)[0]
 let guess = 5
-if corner_temp > 50
-  let guess = 2
-end
 if corner_vdd > 1.7
   let guess = 23
 end
