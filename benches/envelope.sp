@@ -214,7 +214,7 @@ echo "count_ps = $&count_ps"
 * SETUP OF THE TSPC FLOP
 * The probe's d edge is moved against the third rising ck edge by halving. For each direction of
 * d, setup is the shortest d lead that the flop still takes, and the first-stage setup the lead of
-* its last stage 1 crossing before that edge. Stage 1 falls for a rising d.
+* the stage 1 crossing that answers that d edge. Stage 1 falls for a rising d.
 foreach rising 1 0
   alterparam probe_rise = $rising
   set lead_lo = -200e-12
@@ -237,7 +237,8 @@ foreach rising 1 0
     let v_before = v(xprobe.stage1)[0,n-2]
     let stage1_at = time[0,n-2] + (half - v_before) * (time[1,n-1] - time[0,n-2]) / (v_now - v_before + (v_now eq v_before))
     let stage1_any = ((v_now gt half) * (v_before le half)) + ((v_now le half) * (v_before gt half))
-    let s1_cross = vecmax(stage1_any * (stage1_at lt $edge3) * stage1_at)
+    let after_d = stage1_any * (stage1_at gt d_cross)
+    let s1_cross = vecmin(after_d * stage1_at + (1 - after_d))
     let check = $edge3 + 300e-12
     let q_after = -1
     meas tran q_after find v(probe_q) at=$&check
