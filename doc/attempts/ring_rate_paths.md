@@ -17,13 +17,13 @@ The bench measured the tspc_dff setup at 116 ps for a falling d and -6 ps for a 
 ## Attempt 2: match two counts ahead, gates in the flops' first stage
 
 - Start - 2 and Stop - 2 are decoded from the pins. A row of bit flops registers q == Start - 2 bit by bit (a tspc_dff behind each pass-gate mux). The start match is ANDed in the first stage of its own TSPC flop, with a first-count flag for Start = 1, where Start - 2 wraps to 15. The stop match is a NAND4 into a tspc_dff. ENV0's set, hold and clear are one AOI in the first stage of its own flop.
-- Figures, with attempt 3 in place: start match 267 ps, stop match 306 ps, ENV0 343 ps, bit flops 343 to 395 ps (bit 0 is the worst). Before attempt 3 the bit flops were 337 to 374 ps and the stop match 300 ps.
-- Why it misses: each bit flop sees the same flop, q_b inverter and pass gate as the counter's bit 0, so it cannot be faster than 394 ps. The ENV0 and stop-match paths each carry a TSPC flop, one gate and the 116 ps setup.
+- Figures, with attempt 3 in place: start match 267 ps, stop match 306 ps, ENV0 343 ps, bit flops 343 to 395 ps (bit 0 is the worst). Before attempt 3, with the flop delay line and the 111 ps falling-d setup added in both directions, the bit flops were 337 to 374 ps and the stop match 300 ps.
+- Why it misses: each bit flop sees the same flop, q_b inverter and pass gate as the counter's bit 0 toggle, so it takes about as long (394 ps). The ENV0 and stop-match paths each carry a TSPC flop, one gate and the 116 ps setup.
 
 ## Attempt 3: look-ahead enables as single gates
 
 - next2 and next3, the data of the counter's registered toggle enables, were pass-gate muxes in series (q1 through a gate of q0_b, then through a gate of q2). They became NOR2(q0, q1_b) and NOR3(q0, q1_b, q2_b).
-- Figures: next3 fell from 433 to 394 ps, next2 rose from 348 to 374 ps (its pfet stack and the larger load on q0 and q1_b), and the bit 0 toggle path rose from 374 to 394 ps with that load.
+- Figures: next3 fell from 433 to 394 ps, next2 rose from 348 to 374 ps (the earlier figures with the 111 ps setup in both directions) (its pfet stack and the larger load on q0 and q1_b), and the bit 0 toggle path rose from 374 to 394 ps with that load.
 - Why it misses: the NOR inputs q1_b and q2_b are counter_stage inverter outputs, so each path is still a flop, an inverter and a gate.
 
 ## What would meet it
