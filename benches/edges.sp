@@ -4,20 +4,21 @@
 .include benches/single_trig.sp
 .control
 * CODE SEARCH ON THE RING PERIOD
-* The search starts from the code that the corner's delay table predicts (5 at both ss corners, 23 at
-* tt_27C_1v80 and 47 at ff_m20C_1v98), jumps by the measured error at about 3%
-* of the period a code, then steps by one code until the target is bracketed. Each search pulse is
-* cut once pa has run four periods.
+* The search starts from the code that the corner's delay table predicts (4 at both ss corners, 27 at
+* tt_27C_1v80 and 50 at ff_m20C_1v98, extracted ring), jumps by the measured error at about 3% of the
+* period a code, then steps by one code until the target is bracketed. Each search pulse is cut once
+* pa has run four periods. The code pins move with alter, which keeps the parsed circuit and its
+* mismatch sample without a new parse.
 save v(xdut.pa) v(vdd)
 let target = 3 / 4.5e9
 tran 50p 0.1n
 let corner_vdd = v(vdd)[0]
-let guess = 5
+let guess = 4
 if corner_vdd > 1.7
-  let guess = 23
+  let guess = 27
 end
 if corner_vdd > 1.9
-  let guess = 47
+  let guess = 50
 end
 set code_now = "$&guess"
 set best_code = -1
@@ -27,8 +28,14 @@ set code_slow = -1
 setplot const
 let step = 0
 while step < 10
-  alterparam code = $code_now
-  reset
+  let code = $code_now
+  let vio = @vbench[dc]
+  alter vcode0 dc = vio * (code - 2 * floor(code / 2))
+  alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
+  alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
+  alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
+  alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
+  alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
   tran 20p 5n
   let half = v(vdd)[0] / 2
   let ring_a = -1
@@ -74,8 +81,14 @@ echo "ring_period_miss_pct = $&miss_pct"
 save v(xdut.ck) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 set wr_singlescale
 set wr_vecnames
-alterparam code = $best_code
-reset
+let code = $best_code
+let vio = @vbench[dc]
+alter vcode0 dc = vio * (code - 2 * floor(code / 2))
+alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
+alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
+alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
+alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
+alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
 tran 20p 7n
 wrdata edges.txt v(xdut.ck) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 .endc
