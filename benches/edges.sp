@@ -36,7 +36,7 @@ while step < 10
   alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
   alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
   alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
-  tran 20p 5n
+  tran 20p 6.5n
   let half = v(vdd)[0] / 2
   let ring_a = -1
   let ring_b = -1
@@ -89,7 +89,7 @@ alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
 alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
 alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
 alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
-tran 20p 7n
+tran 20p 9n
 wrdata edges.txt v(xdut.ck) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 .endc
 .end
