@@ -146,7 +146,7 @@ def test_startup_counts_slow_first_periods():
     # 6 mV step at run, 15 mV more once the envelope starts at 3 ns
     supply = np.where(time > 1e-9, VDD - 0.006, VDD) - np.where(time > 3.05e-9, 0.015, 0.0)
     env0 = np.where((time >= 3e-9) & (time < 8e-9), VDD, 0.0)
-    figures = post.startup_figures({"time": time, "v(xdut.run)": run, "v(xdut.xsum.lo)": lo, "v(vdd)": supply,
+    figures = post.startup_figures({"time": time, "v(xdut.run)": run, "v(xdut.xsum.lo_b)": lo, "v(vdd)": supply,
                                     "v(trig)": trig, "v(xdut.pa)": pa, "v(xdut.env0)": env0})
     assert figures["settle_periods"] == 2
     assert figures["supply_step_mv"] == pytest.approx(6.0, abs=0.1)
