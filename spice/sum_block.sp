@@ -1,7 +1,7 @@
 .subckt sum_block pa pb pc env0 env1 env2 env3 env0_b env1_b env2_b env3_b oe oe_b out vdd vss
 
 * CARRIER
-xcomb pa pb pc lo lo_b vdd vss combiner
+xcomb pa pb pc lo_b vdd vss combiner
 cw_lo_b lo_b vss 15f $ estimated wire load, lo_b along four slices
 
 * SLICES
