@@ -12,7 +12,7 @@ save v(xsum.xslice2.gate_p) v(xsum.xslice2.gate_n) v(xsum.xslice3.gate_p) v(xsum
 .include benches/sum_search.sp
 .control
 * THE PULSE ON THE CODE FOUND
-alterparam code = $code
+alterparam code=$code
 reset
 tran 2p 10.6n
 let vh = v(half)[0]
@@ -57,6 +57,7 @@ let halves = vector(11)
 let counts = vector(11)
 let idx = 0
 foreach nd maj lo_b gate_p0 gate_n0 gate_p1 gate_n1 gate_p2 gate_n2 gate_p3 gate_n3 at_out
+  let vnode=$nd
   let thr = vh
   if idx > 9
     let thr = out_mid
@@ -66,11 +67,11 @@ foreach nd maj lo_b gate_p0 gate_n0 gate_p1 gate_n1 gate_p2 gate_n2 gate_p3 gate
   while k <= nmax
     let tr = -1
     let tf = -1
-    meas tran tr when $nd=$&thr rise=$&k td=$&t_from
+    meas tran tr when vnode=$&thr rise=$&k td=$&t_from
     if tr < 0
       break
     end
-    meas tran tf when $nd=$&thr fall=1 td=$&tr
+    meas tran tf when vnode=$&thr fall=1 td=$&tr
     if (tf < 0) or (tf > t_to)
       break
     end
