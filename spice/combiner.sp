@@ -60,21 +60,21 @@ xnmaj2m nmaj21 pr_ab_b nmaj22 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 xnmaj2b nmaj22 pr_bc_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rotated stack of three
 
 * TAPER
-* Six inverters at a fan-out near 1.6 and a P/N ratio of 2.6 carry maj to lo_b on four slices. At
+* Six inverters at a fan-out near 1.6 and a P/N ratio of 2.45 carry maj to lo_b on four slices. At
 * ss_85C_1v62 and ss_m20C_1v62 a chain at a fan-out of 3 lost the 4.5 GHz carrier within four stages,
 * and at a fan-out of 2 it lost 3 to 5 points of duty every two stages, in opposite directions at the
 * two corners whatever its P/N ratio.
 xnt1 t1 maj vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ fan-out near 1.6
-xpt1 t1 maj vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.15 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ fan-out near 1.6
+xpt1 t1 maj vdd vdd sky130_fd_pr__pfet_01v8 w=2.695 l=0.15 ad=0.7816 as=0.7816 pd=5.97 ps=5.97 $ fan-out near 1.6
 xnt2 t2 t1 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ fan-out near 1.6
-xpt2 t2 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.576 l=0.15 ad=1.327 as=1.327 pd=9.732 ps=9.732 $ fan-out near 1.6
+xpt2 t2 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.312 l=0.15 ad=1.2505 as=1.2505 pd=9.204 ps=9.204 $ fan-out near 1.6
 xnt3 t3 t2 vss vss sky130_fd_pr__nfet_01v8 w=2.816 l=0.15 ad=0.8166 as=0.8166 pd=6.212 ps=6.212 $ fan-out near 1.6
-xpt3 t3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.322 l=0.15 nf=2 ad=1.0616 as=2.1233 pd=0.58 ps=8.482 $ fan-out near 1.6
+xpt3 t3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.899 l=0.15 nf=2 ad=1.0004 as=2.0008 pd=0.58 ps=8.059 $ fan-out near 1.6
 xnt4 t4 t3 vss vss sky130_fd_pr__nfet_01v8 w=4.506 l=0.15 ad=1.3066 as=1.3066 pd=9.591 ps=9.591 $ fan-out near 1.6
-xpt4 t4 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=11.715 l=0.15 nf=2 ad=1.6986 as=3.3972 pd=0.58 ps=12.875 $ fan-out near 1.6
+xpt4 t4 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=11.039 l=0.15 nf=2 ad=1.6006 as=3.2012 pd=0.58 ps=12.199 $ fan-out near 1.6
 xnt5 t5 t4 vss vss sky130_fd_pr__nfet_01v8 w=7.209 l=0.15 nf=2 ad=1.0453 as=2.0906 pd=0.58 ps=8.369 $ fan-out near 1.6
-xpt5 t5 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=18.743 l=0.15 nf=4 ad=2.7178 as=4.0767 pd=1.16 ps=11.112 $ fan-out near 1.6
+xpt5 t5 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.662 l=0.15 nf=4 ad=2.561 as=3.8415 pd=1.16 ps=10.571 $ fan-out near 1.6
 xnt6 lo_b t5 vss vss sky130_fd_pr__nfet_01v8 w=11.534 l=0.15 nf=2 ad=1.6725 as=3.345 pd=0.58 ps=12.694 $ four slices and the spine
-xpt6 lo_b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=29.989 l=0.15 nf=4 ad=4.3484 as=6.5227 pd=1.16 ps=16.735 $ four slices and the spine
+xpt6 lo_b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=28.259 l=0.15 nf=4 ad=4.0976 as=6.1464 pd=1.16 ps=15.87 $ four slices and the spine
 
 .ends

@@ -51,6 +51,20 @@ input (attempt 5).
    duty at out 54.9%, shortest half 94 ps (0.85 D), 581 mV; ff 41.6% (misses 50 +/- 8 by 0.4);
    ss_85C: lo_b at 36% and both driver gates stuck high, no carrier.
 
+## In the whole transmitter (attempt 7, signoff sim)
+
+| run | code | centre_error_pct | bw_ghz | swing_mv | duty_pct | min_half_ps |
+|---|---|---|---|---|---|---|
+| pulse45 ss_85C_1v62 | 4 | -92.78 | 0.586 | 656.4 | 30.7 | 51.7 |
+| pulse45 ss_m20C_1v62 | 4 | -73.97 | 1.876 | 4.0 | 55.6 | 1.8 |
+| pulse35 ff_m20C_1v98 | 54 | +0.66 | 0.674 | 799.4 | 46.8 | 129.3 |
+| pulse40 tt_27C_1v80 | 30 | +0.50 | 0.642 | 700.8 | 48.1 | 98.9 |
+
+At ss_85C_1v62 the transmitter's code search keeps code 4 (D = 108 ps), one step faster than the
+block bench's code 5. At code 4 the block bench already fails: lo_b at 38%, the nfet gate high 88% of
+the time, shortest half at out 92 ps but with the nfet driver fighting the pfet; at code 5 it passes
+(lo_b 42%, duty at out 52.8%, shortest half 104 ps). The margin at ss_85C is one code step.
+
 ## Why it misses
 
 The two ss corners need the duty at lo_b on opposite sides (at least 42% at ss_85C, at most about 53%
