@@ -51,11 +51,20 @@ input (attempt 5).
    duty at out 54.9%, shortest half 94 ps (0.85 D), 581 mV; ff 41.6% (misses 50 +/- 8 by 0.4);
    ss_85C: lo_b at 36% and both driver gates stuck high, no carrier.
 
+9. **As built now: attempt 7 with the taper at P/N 2.45.** ss_85C at code 4: lo_b 42%, duty at out
+   53.1%, shortest half 100 ps (0.92 D), 581 mV; at code 5: 57.0%, 93 ps (0.84 D), 572 mV, but the
+   pfet gate is off for only 49 ps of each period and the two drivers overlap by about a quarter of a
+   period; tt: 52.3%, 99 ps (0.95 D), 715 mV; ff: 46.3%, 71 ps (0.92 D), 826 mV; ss_m20C: still no
+   carrier. Skewing the pfet predriver towards a longer off time (stronger NAND and second-inverter
+   pull-ups) swallowed the pfet's on pulse instead at ss_85C: the predriver is within a few
+   picoseconds of losing one or the other half there.
+
 ## In the whole transmitter (attempt 7, signoff sim)
 
 | run | code | centre_error_pct | bw_ghz | swing_mv | duty_pct | min_half_ps |
 |---|---|---|---|---|---|---|
 | pulse45 ss_85C_1v62 | 4 | -92.78 | 0.586 | 656.4 | 30.7 | 51.7 |
+| pulse45 ss_85C_1v62, taper at P/N 2.45 | 4 | -94.49 | 0.442 | 639.8 | 34.5 | 31.7 |
 | pulse45 ss_m20C_1v62 | 4 | -73.97 | 1.876 | 4.0 | 55.6 | 1.8 |
 | pulse35 ff_m20C_1v98 | 54 | +0.66 | 0.674 | 799.4 | 46.8 | 129.3 |
 | pulse40 tt_27C_1v80 | 30 | +0.50 | 0.642 | 700.8 | 48.1 | 98.9 |
@@ -64,6 +73,12 @@ At ss_85C_1v62 the transmitter's code search keeps code 4 (D = 108 ps), one step
 block bench's code 5. At code 4 the block bench already fails: lo_b at 38%, the nfet gate high 88% of
 the time, shortest half at out 92 ps but with the nfet driver fighting the pfet; at code 5 it passes
 (lo_b 42%, duty at out 52.8%, shortest half 104 ps). The margin at ss_85C is one code step.
+With the taper at P/N 2.45 the block bench holds at codes 4 and 5, yet the transmitter still misses:
+the load swings only 0.15 to 0.18 V peak to peak for the first 1.2 ns of the envelopes, 0.56 V in the
+next 1.5 ns, and then sits 0.155 V off its mean for 2.5 ns after the last envelope falls (the
+spectrum peaks near 0.25 GHz). The tail fits a driver left enabled after the ring rests with lo_b
+low, until clr (several hundred picoseconds behind env, longer at ss_85C) clears the flops; the weak
+start is not explained yet. Both need the transmitter's own waveforms at the slice, not yet looked at.
 
 ## Why it misses
 
