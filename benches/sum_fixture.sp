@@ -6,6 +6,7 @@
 * 50 ohms. Parameters: code, t_env (first envelope rise), t_step (envelope to envelope), t_len (length
 * of env0), t_oe.
 .include spice/ring.sp
+.include spice/clock_buffer.sp
 .include spice/sum_block.sp
 .option klu
 
