@@ -10,6 +10,19 @@ Each note gives what failed in simulation, why, and what changed. All were seen 
 - **Long precharge delay.** The `pa` release came 1.3 to 1.7 ns after `run`, set by the slow `run_b` edge into the head switch. The delay's MIM load went from 8 to 3 units and `pulse_ctl` got a tapered `run_b` driver.
 - **D(0) too slow at ss, then a large step.** With 0.7 um of switch a unit the off residual was 0.46 fF a unit and D(0) was 131 ps at ss_m20C_1v62. Narrower switches (0.45 um a unit) fixed D(0), and a 17% stronger inverter brought the step near 111 ps at ss from 4.1% to 3.3%.
 
+Drawn ring (extracted, ring_tuning bench):
+
+- **Drawn ring too slow at ss.** The first drawing gave 3.30 and 3.26 GHz at code 0 at the ss corners, so 4.0 and 4.5 GHz were out of reach (-27% on ring_tuning). Each phase carried about 34 fF of wiring to fixed nets and each cell's bottom plates about 31 fF, which stays in series with every off switch, against a 10 fF budget. The bank switches went to 0.225 um a unit and the inverter to 5.2/20 um in two fingers, which brought D(0) to 103 to 104 ps at ss while D(63) at ff stayed at 151 ps.
+- **Shields were not the main load.** Removing the vss shields beside the phases cut their load to fixed nets by only about 20%, because a 100 um met3 track has about 9 fF of fringe to the substrate on its own.
+- **Plate islands were worse.** Bottom plates drawn as one island a unit raised their load to fixed nets from 30.4 to 31.5 fF, because the extracted fringe term outweighs the area term. They were merged again.
+- **Narrow inverter fingers were weak.** Four 1.25 um nfet fingers gave 118.7 ps where 110 ps was expected, because narrow fingers are about 6% weaker per um in the kit's models. Two wide fingers are used.
+- **Stronger inverter lifted the held phase.** With the larger inverter `pa` rose to 0.83 V while held at ff. The holds went from 7.6 to 14.4 um.
+- **Wider head switch slowed the start.** A 274 um head pfet loaded `run_b` and made the first period 5.2% long at ff. The head stays at 190 um.
+- **Decode lines under the plates.** Code and decode verticals under the bank coupled 14 fF a cell to the bottom plates. They run in margins beside the bank.
+- **Phase drops side by side.** A cell's input and output verticals ran next to each other and coupled two phases. They are kept 3 um apart.
+- **Cells overlapped.** The cell pitch was taken from the drawn width while the drops sat at negative x, so LVS found code lines shorted to bank nets. The pitch is taken from the bounding box.
+- **MIM spacing in Magic.** A stacked group's via leg sat 1.28 um from the next group's capm, where 1.34 um is needed. Groups are 1.6 um apart.
+
 ## Sum block
 
 - **Latch powered up enabled.** A slice latch that is opaque while the ring rests came up holding "enabled", and its NMOS driver held `out` at 0.19 V with 4 mA during `prebias`. A delayed copy of `env_b` now forces a slice off after several hundred picoseconds, which a keeper alone cannot do.
@@ -28,6 +41,15 @@ Each note gives what failed in simulation, why, and what changed. All were seen 
 - **NMOS enable latch stuck at ss_85C_1v62.** With `lo_b` high for only about 96 ps the storage node stayed at mid-level. The write devices went to 2.5 and 1.2 um.
 - **Still open: no carrier at the ss corners in the whole transmitter.** The block bench passes the 111 ps half-cycle at ss_m20C_1v62 with kit-buffer phases, but driven by the ring at 4.0 and 4.5 GHz the ss corners give no carrier at `out` (run `ludpulse`). This is on the pending list.
 
+Second rebuild of the carrier path:
+
+- **Pair detectors fought at the majority node.** At ss_85C_1v62 the pull-up and pull-down of `maj_b` overlapped by about 40 ps each half-cycle and the seven-stage buffer swallowed the 89 ps high time, so no 4.0 or 4.5 GHz carrier reached `out` at the ss corners. The majority is now NAND3 of three NAND2 pairs on squared phases, all static complementary gates.
+- **Symmetric majority did not swing.** An AOI222 majority on the squared phases carried six stacked-pair drains and never swung beyond 1.0 to 1.3 V at ss_85C_1v62. It was dropped.
+- **Half-cycles set by stack position.** With one NAND3 stack the three carrier cycles of a ring period ran from 77 to 141 ps at ss_85C_1v62. The NAND3 pull-down is now three stacks in rotated order.
+- **Taper at fan-out 3 lost the carrier.** A three-stage taper at fan-out 3 to 4 never toggled `lo_b` at ss_85C_1v62. It is six stages at fan-out 1.6.
+- **Cross-coupled taper stalled.** A complementary chain whose complement came through a transmission gate lagged by 30 ps, and the coupled chains stopped toggling.
+- **Still open: duty drifts apart at the two ss corners.** A single inverter chain drifts in opposite directions at ss_85C_1v62 and ss_m20C_1v62 whatever its P/N ratio, so on the drawn ring's slower phases the carrier reaches `out` at ss_85C_1v62 with less swing and not at ss_m20C_1v62. The attempts are recorded in doc/attempts/sum_carrier_ss.md.
+
 ## Counter and envelope
 
 - **Duplicate instance names.** Two devices in `counter_stage` and two in `envelope` shared a name and ngspice stopped with "device already exists". They were renamed.
@@ -37,8 +59,18 @@ Each note gives what failed in simulation, why, and what changed. All were seen 
 - **Time-out missed at ss_m20C_1v62.** q = 15 arrived 40 to 55 ps inside the falling-edge flop's setup window, the counter wrapped and `done` only came at 16.7 counts. The time-out now decodes q >= 14, which is stable for two counts.
 - **Slow done flop.** The falling-edge flop took about 200 ps to a clean `done` edge. Its stage 1 nfets went to 2 um and stage 2 pfets to 4 um.
 
+Ring-rate paths:
+
+- **ENV1 a count late after the compare rework.** Thirteen more flops on `ck` left it late against `ck_b`, and three edges landed a count late at ss_m20C_1v62. The `ck` chain is 1.5 times wider.
+- **Flop delay line lost a count under mismatch.** Two of 15 samples at ss_m20C_1v62 put two or three edges a count late, where `ck` was high for only 272 of 673 ps. The delay line is now three latches, so a late input moves an edge later instead of a whole count.
+- **Falling-edge flops in the delay line.** A tspc_dffn stage answered 305 ps after `ck` fell and ENV2 missed it. It was reverted.
+- **Latches with an early ck_b.** `ck_b` fell 80 ps before `ck` rose, and ENV2's clear landed 52 to 60 ps into its window. The `ck_b` chain was slowed to line up with `ck`.
+- **Look-ahead as NOR gates.** next3 went from 433 to 394 ps, but next2 and the bit 0 toggle slowed from the added load on q0. Kept. The 300 ps budget is still missed because a TSPC flop and the next flop's setup already take about 267 ps at ss_m20C_1v62 (doc/attempts/ring_rate_paths.md).
+
 ## Whole transmitter
 
 - **Benches far too slow.** A 16 ns single pulse took 176 CPU-seconds because the transient's print step of 2 ps also capped the internal step. The benches now give a print step of 10 to 100 ps and leave the step to the truncation-error control, which gave 34 s for the same pulse.
 - **Power-up state of the run flop.** The operating point left the `pulse_ctl` flop set, so every bench began with a stray pulse. Each bench now holds `pd` for its first 0.5 ns, which clears the flop.
 - **Benches timed out on a slower machine.** A clean clone on a machine about 1.9 times slower ran the energy, startup and wake benches past their 8-minute limit. Most of their time went to the code searches, because each step's alterparam and reset parsed the whole macro again (about 20 s at tt). The searches now move the code pins with alter, which keeps the parsed circuit and its mismatch sample, and measure one ring period in an 8 ns transient. The energy bench takes its three codes from a two-point line of carrier period against bank units with one measured correction.
+- **Crossed corner stopped the ring bench.** At ff_85C_1v62 (outside the locked corners) the ring's block bench stopped with "timestep too small" on the precharge-delay nfet's source node at 19.7 ns. The same deck ran through with method=gear, monotonic and with every code step under 2.8%, so we take it as a numerical failure of the trapezoidal step, not of the circuit.
+- **Dollar sign read as a comment.** In the sum block's code search, lines such as `alterparam code = $mid` in an included control block lost everything from the `$` on, and the search went wrong without an error. They were rewritten as `code=$mid`. The other searches, whose variables follow a space too, gave the expected codes in their run logs.
