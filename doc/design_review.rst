@@ -121,3 +121,99 @@ schematic or the extracted layout.
      - The sequencer repeats ``prebias`` after a maximum idle time in READY set from the 85 C leakage
        of ``out``. DR19 changed the re-arm so that it leaves ``tx_en`` and ``ready`` alone.
      - Not covered: the sequencer is not built. The rule is kept on the pending list.
+
+   * - DR15
+     - At ss_85C_1v62 on the 4.5 GHz code the pull-down and pull-up of the majority node overlapped by
+       about 40 ps each half-cycle, and the seven-stage buffer swallowed the 89 ps high time, so no
+       4.0 or 4.5 GHz carrier reached ``out`` at the ss corners.
+     - serious
+     - The combiner squares each phase with two inverters and takes the majority as NAND3 of three
+       NAND2 pairs, all static complementary gates, with the NAND3 stacks rotated. A six-stage taper
+       at fan-out 1.6 drives ``lo_b``. Fan-out 3 to 4 lost the carrier at ss and was not kept.
+     - Rows centre, bandwidth, swing, wake and function at both ss corners, and the project rows
+       carrier_duty and carrier_half_cycle. The sum_swing bench prints the duty and shortest
+       half-cycle at the majority node, ``lo_b`` and each driver gate. Still failing at the ss corners
+       on the drawn ring's phases (see the pending list and the carrier path attempts).
+   * - DR16
+     - The sum block's own bench fed its phases through kit buffers, whose sharp edges passed a
+       carrier that the ring's slow phases did not.
+     - serious
+     - Block benches are driven by their real neighbours. The sum_swing bench runs the ring with its
+       clock buffers at the corner's 4.5 GHz code, and the envelope bench runs the ring, clock buffer,
+       counter and ``pulse_ctl``.
+     - signoff/sum_block.toml runs sum_swing on the extracted ring at every corner. The envelope
+       block bench (``make block BENCH=envelope``).
+   * - DR17
+     - The envelope's ring-rate compare path was 579 ps at ss_m20C_1v62 against 300 ps, and one of
+       30 mismatch samples put three edges a count late.
+     - serious
+     - Matches are taken two counts ahead in bit flops and ANDed inside the match flop's first stage,
+       ENV0 is set and cleared inside its own flop, the look-ahead enables are NOR gates and the
+       delay line is three latches.
+     - Row mismatch_edges with worst_margin_ps for every sample. The envelope bench prints every
+       path against 300 ps. The budget itself is still missed (394 ps at ss_m20C_1v62) and stands on
+       the pending list with its attempts.
+   * - DR18
+     - A clean clone on a machine 1.9 times slower timed out the energy, startup and wake runs at
+       their 8-minute limit.
+     - serious
+     - The searches move the code pins with alter instead of parsing the macro again at each step,
+       and every bench's limit is at least three times its longest run here.
+     - CI on a clean clone. The README lists each bench's CPU time.
+   * - DR19
+     - A re-arm that drops ``tx_en`` for four clocks blanks at least one 100 ns symbol.
+     - serious
+     - The re-arm raises ``prebias`` only.
+     - Not covered: the sequencer is not built (pending).
+   * - DR20
+     - Each slice latch closed on the same ``lo_b`` edge that started its driver, so a late envelope
+       edge shortened the first half-cycle.
+     - serious
+     - Each enable is taken by an edge-triggered flop at the carrier edge that ends its driver's
+       active half.
+     - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D). The slice block bench
+       sweeps the envelope's arrival over one carrier period in six steps.
+   * - DR21
+     - A gate-level sequencer in the wake and ook benches would about double their cost.
+     - serious
+     - Time one wake run with the netlist first, and allow d_cosim behind kit buffers.
+     - Not covered: the sequencer is not built (pending).
+   * - DR22
+     - Yosys write_spice writes pins in Liberty's order without supplies, which wires the kit's cells
+       wrong.
+     - serious
+     - Instances written by pin name from the kit's subcircuit lines, compared in netgen.
+     - Not covered: the sequencer is not built (pending).
+   * - DR23
+     - A missing via in an array on ``vr`` changes nothing that LVS or a capacitance extraction
+       sees.
+     - moderate
+     - The layout fault removes the poly contact of one MIM group's switch gate, which opens that
+       gate.
+     - The fault ``tests/faults/ring_switch_gate_contact.patch`` in signoff/ring.toml, caught by
+       lvs.
+   * - DR24
+     - A 10 ps overlap limit cannot hold at an inverter driven by a slow ring node.
+     - moderate
+     - The limit applies to separately driven pull-up and pull-down paths of one node.
+     - The combiner has no such paths: every node is the output of a static complementary gate.
+   * - DR25
+     - Energy grows with Start, so Start = 10 could pass 120 pJ at 3.5 GHz.
+     - moderate
+     - The product setting is Start = 1. The datasheet gives energy against Start.
+     - Row energy at Start = 1. The sweep against Start is not built (pending).
+   * - DR26
+     - The output pair was about 100 ohms, not the technique's 50 ohms.
+     - moderate
+     - Both sides of the pair are 1.8 times wider.
+     - The output_pair block bench prints r_ohm and mid_pct.
+   * - DR27
+     - At 57% duty the second harmonic sat only 14 dB under the peak.
+     - moderate
+     - Duty 50 +/- 8% at every corner as a project row, aim 50 +/- 3%.
+     - Project rows carrier_duty_3g5, _4g0 and _4g5. The pulse benches print harmonic2_dbc.
+
+One finding of the third reading was wrong for the design as built: a DC path through the rest-state
+holds (vdd, the ``pb`` hold, cell B, ``vr``, cell A, the ``pa`` hold). The ring rests with all three
+phases held low and the head switch off, so ``vr`` has no source. The sleep bench measured 0.066 uA
+at tt in the 2026-12-19 run.
