@@ -80,6 +80,120 @@ spectrum peaks near 0.25 GHz). The tail fits a driver left enabled after the rin
 low, until clr (several hundred picoseconds behind env, longer at ss_85C) clears the flops; the weak
 start is not explained yet. Both need the transmitter's own waveforms at the slice, not yet looked at.
 
+## On the extracted ring
+
+The drawn ring now runs extracted in sum_swing and in the transmitter, and its phases carry about
+73 fF of wiring each. The code search of sum_swing keeps code 3 at both ss corners (D = 110 ps at
+ss_85C_1v62, 112 ps at ss_m20C_1v62), code 26 at tt and code 50 at ff. The design as built gives
+(`signoff sim signoff/sum_block.toml sum_swing`, sum block as schematic; the tt and ff columns are
+from the project's full sign-off run of the same files):
+
+| figure | ss_85C_1v62 | ss_m20C_1v62 | tt_27C_1v80 | ff_m20C_1v98 |
+|---|---|---|---|---|
+| swing_mv | 328 | 1.4 | 715 | 838 |
+| maj duty (%) | 51.1 | 52.0 | 46.9 | 44.9 |
+| lo_b duty (%) | 56.0 | 89.6 | 46.8 | 42.8 |
+| gate_p duty (high = off, %) | no edge | no edge | 37.3 | 44.6 |
+| gate_n duty (high = on, %) | 20.1 | no edge | 51.1 | 56.6 |
+| out duty (%), shortest half (D) | 79.7, 0.22 | none | 54.0, 0.90 | 49.8, 0.99 |
+
+On the real phases the majority node is at 51 to 52% at both ss corners, so the whole loss is in the
+taper and the predrivers. Both ss corners now drift the same way (lo_b above 50%), and at
+ss_m20C_1v62 the taper swallows most of the low half. At ss_85C_1v62 the pfet driver gates show no
+edge in the window, so the 328 mV comes from the nfets alone. For a gate without an edge the
+bench's measure fails, and the row then reads as not measured at both ss corners, although
+swing_mv is printed.
+
+The taper nodes of the design as built, from the sum_swing deck with the code held at 3 and t1 to t5
+saved as well (ngspice run by hand; duty over the window with all four slices on, and the highest
+level reached):
+
+| node | ss_85C_1v62 duty (%), top (V) | ss_m20C_1v62 duty (%), top (V) |
+|---|---|---|
+| maj | 50.9, 1.52 | 51.9, 1.55 |
+| t1 | 47.5, 1.55 | 40.4, 1.43 |
+| t2 | 52.1, 1.64 | 58.6, 1.73 |
+| t3 | 45.1, 1.62 | 25.7, 1.51 |
+| t4 | 54.4, 1.71 | 77.1, 1.75 |
+| t5 | 43.6, 1.66 | 10.3, 1.50 |
+| lo_b | 56.5, 1.66 | 89.7, 1.74 |
+| gate_p (slice 0) | held low (-0.03 to 0.02 V) | held high |
+| gate_n (slice 0) | 17.9 | held low |
+
+At ss_85C_1v62 the error grows by about 2 points every two stages. At ss_m20C_1v62 the first
+inverter already misses the rail and the error grows from 10 points at t1 to 24 at t3 and 40 at t5,
+alternating in sign, so a change of P/N ratio cannot hold it there. Note that at ss_85C_1v62 gate_p is held low, so the pfet
+drivers stay on for the whole pulse while the nfet drivers pulse at 18%, and the two drivers of
+every slice conduct together for much of each cycle.
+
+In the whole transmitter (`signoff sim signoff/ludpulse.toml pulse45`, ring extracted):
+
+| run | code | centre_error_pct | bw_ghz | swing_mv | duty_pct | min_half_ps |
+|---|---|---|---|---|---|---|
+| pulse45 ss_85C_1v62 | 3 | -96.87 | 0.228 | 365.0 | 30.9 | 56.2 |
+| pulse45 ss_m20C_1v62 | 2 | -72.13 | 2.107 | 4.2 | 66.5 | 55.7 |
+
+## Attempt 10, cross-coupled complementary taper
+
+A second majority gate on the other polarity of each squared phase feeds a second six-inverter
+chain, and small inverters (a quarter of each stage, 0.42 um nfet at the least) couple the two
+chains at every stage. The gate was tried in four forms, partly on a deck of the combiner alone
+(not kept) driven by three 1.62 V phases 120 degrees apart at 1.5 GHz with 150 ps edges, and partly
+in sum_swing on the extracted ring (code 3). The combiner deck gives maj 35 to 54% where the ring's own phases
+give 51 to 52%, so its duties are only a relative guide. None of them gave a carrier at lo_b.
+
+- **NAND2 into NAND3 on pa_q, pb_q and pc_q, coupled at maj as well.** In sum_swing majc never rose
+  above 0.33 V (ss_85C) or 0.24 V (ss_m20C), and the coupled chains latched from the first stage on:
+  t1 to lo_b and c1 to lo sat at the rails for the whole pulse, swing 0.4 and 1.3 mV.
+- **The same without coupling at maj, NAND2s at full and at half size** (sum_swing, ss_m20C_1v62).
+  majc stayed below 0.74 and 0.47 V. The squared phases one stage earlier (pa_q, 1.2/2.8 um driving
+  pa_s and the second gate) have slow edges, so the two-phase windows of the second gate are only
+  about 60 ps wide and its pull-up never completes.
+- **The pa_q inverter raised to 2.4/5.6 um** (combiner deck). At ss_m20C both gates toggle, but
+  maj and majc are not complements: each NAND-NAND majority is high for the union of the two-phase
+  windows, which shrink with slow edges, so maj sits at 39% and majc at 34%, and the two are on the
+  same side of mid-rail for up to 74 ps (102 ps at ss_85C, where majc stays below 0.79 V). The
+  couplers fight for that long at t1 (98 ps at ss_m20C, 14 ps at ss_85C) and the chains latch from
+  t2 on.
+- **Dual NOR2 into NOR3 on pa_q.** Its low time comes from the same windows as the high time of maj,
+  so the duty errors should cancel (combiner deck). With series NOR2 pfets of 5 and 10 um the NOR2
+  outputs reach only 1.3 to 1.46 V. With 5 um pfets majc stays high at ss_m20C; with 10 um it swings
+  0.08 to 1.22 V at ss_m20C and stays below 0.73 V at ss_85C. maj and majc still overlap by 54 to
+  108 ps.
+
+The overlap rule (no node driven both ways for more than 10 ps) cannot be met until the two
+majority outputs are complements within a few picoseconds. That needs a complement generator with
+the same topology and the same input edges as maj, which the present squaring chain does not give,
+because each polarity of a phase sits one inverter apart and the two have different loads.
+
+## Attempt 11, four-stage taper
+
+Fewer stages between maj and lo_b: three inverters at a fan-out near 2.1 (1.1, 2.3 and 4.9 um nfets,
+P/N 2.45) and the present last stage, in sum_swing on the extracted ring at code 3. It is worse than
+the six-stage taper at both ss corners:
+
+| node | ss_85C_1v62 duty (%), low to high (V) | ss_m20C_1v62 duty (%), low to high (V) |
+|---|---|---|
+| maj | 50.9, 0.08 to 1.53 | 51.9, 0.03 to 1.55 |
+| t1 | 46.1, 0.03 to 1.48 | 36.1, -0.03 to 1.26 |
+| t2 | 55.1 | 84.4, 0.57 to 1.72 |
+| t3 | 28.7, shortest half 44 ps | no edge |
+| lo_b | 90.2 | no edge |
+| swing_mv | 0.4 | 1.3 |
+
+The first inverter after maj already loses 16 points of duty at ss_m20C_1v62 and never comes within
+0.36 V of the supply, so at a fan-out of 2.1 its rising edge does not finish in a half-cycle.
+maj itself is not the cause, it rises in 54 ps and falls in 34 ps (20 to 80%) at ss_m20C_1v62 and in
+53 and 45 ps at ss_85C_1v62.
+
+## Attempt 12, stronger NAND3 pull-down
+
+The six-stage taper as built, with the nfets of the three rotated NAND3 stacks at 2 um instead of
+1 um (sum_swing, extracted ring, code 3). maj no longer rises above 0.73 V at ss_85C_1v62 and 0.86 V
+at ss_m20C_1v62, and nothing downstream toggles (swing 0.4 and 1.3 mV). We read this as a stack
+still conducting while the pfet of the next pair pulls maj up, because the NAND2 outputs that gate
+the stacks have slow edges. It was not looked at further.
+
 ## Why it misses
 
 The two ss corners need the duty at lo_b on opposite sides (at least 42% at ss_85C, at most about 53%
@@ -88,3 +202,12 @@ between them. The way out is a path whose duty does not depend on the P/N balanc
 cross-coupled complementary taper of the table above, fed by two majority gates on complementary
 squared phases (both polarities of each phase at the same stage, which the phase inverters already
 have one stage apart), or fewer stages from maj to the driver gates.
+
+On the extracted ring the picture has changed. maj is at 51 to 52% at both ss corners, and both
+corners now lose the carrier in the taper and the predrivers in the same direction (lo_b at 56% at
+ss_85C_1v62 and 90% at ss_m20C_1v62). A cross-coupled pair of chains still looks like the right
+path, but it needs a complement of maj made from the same edges with the same topology. Neither a
+second NAND-NAND gate on pa_q nor its NOR-NOR dual gives that with the present squaring chain.
+Not yet tried: a squaring stage that gives both polarities of each phase at the same depth and
+from equal loads.
+
