@@ -132,6 +132,7 @@ In the whole transmitter (`signoff sim signoff/ludpulse.toml pulse45`, ring extr
 |---|---|---|---|---|---|---|
 | pulse45 ss_85C_1v62 | 3 | -96.87 | 0.228 | 365.0 | 30.9 | 56.2 |
 | pulse45 ss_m20C_1v62 | 2 | -72.13 | 2.107 | 4.2 | 66.5 | 55.7 |
+| pulse40 tt_27C_1v80 | 34 | -0.34 | 0.681 | 700.5 | 51.6 | 111.3 |
 
 ## Attempt 10, cross-coupled complementary taper
 
