@@ -75,12 +75,12 @@ A fresh machine needs the tools below. Two commands then cover the work:
 
 ```
 make typical    # one pulse at tt_27C_1v80 on the 4.0 GHz code: centre, bandwidth and swing, spectrum in doc/pulse40_typical.png
-make test       # the measurement tests, then `signoff run signoff/ludpulse.toml` whole, then signoff/pending
+make test       # the measurement tests, the layout, then `signoff run` on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs the packages and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py) from the schematic at tt_27C_1v80.
+`.ci/run` installs the packages and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py).
 
-The tools are ngspice (45 or newer), Python 3 with the packages in requirements.txt, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row and part not yet met or built, with its reason.
+The tools are ngspice (45 or newer), Python 3 with the packages in requirements.txt (klayout among them), KLayout, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row and part not yet met or built, with its reason.
 
 ## Ports
 
@@ -99,45 +99,40 @@ The tools are ngspice (45 or newer), Python 3 with the packages in requirements.
 
 | Block | File | Notes |
 |---|---|---|
-| delay_cell | spice/delay_cell.sp | inverter on `vr`, 124-unit segmented MIM bank decoded on vdd |
-| ring | spice/ring.sp | three delay cells, head pfet, one rest hold a phase, delayed `pa` release |
-| combiner | spice/combiner.sp | majority of the three phases from six NAND2 pair detectors, seven-stage buffer to the slices |
-| pp_slice | spice/pp_slice.sp | enable latches, NAND2 predrivers on `lo_b` and on `lo`, push-pull drivers |
-| output_pair | spice/output_pair.sp | diode-connected pfet and nfet with switches |
+| delay_cell | spice/delay_cell.sp | 5.2/20 um inverter on `vr`, 124-unit segmented MIM bank decoded on vdd, switches 0.225 um a unit |
+| ring | spice/ring.sp | three delay cells, head pfet, one rest hold a phase, delayed `pa` release (drawn) |
+| combiner | spice/combiner.sp | each phase squared by two inverters, NAND3 of three NAND2 pairs with rotated stacks, six-stage taper to `lo_b` |
+| pp_slice | spice/pp_slice.sp | enables taken by flops at the carrier edge that ends each driver's active half, NAND2 and NOR2 predrivers, push-pull drivers |
+| output_pair | spice/output_pair.sp | diode-connected pfet and nfet with switches, 57 ohms at tt |
 | sum_block | spice/sum_block.sp | combiner, four slices and the output pair |
 | clock_buffer | spice/clock_buffer.sp | `pa` to `ck` and `ck_b`, and dummies on `pb` and `pc` |
 | tspc_dff, tspc_dffn | spice/tspc_dff.sp, spice/tspc_dffn.sp | TSPC flops with a reset that drives every dynamic node |
-| counter_stage, counter | spice/counter_stage.sp, spice/counter.sp | 4-bit synchronous counter with look-ahead enables |
-| count_decode | spice/count_decode.sp | static Start - 1 and Stop - 1 decode of the pins |
-| envelope | spice/envelope.sp | registered matches, ENV0, three-stage delay line, `done` from flops |
+| counter_stage, counter | spice/counter_stage.sp, spice/counter.sp | 4-bit synchronous counter with look-ahead enables as NOR gates (bit 0 drawn) |
+| count_decode | spice/count_decode.sp | static Start - 2 and Stop - 2 decode of the pins |
+| envelope | spice/envelope.sp | matches registered two counts ahead in bit flops, ENV0 set and cleared inside its own flop, three-latch delay line, `done` from flops |
 | pulse_ctl | spice/pulse_ctl.sp | `trig` samples `tx_en` into `run`, cleared by `done` or `pd` |
 | ludpulse_tx | spice/ludpulse_tx.sp | top level with 240 pF of decoupling, 180 pF of it damped |
 
-The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on the always-on supply. The NMOS side of each slice takes NAND2 of `lo` and its latched enable followed by an inverter chain, which is the NOR2 of `lo_b` and the latched `env_b` in another form.
+The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on the always-on supply.
+
+## Layout
+
+`make layout` runs layout/core.py (klayout.db) and writes build/gds/ring.gds and build/gds/counter_stage.gds; `make pictures` draws doc/ring.png and doc/counter_stage.png from them. The three delay cells sit in one row with one orientation and shorted dummies at both ends, the bank is built from one 1 x 1 um MIM unit, and `pa`, `pb` and `pc` run at equal length and pitch. Each drawn cell has a configuration of kind analog (signoff/ring.toml, signoff/counter_stage.toml) with DRC in KLayout and Magic, LVS in Netgen, capacitance extraction and one row. signoff/ludpulse.toml simulates both cells extracted in every row bench, and signoff/sum_block.toml drives the sum block's row from the extracted ring. The sum block is not drawn yet.
+
+| Drawn cell | Area (um2) | Extracted wiring (fF) | Row |
+|---|---|---|---|
+RESULTS_DRAWN
 
 ## Benches
 
-Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The measurement code is in `model/` and is tested by `tests/`.
+Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample. The measurement code is in `model/` and is tested by `tests/`.
 
-The CPU time of each run, taken from the file times in the sign-off run folder (one ngspice thread a run, eight runs at a time, run `ludpulse` above):
+RESULTS_CPU
 
-| Bench | Runs | CPU at tt (s) | Longest run (s) | CPU of all runs (s) |
-|---|---|---|---|---|
-| pulse35 | 4 | 144 | 169 | 564 |
-| pulse40 | 4 | 157 | 195 | 652 |
-| pulse45 | 4 | 140 | 173 | 559 |
-| startup | 4 | 188 | 223 | 734 |
-| wake | 4 | 213 | 284 | 883 |
-| edges | 30 | | 111 | 2714 |
-| energy | 1 | 364 | 364 | 364 |
-| sleep | 1 | 13 | 13 | 13 |
-| ook | 4 | 141 | 175 | 581 |
-
-The whole run took 114 CPU-minutes and 17 minutes on 8 cores, so a 2-core machine needs about an hour. The energy bench (364 s) and the edges samples (about 90 s each) are over their planned 4 and 1 minutes, though every run is under 8 minutes.
-
-The block benches (`benches/ring_osc.sp`, `benches/sum_block.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=ring_osc CORNER=ss_m20C_1v62`.
+The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C 1.62 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
 ## Documents
 
 - doc/design_review.rst holds the review findings and what covers each.
 - doc/failures.md notes each design failure met, with its cause and fix.
+- doc/attempts/ records the attempts at each figure still missed.
