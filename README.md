@@ -18,26 +18,26 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
 
 ## Results
 
-The table below is spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse`, 2026-12-19, 8 cores). Every figure is from the schematic with estimated wire loads, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. The verdict of that run was SIGNOFF FAIL before signoff/pending listed the rows that are not met. The OOK function is met at tt_27C_1v80 and ff_m20C_1v98. At both ss corners the sum block does not pass the 4.0 and 4.5 GHz carriers, which is the main open design item.
+The table below is spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse`, 2026-12-20, 8 cores shared with other jobs). Every figure comes from the whole transmitter with the drawn ring and counter stage extracted (capacitance only) and every other block on its schematic with estimated wire loads, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" for such a mix. The verdict of that run was SIGNOFF FAIL only because the pending list still held three rows that the run met (swing at 4.0 GHz, edges, function), which were then removed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -1.0035 | % | ss_m20C_1v62 | -1.0035 | 0.92855 | met on the schematic |
-| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 |  | % |  |  |  | not measured |
-| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 |  | % |  |  |  | not measured |
-| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.63438 | GHz | tt_27C_1v80 | 0.63438 | 0.67006 | met on the schematic |
-| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 |  | GHz |  |  |  | not measured |
-| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 |  | GHz |  |  |  | not measured |
-| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 580.94 | mV | ss_85C_1v62 | 580.94 | 1019.5 | met on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 |  | mV |  |  |  | not measured |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 |  | mV |  |  |  | not measured |
-| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | -27.932 | % | ss_85C_1v62 | -27.932 | -0.0041489 | missed on the schematic |
-| oscillation and envelope edges on their half-counts, 15 samples each at -20 and 85 C, 4.5 GHz code (transistors) | at most 0 | 3 | edges | ss_m20C_1v62 sample 6 | 0 | 3 | missed on the schematic |
-| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 93.712 | pJ | tt_27C_1v80 | 93.712 | 93.712 | met on the schematic |
-| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.065784 | uA | tt_27C_1v80 | 0.065784 | 0.065784 | met on the schematic |
+| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -0.45663 | % | tt_27C_1v80 | -0.45663 | 0.15602 | met on the schematic |
+| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -96.876 | % | ss_m20C_1v62 | -96.876 | -0.33838 | missed on the schematic |
+| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -96.871 | % | ss_85C_1v62 | -96.871 | 1.4852 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.52887 | GHz | ss_m20C_1v62 | 0.52887 | 0.67158 | met on the schematic |
+| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 0.20144 | GHz | ss_m20C_1v62 | 0.20144 | 0.74274 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 2.1073 | GHz | ss_m20C_1v62 | 0.22771 | 2.1073 | missed on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 571.64 | mV | ss_85C_1v62 | 571.64 | 799.25 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 513.67 | mV | ss_m20C_1v62 | 513.67 | 799.6 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 4.1974 | mV | ss_m20C_1v62 | 4.1974 | 799.07 | missed on the schematic |
+| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 12.178 | % | ss_m20C_1v62 | -0.036023 | 12.178 | missed on the schematic |
+| oscillation and envelope edges on their half-counts, 15 samples each at -20 and 85 C, 4.5 GHz code (transistors) | at most 0 | 0 | edges | ss_m20C_1v62 sample 1 | 0 | 0 | met on the schematic |
+| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 108.32 | pJ | tt_27C_1v80 | 108.32 | 108.32 | met on the schematic |
+| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.062663 | uA | tt_27C_1v80 | 0.062663 | 0.062663 | met on the schematic |
 | OOK pattern sent by the whole circuit: symbols whose pulse is missing, extra or malformed (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 3 | symbols | ss_85C_1v62 | 0 | 3 | missed on the schematic |
-| LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 1 | periods | ss_85C_1v62 | 0 | 1 | met on the schematic |
+| OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 44 | periods | ss_85C_1v62 | 0 | 44 | missed on the schematic |
 | model against transistors on pulse centre frequency, worst of the three centres | at least -3, at most 3 |  | % |  |  |  | not measured |
 | largest side lobe of the shaped pulse below that of a rectangular envelope of equal length (model) | at least 8 |  | dB |  |  |  | not measured (stretch) |
 | self-checking bench of the power sequencer against its model | at most 0 |  | failures |  |  |  | not measured |
@@ -45,29 +45,17 @@ The table below is spec/table.md as written by `signoff run signoff/ludpulse.tom
 | worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and DRC violations of the sequencer after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 2.8206 | ps | ss_85C_1v62 | 0.93338 | 2.8206 | met on the schematic |
+| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 47.601 | % | ff_m20C_1v98 | 47.601 | 51.31 | met on the schematic |
+| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 59.895 | % | ss_m20C_1v62 | 47.521 | 59.895 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 30.881 | % | ss_85C_1v62 | 30.881 | 66.52 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.038858 | D | tt_27C_1v80 | 0.038858 | 0.94135 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.019286 | D | ss_m20C_1v62 | 0.019286 | 0.93514 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.015813 | D | ss_85C_1v62 | 0.015813 | 0.92443 | missed on the schematic |
 
-A row reads "not measured" when any of its runs gave no value. The 4.0 and 4.5 GHz rows have no value at the ss corners, where no carrier reaches the output. At tt_27C_1v80 and ff_m20C_1v98 they are met in the same run: centre +0.55% and +0.70% at 4.0 GHz, +0.55% and +0.04% at 4.5 GHz, bandwidth 0.73 to 0.86 GHz, swing 747 to 1016 mV. signoff/pending gives every unmet row with its figures.
+At tt_27C_1v80 and ff_m20C_1v98 every centre, bandwidth and swing row is met, and the OOK function and the mismatch edges are met at every corner. At both ss corners the carrier path does not pass the 4.0 and 4.5 GHz carriers cleanly: the six-stage taper drifts the duty in opposite directions at ss_85C_1v62 and ss_m20C_1v62, the pulse's spectrum then peaks near 0.13 GHz, and at ss_m20C_1v62 the 4.5 GHz carrier does not reach `out`. That is the main open design item, with twelve attempts recorded in doc/attempts/sum_carrier_ss.md. The start-up row misses at the ss corners because the carrier periods at `lo_b` repeat a pattern of about +/-2.5% over each ring period.
 
-At tt_27C_1v80 the pulse benches also printed the duty at `out` and the shortest half-cycle in the pulse (same run):
-
-| Figure | 3.5 GHz | 4.0 GHz | 4.5 GHz |
-|---|---|---|---|
-| code | 36 | 30 | 23 |
-| duty at out (%) | 55.2 | 57.6 | 60.9 |
-| shortest half-cycle (ps) | 83 | 103 | 83 |
-| centre at the mid code 32, untrimmed (%) | | -2.62 | |
-
-The untrimmed centre at code 32 was measured at tt only: at ff_m20C_1v98 that code runs near 7 GHz and its pulse is malformed, and at the ss corners the 4.0 GHz carrier does not reach the output. The figure above comes from the post script rerun on the run's own waveforms, after a fix to the name of the mid-code waveform file.
-
-At every corner the start-up bench printed the supply step before the first envelope edge and the shift of the first ring edge after a short rest (same run):
-
-| Start-up figure | tt_27C_1v80 | ss_85C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 |
-|---|---|---|---|---|
-| supply step before the envelope (mV) | 10.3 | 8.7 | 7.7 | 14.2 |
-| first ring edge after trig (ps) | 729 | 1026 | 1065 | 569 |
-| shift after 25 ns of rest (ps) | 1.5 | 3.0 | 1.6 | 0.9 |
-| pulse length, Start 1 and Stop 12 (counts) | 14.8 | 15.3 | 15.3 | 14.5 |
-
+The pulse benches also print the second harmonic against the peak (harmonic2_dbc). In the same run it was -20 dB at tt at 3.5 and 4.0 GHz, -18 dB at 4.5 GHz, and -27 to -29 dB at ff_m20C_1v98.
 
 ## Getting started
 
@@ -121,7 +109,10 @@ The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on
 
 | Drawn cell | Area (um2) | Extracted wiring (fF) | Row |
 |---|---|---|---|
-RESULTS_DRAWN
+| ring | 16628 | 1923 | ring_tuning: worst centre error -1.39% (ss_85C_1v62), codes 4/9/16 for 4.5/4.0/3.5 GHz at ss_85C_1v62 and 50/54/60 at ff_m20C_1v98 |
+| counter_stage | 329.5 | 51.9 | stage_toggle: 0 missed toggles at 1.5 GHz at every corner |
+
+Both from `signoff run signoff/ring.toml` and `signoff run signoff/counter_stage.toml` (runs `ring` and `counter_stage`, 2026-12-20), extracted layout, SIGNOFF PASS for both. The ring's planted fault (one switch gate's contact removed) is caught by LVS. The ring's phase nets carry about 73 fF of wiring each, so the bank switches were narrowed to 0.225 um a unit and the inverter widened to reach 4.5 GHz at ss (doc/attempts/ring_tuning.md).
 
 ## Benches
 

@@ -74,3 +74,21 @@ Ring-rate paths:
 - **Benches timed out on a slower machine.** A clean clone on a machine about 1.9 times slower ran the energy, startup and wake benches past their 8-minute limit. Most of their time went to the code searches, because each step's alterparam and reset parsed the whole macro again (about 20 s at tt). The searches now move the code pins with alter, which keeps the parsed circuit and its mismatch sample, and measure one ring period in an 8 ns transient. The energy bench takes its three codes from a two-point line of carrier period against bank units with one measured correction.
 - **Crossed corner stopped the ring bench.** At ff_85C_1v62 (outside the locked corners) the ring's block bench stopped with "timestep too small" on the precharge-delay nfet's source node at 19.7 ns. The same deck ran through with method=gear, monotonic and with every code step under 2.8%, so we take it as a numerical failure of the trapezoidal step, not of the circuit.
 - **Dollar sign read as a comment.** In the sum block's code search, lines such as `alterparam code = $mid` in an included control block lost everything from the `$` on, and the search went wrong without an error. They were rewritten as `code=$mid`. The other searches, whose variables follow a space too, gave the expected codes in their run logs.
+
+## Crossed corners
+
+We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow, from `benches/crossed.toml` (2026-12-20): ff_85C_1v62, ss_m20C_1v98, ss_85C_1v62 with res and cap low, and ff_m20C_1v98 with res and cap high. The drawn ring and counter stage ran extracted, the rest on its schematic.
+
+| Bench | ff_85C_1v62 | ss_m20C_1v98 | ss_85C_1v62, rc low | ff_m20C_1v98, rc high |
+|---|---|---|---|---|
+| ring_tuning, worst centre error | -1.04% | +0.86% | -0.54% | +1.57% (code step 4.1%) |
+| stage_toggle, missed toggles | 0 | 0 | 0 | 0 |
+| output_pair, mid-rail and resistance | +5.0%, 61 ohms | -7.9%, 54 ohms | +0.1%, 90 ohms | -7.6%, 36 ohms |
+| sum_swing, swing at the load | 617 mV | 821 mV | 334 mV, pfet gate held low | 838 mV |
+| ring_osc (ring sizes before the drawn ring's resize) | stopped, see below | monotonic | monotonic | monotonic |
+
+- **Sum block at ss with low passives.** With the fast bank the 4.5 GHz code is 6, and the slices' pfet driver gate stays low for the whole pulse, as at the locked ss_85C_1v62 corner. It is the carrier path failure on the pending list, not a new one.
+- **Ring bench stopped at ff_85C_1v62.** The trapezoidal step failed with "timestep too small" on the precharge-delay nfet at 19.7 ns. With method=gear the deck ran through, monotonic and with every code step under 2.8%, so we take it as numerical.
+- **Not run.** The envelope block bench takes 10 to 23 minutes a corner and was not run at the crossings. ring_osc was not run again after the ring's resize.
+- **Code step at ff with high passives.** The largest step near the centres is 4.1%, over the plan's 4% budget, while the nearest code still lands within 1.6%.
+
