@@ -19,13 +19,7 @@ foreach target $targets
   repeat 6
     let code = floor(($lo + $hi) / 2)
     set mid = "$&code"
-    let vio = @vbench[dc]
-    alter vcode0 dc = vio * (code - 2 * floor(code / 2))
-    alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
-    alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
-    alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
-    alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
-    alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
+.include benches/code_pins.sp
     tran 50p 8n
     meas tran ring_a when v(xdut.pa)=0.8 rise=2
     meas tran ring_b when v(xdut.pa)=0.8 rise=3

@@ -29,13 +29,7 @@ setplot const
 let step = 0
 while step < 10
   let code = $code_now
-  let vio = @vbench[dc]
-  alter vcode0 dc = vio * (code - 2 * floor(code / 2))
-  alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
-  alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
-  alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
-  alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
-  alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
+.include benches/code_pins.sp
   tran 20p 6.5n
   let half = v(vdd)[0] / 2
   let ring_a = -1
@@ -82,13 +76,7 @@ save v(xdut.ck) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 set wr_singlescale
 set wr_vecnames
 let code = $best_code
-let vio = @vbench[dc]
-alter vcode0 dc = vio * (code - 2 * floor(code / 2))
-alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
-alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
-alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
-alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
-alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
+.include benches/code_pins.sp
 tran 20p 9n
 wrdata edges.txt v(xdut.ck) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 .endc

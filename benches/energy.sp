@@ -30,13 +30,7 @@ foreach target 0 $targets
   end
   foreach probe $probes
     let code = $probe
-    let vio = @vbench[dc]
-    alter vcode0 dc = vio * (code - 2 * floor(code / 2))
-    alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
-    alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
-    alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
-    alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
-    alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
+.include benches/code_pins.sp
     tran 50p 8n
     meas tran ring_a when v(xdut.pa)=0.8 rise=2
     meas tran ring_b when v(xdut.pa)=0.8 rise=3
@@ -62,13 +56,7 @@ set wr_singlescale
 set wr_vecnames
 foreach centre_code $nearest
   let code = $centre_code
-  let vio = @vbench[dc]
-  alter vcode0 dc = vio * (code - 2 * floor(code / 2))
-  alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
-  alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
-  alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
-  alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
-  alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
+.include benches/code_pins.sp
   tran 1n 305n
   wrdata energy_$centre_code v(supply) i(vsupply) v(trig)
 end

@@ -14,13 +14,7 @@ foreach pulse_code $pulse_codes
   let count = $count + 1
   set count = "$&count"
   let code = $pulse_code
-  let vio = @vbench[dc]
-  alter vcode0 dc = vio * (code - 2 * floor(code / 2))
-  alter vcode1 dc = vio * (floor(code / 2) - 2 * floor(code / 4))
-  alter vcode2 dc = vio * (floor(code / 4) - 2 * floor(code / 8))
-  alter vcode3 dc = vio * (floor(code / 8) - 2 * floor(code / 16))
-  alter vcode4 dc = vio * (floor(code / 16) - 2 * floor(code / 32))
-  alter vcode5 dc = vio * (floor(code / 32) - 2 * floor(code / 64))
+.include benches/code_pins.sp
   tran 10p 12n
   set name = pulse_code$pulse_code
   if $count > $#codes
