@@ -18,7 +18,7 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
 
 ## Results
 
-The table below is spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse`, 2026-12-20, 8 cores shared with other jobs). Every figure comes from the whole transmitter with the drawn ring and counter stage extracted (capacitance only) and every other block on its schematic with estimated wire loads, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" for such a mix. The verdict of that run was SIGNOFF FAIL, because the pending list of the time lacked the new carrier rows and the start-up row and still held three rows that the run met (swing at 4.0 GHz, edges, function). signoff/pending was then brought up to date with the figures below.
+The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse`, 2026-12-20, 8 cores shared with other jobs). Every figure comes from the whole transmitter with the drawn ring and counter stage extracted (capacitance only) and every other block on its schematic with estimated wire loads, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" for such a mix. The verdict of that run was SIGNOFF FAIL, because the pending list of the time lacked the new carrier rows and the start-up row and still held three rows that the run met (swing at 4.0 GHz, edges, function). signoff/pending was then brought up to date with the figures below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
