@@ -118,7 +118,21 @@ Both from `signoff run signoff/ring.toml` and `signoff run signoff/counter_stage
 
 Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample. The measurement code is in `model/` and is tested by `tests/`.
 
-RESULTS_CPU
+The wall time of each run in the clean-clone CI run of 2026-12-20 (one ngspice thread a run, eight runs at a time on 8 cores, so close to its CPU time), taken from the file times in the run folders:
+
+| Bench | Runs | Wall at tt (s) | Longest run (s) | All runs (s) | Limit (min) |
+|---|---|---|---|---|---|
+| pulse35 | 4 | 298 | 458 | 1292 | 25 |
+| pulse40 | 4 | 357 | 492 | 1506 | 25 |
+| pulse45 | 4 | 299 | 417 | 1238 | 25 |
+| startup | 4 | 407 | 537 | 1633 | 30 |
+| wake | 4 | 473 | 680 | 1965 | 35 |
+| edges | 30 | | 131 | 3177 | 8 |
+| energy | 1 | 489 | 489 | 489 | 25 |
+| sleep | 1 | 37 | 37 | 37 | 4 |
+| ook | 4 | 338 | 487 | 1448 | 25 |
+
+The runs of signoff/ludpulse.toml add up to 213 CPU-minutes, and its spec check took 33 minutes on 8 cores. That is about twice the 2026-12-19 figures, because every run now carries the extracted ring with its 1923 fF of wiring and 372 MIM units, and it misses the plan's 30 minutes for the whole CI (pending as ci_time). Each limit is at least three times the longest run.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C 1.62 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
