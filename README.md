@@ -132,7 +132,7 @@ The wall time of each run in the clean-clone CI run of 2026-12-20 (one ngspice t
 | sleep | 1 | 37 | 37 | 37 | 4 |
 | ook | 4 | 338 | 487 | 1448 | 25 |
 
-The runs of signoff/ludpulse.toml add up to 213 CPU-minutes, and its spec check took 33 minutes on 8 cores. That is about twice the 2026-12-19 figures, because every run now carries the extracted ring with its 1923 fF of wiring and 372 MIM units, and it misses the plan's 30 minutes for the whole CI (pending as ci_time). Each limit is at least three times the longest run.
+The runs of signoff/ludpulse.toml add up to 213 CPU-minutes, and its spec check took 33 minutes on 8 cores. That is about twice the 2026-12-19 figures, because every run now carries the extracted ring with its 1923 fF of wiring and 372 MIM units, and it misses the plan's 30 minutes for the whole CI (pending as ci_time). Each limit is at least three times the longest run. In the same CI run the longest ring_tuning run of signoff/ring.toml took 159 s, stage_toggle of signoff/counter_stage.toml 96 s and sum_swing of signoff/sum_block.toml 315 s, and the whole of `.ci/run` took 43.5 minutes and 232 CPU-minutes, ending with SIGNOFF PASS for the ring and the counter stage and SIGNOFF OPEN for ludpulse and the sum block.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C 1.62 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
