@@ -117,9 +117,8 @@ def centre_and_bandwidth(time, value, start, stop):
     return 0.5 * (low + high), high - low
 
 
-def harmonic_dbc(time, value, start, stop, centre, width, order=2):
+def harmonic_dbc(frequency, magnitude, centre, width, order=2):
     """Largest magnitude within one width of order times the centre, against the spectral peak."""
-    frequency, magnitude = spectrum(time, value, start, stop)
     if not (centre > 0 and width > 0):
         raise MeasureError("harmonic needs a positive centre and width")
     band = np.abs(frequency - order * centre) <= width

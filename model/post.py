@@ -42,7 +42,9 @@ def pulse_figures(waves, target_hz):
     first, last = pulse_edges(waves)
     three_start, _ = measure.envelope_edges(time, waves["v(xdut.env2)"], level)
     start, stop = first - WINDOW_BEFORE_S, last + WINDOW_AFTER_S
-    centre, width = measure.centre_and_bandwidth(time, load, start, stop)
+    frequency, magnitude = measure.spectrum(time, load, start, stop)
+    low, high = measure.minus_10db_points(frequency, magnitude)
+    centre, width = 0.5 * (low + high), high - low
     # duty is taken where three or more slices drive, around the pulse's own baseline
     _, three_end = measure.envelope_edges(time, waves["v(xdut.env1)"], level)
     inside = (time >= start) & (time <= stop)
@@ -57,7 +59,7 @@ def pulse_figures(waves, target_hz):
         "min_half_ps": 1e12 * shortest,
         # a half-cycle of the carrier is one cell delay D
         "min_half_ratio": shortest * 2.0 * centre,
-        "harmonic2_dbc": measure.harmonic_dbc(time, load, start, stop, centre, width),
+        "harmonic2_dbc": measure.harmonic_dbc(frequency, magnitude, centre, width),
     }
 
 

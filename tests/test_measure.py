@@ -44,7 +44,7 @@ def test_second_harmonic_of_a_tenth_is_minus_20_db():
     time, value = gaussian_burst(4.0e9, 0.5e-9)
     envelope = np.exp(-time**2 / (2 * 0.5e-9**2))
     value = value + 0.1 * envelope * np.cos(2 * math.pi * 8.0e9 * time)
-    level = measure.harmonic_dbc(time, value, time[0], time[-1], 4.0e9, 0.8e9)
+    level = measure.harmonic_dbc(*measure.spectrum(time, value, time[0], time[-1]), 4.0e9, 0.8e9)
     assert level == pytest.approx(-20.0, abs=0.3)
 
 
@@ -52,8 +52,9 @@ def test_third_harmonic_is_not_taken_for_the_second():
     time, value = gaussian_burst(4.0e9, 0.5e-9)
     envelope = np.exp(-time**2 / (2 * 0.5e-9**2))
     value = value + 0.3 * envelope * np.cos(2 * math.pi * 12.0e9 * time)
-    assert measure.harmonic_dbc(time, value, time[0], time[-1], 4.0e9, 0.8e9) < -60
-    assert measure.harmonic_dbc(time, value, time[0], time[-1], 4.0e9, 0.8e9, order=3) == pytest.approx(
+    spectrum = measure.spectrum(time, value, time[0], time[-1])
+    assert measure.harmonic_dbc(*spectrum, 4.0e9, 0.8e9) < -60
+    assert measure.harmonic_dbc(*spectrum, 4.0e9, 0.8e9, order=3) == pytest.approx(
         20 * math.log10(0.3), abs=0.3)
 
 
@@ -61,7 +62,7 @@ def test_third_harmonic_is_not_taken_for_the_second():
 def test_harmonic_without_a_band_fails(centre, width):
     time, value = gaussian_burst(4.0e9, 0.5e-9)
     with pytest.raises(MeasureError):
-        measure.harmonic_dbc(time, value, time[0], time[-1], centre, width)
+        measure.harmonic_dbc(*measure.spectrum(time, value, time[0], time[-1]), centre, width)
 
 
 def test_spectrum_resolution_is_5_mhz():
