@@ -67,7 +67,7 @@ xdut ck ck_b rst q0 q1 q2 q3 q0_b q1_b q2_b q3_b
 * flops' d input and of the rising-edge flop's first stage. The d edge lands t_probe after zero.
 vprobe probe_src 0 pwl(0 {vdd*(1-probe_rise)} {t_probe} {vdd*(1-probe_rise)} {t_probe+100p} {vdd*probe_rise})
 xbuf_probe probe_src 0 0 vdd vdd probe_d sky130_fd_sc_hd__buf_2
-xprobe probe_d ck rst probe_q vdd 0 tspc_dff
+xprobe probe_d ck rst probe_q probe_q_b vdd 0 tspc_dff
 xprobe_n probe_d ck rst probe_n_q vdd 0 tspc_dffn
 cprobe_q probe_q 0 5f
 cprobe_n_q probe_n_q 0 5f

@@ -649,15 +649,17 @@ def counter_stage(layout):
              fet("n", 2.0, "stage2", "stage1", None, "ck", "vss"),
              fet("n", 2.0, "stage3", "ck", None, "stage2", "vss"),
              fet("n", 2.5, "q", "stage3", "vss"), tap("p", "vss"),
-             fet("n", 1.5, "q_b", "q", "vss"), fet("n", 0.84, "en_b", "en", "vss"),
-             fet("n", 1.0, "toggle", "en", "q_b"), fet("n", 1.0, "toggle", "en_b", "q"), tap("p", "vss")]
+             fet("n", 0.84, "en_b", "en", "vss"), fet("n", 1.0, "toggle", "en", "q_b"),
+             fet("n", 1.0, "toggle", "en_b", "q"), fet("n", 0.75, "q_light", "stage3", "vss"),
+             fet("n", 2.5, "q_b", "q_light", "vss"), tap("p", "vss")]
     p_row = [tap("n", "vdd"), fet("p", 0.42, "rst_b", "rst", "vdd"),
              fet("p", 3.0, "vdd", "toggle", None, "ck", "stage1"),
              fet("p", 0.42, "stage1", "rst_b", "vdd"), fet("p", 1.0, "stage2", "ck", "vdd"),
              fet("p", 4.0, "stage3", "stage2", "vdd"), fet("p", 0.42, "stage3", "rst_b", "vdd"),
              fet("p", 4.5, "q", "stage3", "vdd"), tap("n", "vdd"),
-             fet("p", 3.5, "q_b", "q", "vdd"), fet("p", 2.0, "en_b", "en", "vdd"),
-             fet("p", 1.5, "toggle", "en_b", "q_b"), fet("p", 1.5, "toggle", "en", "q"), tap("n", "vdd")]
+             fet("p", 2.0, "en_b", "en", "vdd"), fet("p", 1.5, "toggle", "en_b", "q_b"),
+             fet("p", 1.5, "toggle", "en", "q"), fet("p", 1.5, "q_light", "stage3", "vdd"),
+             fet("p", 4.5, "q_b", "q_light", "vdd"), tap("n", "vdd")]
     ports = ["ck", "rst", "en", "q", "q_b"]
     probe = probe_row(n_row)
     n_sd_height = drawn_height(probe.sd_terms, fixed=["vss"])

@@ -37,44 +37,44 @@ xmn_start_one0 start_equal_d0 start_minus0 q0 vss sky130_fd_pr__nfet_01v8 w=1 l=
 xmp_start_one0 start_equal_d0 start_minus0_b q0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_start_zero0 start_equal_d0 start_minus0_b q0_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_start_zero0 start_equal_d0 start_minus0 q0_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstart_equal0 start_equal_d0 ck rst start_equal0 vdd vss tspc_dff
+xstart_equal0 start_equal_d0 ck rst start_equal0 start_equal_b0 vdd vss tspc_dff
 xmn_start_one1 start_equal_d1 start_minus1 q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_start_one1 start_equal_d1 start_minus1_b q1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_start_zero1 start_equal_d1 start_minus1_b q1_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_start_zero1 start_equal_d1 start_minus1 q1_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstart_equal1 start_equal_d1 ck rst start_equal1 vdd vss tspc_dff
+xstart_equal1 start_equal_d1 ck rst start_equal1 start_equal_b1 vdd vss tspc_dff
 xmn_start_one2 start_equal_d2 start_minus2 q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_start_one2 start_equal_d2 start_minus2_b q2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_start_zero2 start_equal_d2 start_minus2_b q2_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_start_zero2 start_equal_d2 start_minus2 q2_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstart_equal2 start_equal_d2 ck rst start_equal2 vdd vss tspc_dff
+xstart_equal2 start_equal_d2 ck rst start_equal2 start_equal_b2 vdd vss tspc_dff
 xmn_start_one3 start_equal_d3 start_minus3 q3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_start_one3 start_equal_d3 start_minus3_b q3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_start_zero3 start_equal_d3 start_minus3_b q3_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_start_zero3 start_equal_d3 start_minus3 q3_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstart_equal3 start_equal_d3 ck rst start_equal3 vdd vss tspc_dff
+xstart_equal3 start_equal_d3 ck rst start_equal3 start_equal_b3 vdd vss tspc_dff
 
 * STOP BIT FLOPS
 xmn_stop_one0 stop_equal_d0 stop_minus0 q0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_one0 stop_equal_d0 stop_minus0_b q0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_stop_zero0 stop_equal_d0 stop_minus0_b q0_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_zero0 stop_equal_d0 stop_minus0 q0_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstop_equal0 stop_equal_d0 ck rst stop_equal0 vdd vss tspc_dff
+xstop_equal0 stop_equal_d0 ck rst stop_equal0 stop_equal_b0 vdd vss tspc_dff
 xmn_stop_one1 stop_equal_d1 stop_minus1 q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_one1 stop_equal_d1 stop_minus1_b q1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_stop_zero1 stop_equal_d1 stop_minus1_b q1_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_zero1 stop_equal_d1 stop_minus1 q1_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstop_equal1 stop_equal_d1 ck rst stop_equal1 vdd vss tspc_dff
+xstop_equal1 stop_equal_d1 ck rst stop_equal1 stop_equal_b1 vdd vss tspc_dff
 xmn_stop_one2 stop_equal_d2 stop_minus2 q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_one2 stop_equal_d2 stop_minus2_b q2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_stop_zero2 stop_equal_d2 stop_minus2_b q2_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_zero2 stop_equal_d2 stop_minus2 q2_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstop_equal2 stop_equal_d2 ck rst stop_equal2 vdd vss tspc_dff
+xstop_equal2 stop_equal_d2 ck rst stop_equal2 stop_equal_b2 vdd vss tspc_dff
 xmn_stop_one3 stop_equal_d3 stop_minus3 q3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_one3 stop_equal_d3 stop_minus3_b q3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
 xmn_stop_zero3 stop_equal_d3 stop_minus3_b q3_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate into the bit flop
 xmp_stop_zero3 stop_equal_d3 stop_minus3 q3_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate into the bit flop
-xstop_equal3 stop_equal_d3 ck rst stop_equal3 vdd vss tspc_dff
+xstop_equal3 stop_equal_d3 ck rst stop_equal3 stop_equal_b3 vdd vss tspc_dff
 
 * START MATCH FLOP
 * A TSPC flop whose first stage is NOT(all four bits equal + first start_one). Its first stage
@@ -113,7 +113,7 @@ xmp_stop_match0 stop_match_b stop_equal0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0
 xmp_stop_match1 stop_match_b stop_equal1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
 xmp_stop_match2 stop_match_b stop_equal2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
 xmp_stop_match3 stop_match_b stop_equal3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
-xstop_hit stop_match_b ck rst stop_hit_b vdd vss tspc_dff
+xstop_hit stop_match_b ck rst stop_hit_b stop_hit vdd vss tspc_dff
 
 * ENV0 FLOP
 * A TSPC flop whose first stage is NOT(start_hit + env0 stop_hit_b), so ENV0 sets one count after

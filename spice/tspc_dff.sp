@@ -1,4 +1,4 @@
-.subckt tspc_dff d ck rst q vdd vss
+.subckt tspc_dff d ck rst q q_b vdd vss
 * RESET INVERTER
 xmp_rst rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xmn_rst rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
@@ -24,4 +24,11 @@ xmp_rst3 stage3 rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * OUTPUT
 xmp_q q stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ up to about 30 fF of gates, muxes and wire, wider nfet for the slower fall
 xmn_q q stage3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ up to about 30 fF of gates, muxes and wire, wider nfet for the slower fall
+
+* COMPLEMENT
+* q_b is taken from stage3 through a lightly loaded inverter, so it does not wait for the q load.
+xmp_light q_light stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one inverter input
+xmn_light q_light stage3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ one inverter input
+xmp_q_b q_b q_light vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ compare muxes, look-ahead gates and wire, as q
+xmn_q_b q_b q_light vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ compare muxes, look-ahead gates and wire, as q
 .ends
