@@ -44,7 +44,7 @@ We tried to replace tspc_dff with a static master-slave flop whose clock inverte
 A run of the unchanged design at Start = 4 showed where the bit 0 toggle path spends its time. For a rising q0, stage3 falls 60 ps after ck, q0 rises at 157 ps, q0_b falls at 225 ps and the toggle node at 264 ps. For a falling q0, stage2 falls at 60 ps, stage3 rises at 116 ps, q0 falls at 154 ps, q0_b rises at 261 ps and the toggle node at 321 ps. The TSPC core is fast, and the time goes to the two output inverters in series, each driving 25 to 30 fF.
 
 - tspc_dff gained a q_b output, driven from stage3 through a 1.5/0.75 um inverter and a 4.5/2.5 um inverter, so q_b no longer waits for the q load. counter_stage lost its own q_b inverter and was redrawn. Every other tspc_dff has the new output unconnected.
-- Figures from the shortened bench: bit 0 toggle 360 ps, bit 1 348 ps, bit 2 275 ps, bit 3 194 ps, next2 368 ps, next3 386 ps, bit flops 358 to 365 ps, stop match 305 ps, start match 273 ps, ENV0 347 ps, done 538 ps. The setups were 116 ps for a falling d and -1 ps for a rising d. No edge was misplaced, and the worst edge margin rose to 133 ps.
+- Figures from the shortened bench: bit 0 toggle 360 ps, bit 1 348 ps, bit 2 275 ps, bit 3 194 ps, next2 368 ps, next3 386 ps, bit flops 358 to 365 ps, stop match 305 ps, start match 273 ps, ENV0 347 ps, done 538 ps. The setups were 116 ps for a falling d and -1 ps for a rising d. No edge was misplaced, and the worst edge margin was 133 ps.
 - A run of Start = 4 and Start = 10 that printed each direction separately put the latest falling arrivals at 240 to 250 ps (plus the 116 ps setup) and the latest rising arrivals at 305 to 323 ps (next3 at 353 ps), so both directions are over the budget.
 - The full envelope bench (eleven settings, schematic with estimated wire loads) then gave the figures below. Every corner kept every envelope edge on its half-count.
 
@@ -56,4 +56,4 @@ A run of the unchanged design at Start = 4 showed where the bit 0 toggle path sp
 | ff_m20C_1v98 | 189 ps | 180 ps | 291 ps | 61 ps | 48 ps |
 
 - Against the unchanged design at ss_m20C_1v62, the bit 0 toggle fell from 394 to 360 ps, the worst bit flop from 395 to 365 ps, next3 from 394 to 386 ps and next2 from 374 to 368 ps. The start match (275 ps), stop match (314 ps) and ENV0 (347 ps) paths grew by 4 to 8 ps, because their flops carry the new inverter on stage3, and the done path stayed at 538 ps.
-- Why it misses: the falling-d setup of 116 ps stays, and a rising d still passes two inverters and a pass gate after stage3. The change is kept because the worst path is 9 ps shorter at ss_m20C_1v62 (386 against 395 ps) and the edge margin is larger, but the budget is still missed by 65 ps on the bit flops and 86 ps on next3.
+- Why it misses: the falling-d setup of 116 ps stays, and a rising d still passes two inverters and a pass gate after stage3. The change is kept because the worst path is 9 ps shorter at ss_m20C_1v62 (386 against 395 ps) and the edges still hold, but the budget is still missed by 65 ps on the bit flops and 86 ps on next3.
