@@ -40,7 +40,7 @@ xbuf_c5 code_in5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
 
 * RING, ITS LOADS AND THE CLOCK BUFFER
 xring run run_b c0 c1 c2 c3 c4 c5 pa pb pc vdd 0 ring
-xcombiner pa pb pc lo_b vdd 0 combiner
+xcombiner pa pb pc la lb lc vdd 0 combiner
 xclock pa ck ck_b vdd 0 clock_buffer
 xdummy_b pb dummy_b_ck dummy_b_ck_b vdd 0 clock_buffer
 xdummy_c pc dummy_c_ck dummy_c_ck_b vdd 0 clock_buffer

@@ -18,10 +18,10 @@ set targets = ( 4.0e9 )
 .control
 alterparam code = $nearest
 reset
-save v(xdut.run) v(xdut.xsum.lo_b) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
+save v(xdut.run) v(xdut.xsum.la) v(xdut.xsum.lb) v(xdut.xsum.lc) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
 set wr_singlescale
 set wr_vecnames
 tran 10p 46n
-wrdata startup.txt v(xdut.run) v(xdut.xsum.lo_b) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
+wrdata startup.txt v(xdut.run) v(xdut.xsum.la) v(xdut.xsum.lb) v(xdut.xsum.lc) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
 .endc
 .end

@@ -184,6 +184,21 @@ def periods(time, value, level, start=-math.inf):
     return np.diff(rising)
 
 
+def carrier_periods(time, lines, level, start=-math.inf):
+    """Carrier periods from the three phase lines, whose every edge is a carrier edge.
+
+    The edges of all lines after start are merged in time, and each period runs from one carrier edge
+    to the next but one, starting at the first edge after start.
+    """
+    if len(lines) != 3:
+        raise MeasureError(f"three phase lines expected, got {len(lines)}")
+    edges = np.sort(np.concatenate([crossings(time, line, level) for line in lines]))
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasureError("fewer than three carrier edges")
+    return np.diff(edges[::2])
+
+
 def settle_count(period_list, tolerance=0.02, least=6):
     """Periods from the start until every later period lies within tolerance of the settled one.
 

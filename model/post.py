@@ -146,8 +146,8 @@ def startup_figures(waves):
         raise MeasureError("two pulses expected")
     run_rise = run_rises[0]
     run_fall = run_falls[run_falls > run_rise][0]
-    lo_b = waves["v(xdut.xsum.lo_b)"]
-    period_list = measure.periods(time, lo_b, logic_level(lo_b), start=run_rise)
+    lines = [waves[f"v(xdut.xsum.l{phase})"] for phase in "abc"]
+    period_list = measure.carrier_periods(time, lines, logic_level(lines[0]), start=run_rise)
     period_list = period_list[: np.searchsorted(np.cumsum(period_list), run_fall - run_rise)]
     settled = float(np.median(period_list))
     envelope_start, _ = measure.envelope_edges(time, waves["v(xdut.env0)"], level)
@@ -172,7 +172,8 @@ def startup_figures(waves):
 
 
 def startup(folder):
-    vectors = ["v(xdut.run)", "v(xdut.xsum.lo_b)", "v(vdd)", "v(trig)", "v(xdut.pa)", "v(xdut.env0)"]
+    vectors = ["v(xdut.run)", "v(xdut.xsum.la)", "v(xdut.xsum.lb)", "v(xdut.xsum.lc)", "v(vdd)", "v(trig)",
+               "v(xdut.pa)", "v(xdut.env0)"]
     return startup_figures(measure.read_wrdata(Path(folder) / "startup.txt", vectors))
 
 

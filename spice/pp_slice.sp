@@ -1,109 +1,132 @@
-.subckt pp_slice lo_b env env_b out vdd vss
+.subckt pp_slice la lb lc env env_b out vdd vss
 
-* The pfet driver is active while lo_b is high, the nfet driver while lo_b is low. Both predrivers take lo_b,
-* three stages each, so the two driver edges come from the same carrier edge.
+* The ring steps through the states (pa pb pc) 100, 101, 001, 011, 010, 110, one phase edge a state, so
+* the carrier is high in 101, 011 and 110, the states with two phases high. Each of those states is a
+* window of its own pfet driver, pulled down by a NAND3 of the two phases and its enable. Each low
+* state is a window of its own nfet driver, through a NAND3 of the two lines and an inverter. Every
+* driver edge is one line edge through two gates, and a D-wide window passes only those two gates.
 
-* CLEAR
-* env_late follows env through three long-channel inverters, several hundred picoseconds, longer than
-* a carrier period at every corner. clr rises only once env has been low that long, when both flops
-* already hold 0, and falls as soon as env rises. It brings the slice up disabled with the ring at rest.
-xnag1 age1 env_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on env_b
-xpag1 age1 env_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on env_b
-xnag2 age2 age1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-xpag2 age2 age1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-xnag3 env_late age2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-xpag3 env_late age2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-xpclr1 clr_u env_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clr while env and env_late are low
-xpclr2 clr env clr_u vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clr while env and env_late are low
-xnclra clr env vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clr while env and env_late are low
-xnclrb clr env_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clr while env and env_late are low
+* TRUE PHASES
+xnta ta la vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two window NAND3s and two hold gates
+xpta ta la vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two window NAND3s and two hold gates
+xntb tb lb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two window NAND3s and two hold gates
+xptb tb lb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two window NAND3s and two hold gates
+xntc tc lc vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two window NAND3s and two hold gates
+xptc tc lc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two window NAND3s and two hold gates
 
-* LOCAL CLOCK
-* lo, the complement of lo_b one stage later, is the flops' second clock.
-xnlon lo lo_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ flop clocks only
-xplon lo lo_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ flop clocks only
+* ENVELOPE
+xnen en_in env_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ six enable latches
+xpen en_in env_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six enable latches
 
-* PMOS ENABLE FLOP
-* Takes env at the fall of lo_b, which ends the pfet's active half: the master is open while lo_b is high,
-* the slave while it is low. qp settles three stages into the idle half, before the next active one.
-xpmpi1 mpi_u env vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master input, open while lo_b is high
-xpmpi2 mp lo mpi_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master input, open while lo_b is high
-xnmpi2 mp lo_b mpi_d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ master input, open while lo_b is high
-xnmpi1 mpi_d env vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ master input, open while lo_b is high
-xpmpn1 mpn_u clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ master, cleared to 0
-xpmpn2 mpb mp mpn_u vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ master, cleared to 0
-xnmpna mpb mp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master, cleared to 0
-xnmpnb mpb clr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master, cleared to 0
-xpmpk1 mpk_u mpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xpmpk2 mp lo_b mpk_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xnmpk2 mp lo mpk_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xnmpk1 mpk_d mpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xpspi1 spi_u mpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave input, open while lo_b is low
-xpspi2 sp lo_b spi_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave input, open while lo_b is low
-xnspi2 sp lo spi_d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ slave input, open while lo_b is low
-xnspi1 spi_d mpb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ slave input, open while lo_b is low
-xpspn1 spn_u clr vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ slave, cleared to 0, drives the NAND
-xpspn2 qp sp spn_u vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ slave, cleared to 0, drives the NAND
-xnspna qp sp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave, cleared to 0, drives the NAND
-xnspnb qp clr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave, cleared to 0, drives the NAND
-xpspk1 spk_u qp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
-xpspk2 sp lo spk_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
-xnspk2 sp lo_b spk_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
-xnspk1 spk_d qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
+* WINDOW PCA, STATE 101
+* The enable latch is shut through the window and the state before it, so an envelope edge
+* settles a whole half-cycle before the window it opens or closes. It is a pass gate into the
+* NAND3, which holds its charge for two states at most. With the ring at rest every latch is open.
+xnh1_pca hold_b_pca ta h_pca vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
+xnh2_pca h_pca lb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
+xph1_pca hold_b_pca ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
+xph2_pca hold_b_pca lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
+xnhi_pca hold_pca hold_b_pca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
+xphi_pca hold_pca hold_b_pca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
+xnl_pca en_pca hold_b_pca en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_pca en_pca hold_pca en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnw1_pca gate_pca ta w1_pca vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pa falls, shuts the window
+xnw2_pca w1_pca tc w2_pca vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pc rises, opens the window one device down, for a later turn-on
+xnw3_pca w2_pca en_pca vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ enable, settled a half-cycle ahead
+xpw1_pca gate_pca tc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
+xpw2_pca gate_pca ta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pa falls, shuts the window
+xpw3_pca gate_pca en_pca vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
+xdrv_pca out gate_pca vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ a quarter of the swing
 
-* NMOS ENABLE FLOP
-* Takes env at the rise of lo_b, which ends the nfet's active half. The slave node qn_b itself drives the
-* NOR, two stages after the edge: clr forces it high through the master (mnb low) while the slave is
-* open and through the keeper (qn low) while it is shut.
-xpmni1 mni_u env vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master input, open while lo_b is low
-xpmni2 mn lo_b mni_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master input, open while lo_b is low
-xnmni2 mn lo mni_d vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ master input, open while lo_b is low
-xnmni1 mni_d env vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ master input, open while lo_b is low
-xpmnn1 mnn_u clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ master, cleared to 0
-xpmnn2 mnb mn mnn_u vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ master, cleared to 0
-xnmnna mnb mn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master, cleared to 0
-xnmnnb mnb clr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master, cleared to 0
-xpmnk1 mnk_u mnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xpmnk2 mn lo mnk_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xnmnk2 mn lo_b mnk_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xnmnk1 mnk_d mnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper
-xpsni1 sni_u mnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ slave input, open while lo_b is high, drives the NOR
-xpsni2 qn_b lo sni_u vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ slave input, open while lo_b is high, drives the NOR
-xnsni2 qn_b lo_b sni_d vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ slave input, open while lo_b is high, drives the NOR
-xnsni1 sni_d mnb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ slave input, open while lo_b is high, drives the NOR
-xpsnn1 snn_u clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ keeper feedback, 0 while cleared
-xpsnn2 qn qn_b snn_u vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ keeper feedback, 0 while cleared
-xnsnna qn qn_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper feedback, 0 while cleared
-xnsnnb qn clr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper feedback, 0 while cleared
-xpsnk1 snk_u qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
-xpsnk2 qn_b lo_b snk_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
-xnsnk2 qn_b lo snk_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
-xnsnk1 snk_d qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper
+* WINDOW NAB, STATE 001
+xnh1_nab hold_b_nab tc h_nab vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pb low (101 and 001)
+xnh2_nab h_nab lb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pb low (101 and 001)
+xph1_nab hold_b_nab tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pb low (101 and 001)
+xph2_nab hold_b_nab lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pb low (101 and 001)
+xnhi_nab hold_nab hold_b_nab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
+xphi_nab hold_nab hold_b_nab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
+xnl_nab en_nab hold_b_nab en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_nab en_nab hold_nab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnw1_nab win_nab lb w1_nab vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pb rises, shuts the window
+xnw2_nab w1_nab la w2_nab vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pa falls, opens the window one device down, for a later turn-on
+xnw3_nab w2_nab en_nab vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
+xpw1_nab win_nab la vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle before the window
+xpw2_nab win_nab lb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pb rises, shuts the window
+xpw3_nab win_nab en_nab vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
+xni_nab gate_nab win_nab vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nfet driver gate
+xpi_nab gate_nab win_nab vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ nfet driver gate
+xdrv_nab out gate_nab vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the pfet driver
 
-* PMOS PREDRIVER
-* NAND2 of lo_b and qp, then two inverters: gate_p is low while lo_b is high and qp is set.
-xpndpc nand_p lo_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ carrier edge
-xpndpe nand_p qp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the output high while disabled
-xnndpc nand_p lo_b ndp_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carrier next to the output
-xnndpe ndp_mid qp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ enable settled a half-cycle ahead
-xnip1 gp1 nand_p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ fan-out near 2
-xpip1 gp1 nand_p vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=0.58 ps=7.76 $ fan-out near 2
-xnip2 gate_p gp1 vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ pfet driver gate
-xpip2 gate_p gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.74 $ pfet driver gate
+* WINDOW PBC, STATE 011
+xnh1_pbc hold_b_pbc tc h_pbc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pa low (001 and 011)
+xnh2_pbc h_pbc la vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pa low (001 and 011)
+xph1_pbc hold_b_pbc tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pa low (001 and 011)
+xph2_pbc hold_b_pbc la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pa low (001 and 011)
+xnhi_pbc hold_pbc hold_b_pbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
+xphi_pbc hold_pbc hold_b_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
+xnl_pbc en_pbc hold_b_pbc en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_pbc en_pbc hold_pbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnw1_pbc gate_pbc tc w1_pbc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pc falls, shuts the window
+xnw2_pbc w1_pbc tb w2_pbc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pb rises, opens the window one device down, for a later turn-on
+xnw3_pbc w2_pbc en_pbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ enable, settled a half-cycle ahead
+xpw1_pbc gate_pbc tb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
+xpw2_pbc gate_pbc tc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pc falls, shuts the window
+xpw3_pbc gate_pbc en_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
+xdrv_pbc out gate_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ a quarter of the swing
 
-* NMOS PREDRIVER
-* NOR2 of lo_b and qn_b, then two inverters: gate_n is high while lo_b is low and qn is set.
-xpnrne nrn_u qn_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ enable settled a half-cycle ahead
-xpnrnc nor_n lo_b nrn_u vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ carrier next to the output
-xnnrnc nor_n lo_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ carrier edge
-xnnrne nor_n qn_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the output low while disabled
-xnin1 gn1 nor_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fan-out near 2
-xpin1 gn1 nor_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ fan-out near 2
-xnin2 gate_n gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nfet driver gate
-xpin2 gate_n gn1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16 $ nfet driver gate
+* WINDOW NAC, STATE 010
+xnh1_nac hold_b_nac tb h_nac vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pa low (011 and 010)
+xnh2_nac h_nac la vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pa low (011 and 010)
+xph1_nac hold_b_nac tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pa low (011 and 010)
+xph2_nac hold_b_nac la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pa low (011 and 010)
+xnhi_nac hold_nac hold_b_nac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
+xphi_nac hold_nac hold_b_nac vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
+xnl_nac en_nac hold_b_nac en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_nac en_nac hold_nac en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnw1_nac win_nac la w1_nac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pa rises, shuts the window
+xnw2_nac w1_nac lc w2_nac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pc falls, opens the window one device down, for a later turn-on
+xnw3_nac w2_nac en_nac vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
+xpw1_nac win_nac lc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle before the window
+xpw2_nac win_nac la vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pa rises, shuts the window
+xpw3_nac win_nac en_nac vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
+xni_nac gate_nac win_nac vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nfet driver gate
+xpi_nac gate_nac win_nac vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ nfet driver gate
+xdrv_nac out gate_nac vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the pfet driver
 
-* DRIVERS
-xpdrv out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ a quarter of the swing
-xndrv out gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ matched to the pfet driver
+* WINDOW PAB, STATE 110
+xnh1_pab hold_b_pab tb h_pab vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pc low (010 and 110)
+xnh2_pab h_pab lc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pc low (010 and 110)
+xph1_pab hold_b_pab tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pc low (010 and 110)
+xph2_pab hold_b_pab lc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pc low (010 and 110)
+xnhi_pab hold_pab hold_b_pab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
+xphi_pab hold_pab hold_b_pab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
+xnl_pab en_pab hold_b_pab en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_pab en_pab hold_pab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnw1_pab gate_pab tb w1_pab vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pb falls, shuts the window
+xnw2_pab w1_pab ta w2_pab vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pa rises, opens the window one device down, for a later turn-on
+xnw3_pab w2_pab en_pab vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ enable, settled a half-cycle ahead
+xpw1_pab gate_pab ta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
+xpw2_pab gate_pab tb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pb falls, shuts the window
+xpw3_pab gate_pab en_pab vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
+xdrv_pab out gate_pab vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ a quarter of the swing
+
+* WINDOW NBC, STATE 100
+xnh1_nbc hold_b_nbc ta h_nbc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pc low (110 and 100)
+xnh2_nbc h_nbc lc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pc low (110 and 100)
+xph1_nbc hold_b_nbc ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pc low (110 and 100)
+xph2_nbc hold_b_nbc lc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pc low (110 and 100)
+xnhi_nbc hold_nbc hold_b_nbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
+xphi_nbc hold_nbc hold_b_nbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
+xnl_nbc en_nbc hold_b_nbc en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_nbc en_nbc hold_nbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnw1_nbc win_nbc lc w1_nbc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pc rises, shuts the window
+xnw2_nbc w1_nbc lb w2_nbc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pb falls, opens the window one device down, for a later turn-on
+xnw3_nbc w2_nbc en_nbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
+xpw1_nbc win_nbc lb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle before the window
+xpw2_nbc win_nbc lc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pc rises, shuts the window
+xpw3_nbc win_nbc en_nbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
+xni_nbc gate_nbc win_nbc vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nfet driver gate
+xpi_nbc gate_nbc win_nbc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ nfet driver gate
+xdrv_nbc out gate_nbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the pfet driver
 
 .ends

@@ -132,6 +132,41 @@ def test_period_of_square():
     assert measure.periods(time, value, 0.5) == pytest.approx(np.full(8, 300e-12), abs=2e-12)
 
 
+def three_lines(half_s, count, late=0.0):
+    # three square waves of period 6 half_s, a third of a period apart; late delays every edge of
+    # the first line
+    time = np.arange(0, count * 6 * half_s, 0.25e-12)
+    lines = []
+    for k in range(3):
+        shift = k * 2 * half_s + (late if k == 0 else 0.0)
+        lines.append(np.where(((time - shift) % (6 * half_s)) < 3 * half_s, 1.0, 0.0))
+    return time, lines
+
+
+def test_carrier_periods_of_even_lines():
+    time, lines = three_lines(111e-12, 4)
+    period_list = measure.carrier_periods(time, lines, 0.5, start=0.1e-9)
+    assert period_list == pytest.approx(np.full(period_list.size, 222e-12), abs=1e-12)
+    assert period_list.size > 10
+
+
+def test_carrier_periods_show_a_late_line():
+    # edges of one line 20 ps late lengthen the period that ends on them and shorten the next
+    time, lines = three_lines(111e-12, 4, late=20e-12)
+    period_list = measure.carrier_periods(time, lines, 0.5, start=0.1e-9)
+    assert period_list.max() == pytest.approx(242e-12, abs=1e-12)
+    assert period_list.min() == pytest.approx(202e-12, abs=1e-12)
+    assert period_list.size >= 10
+
+
+def test_carrier_periods_need_three_lines():
+    time, lines = three_lines(111e-12, 4)
+    with pytest.raises(MeasureError):
+        measure.carrier_periods(time, lines[:2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.carrier_periods(time, [np.zeros_like(time)] * 3, 0.5)
+
+
 def test_envelope_edges_order():
     time = np.linspace(0, 10e-9, 10001)
     value = np.where((time > 2e-9) & (time < 5e-9), 1.8, 0.0)

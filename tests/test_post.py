@@ -133,9 +133,12 @@ def test_startup_counts_slow_first_periods():
     edges = 1e-9 + np.concatenate([[0.0], np.cumsum(lengths)])
     second = edges[-1] + 10e-9
     time = np.arange(0, second + 5e-9, STEP)
-    lo = np.zeros_like(time)
-    for begin, end in zip(edges[:-1], edges[1:]):
-        lo = np.where((time >= begin) & (time < begin + (end - begin) / 2), VDD, lo)
+    # every carrier edge toggles the next of the three lines in turn
+    carrier_edges = np.sort(np.concatenate([edges[:-1], (edges[:-1] + edges[1:]) / 2]))
+    lines = [np.zeros_like(time) for _ in range(3)]
+    for number, edge in enumerate(carrier_edges):
+        line = lines[number % 3]
+        line[time >= edge] = VDD - line[time >= edge]
     run = np.where((time >= 0.9e-9) & (time < edges[-1] - 0.1e-9), VDD, 0.0)
     run = np.where((time >= second) & (time < second + 2e-9), VDD, run)
     trig = np.where((time >= 0.8e-9) & (time < 3e-9), VDD, 0.0)
@@ -146,7 +149,8 @@ def test_startup_counts_slow_first_periods():
     # 6 mV step at run, 15 mV more once the envelope starts at 3 ns
     supply = np.where(time > 1e-9, VDD - 0.006, VDD) - np.where(time > 3.05e-9, 0.015, 0.0)
     env0 = np.where((time >= 3e-9) & (time < 8e-9), VDD, 0.0)
-    figures = post.startup_figures({"time": time, "v(xdut.run)": run, "v(xdut.xsum.lo_b)": lo, "v(vdd)": supply,
+    figures = post.startup_figures({"time": time, "v(xdut.run)": run, "v(xdut.xsum.la)": lines[0],
+                                    "v(xdut.xsum.lb)": lines[1], "v(xdut.xsum.lc)": lines[2], "v(vdd)": supply,
                                     "v(trig)": trig, "v(xdut.pa)": pa, "v(xdut.env0)": env0})
     assert figures["settle_periods"] == 2
     assert figures["supply_step_mv"] == pytest.approx(6.0, abs=0.1)

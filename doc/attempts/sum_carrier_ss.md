@@ -212,3 +212,48 @@ second NAND-NAND gate on pa_q nor its NOR-NOR dual gives that with the present s
 Not yet tried: a squaring stage that gives both polarities of each phase at the same depth and
 from equal loads.
 
+
+## Attempt 13, edge-combining slices on phase lines (built)
+
+Attempts 1 to 12 all carried a 4.5 GHz square wave through a chain of 8 to 12 gates, and at the ss
+corners such a chain does not hold its duty. A bare chain of inverters at a fan-out of 1.6 and a P/N
+ratio of 3, driven at 4.5 GHz with 40 ps edges (deck not kept, run by hand), shows it:
+
+| input duty | ss_85C_1v62, duty after 1, 2, 3, 4 stages (%) | ss_m20C_1v62 (%) |
+|---|---|---|
+| 50 | 47.1, 54.2, 45.9, 54.9 | 49.4, 46.9, 49.7, 46.5 |
+| 42 | 34.0, 73.9, then no edge | 37.6, 60.1, 31.7, 71.2 |
+| 58 | 59.3, 39.5, 63.6, 29.6 | 61.2, 30.9, 74.6, then no edge |
+
+An error of 8 points grows by about half at every stage, because a short half-cycle no longer
+reaches the rail and the next edge starts late. At a fan-out of 1.0 it still grows slowly (42% gave
+38.8% after six stages at ss_85C_1v62). The balanced P/N ratio also moves with temperature: 2.45 at
+ss_85C_1v62 and about 3.5 at ss_m20C_1v62. No sizing of a long chain can hold both ss corners.
+
+The carrier is therefore no longer carried at 4.5 GHz at all. The combiner squares each ring phase
+and drives three lines (`la`, `lb`, `lc`) to the four slices at the ring rate, where a chain settles
+fully every half-period and its rise and fall errors cancel in pairs. Each slice has one pfet driver
+for each carrier-high state of the ring (101, 011 and 110) and one nfet driver for each low state
+(100, 001 and 010). A pfet driver's gate is a NAND3 of the two phases that are both high in its state
+and its enable; an nfet driver's gate is a NAND3 of the two lines that are both high in its state and
+its enable, with one inverter. Each driver edge is one line edge through two gates, and the D-wide
+window passes only those two gates. Each enable is a pass-gate latch shut through its window and the
+state before it, so an envelope edge settles a whole half-cycle before the window that it opens or
+closes.
+
+Sizing on the sum_swing deck (extracted ring, sum block on its schematic, code 3 at both ss corners,
+26 at tt and 50 at ff, ngspice run by hand; overlap is the fraction of time that a pfet and an nfet
+driver of slice 0 are both past mid-rail):
+
+| variant | swing ss_85C / ss_m20C / tt / ff (mV) | duty at out ss_85C / ss_m20C / tt (%) | overlap ss_85C / tt |
+|---|---|---|---|
+| window NAND3 at 6 um (p) and 3 um (n), inverter 3/9 um | 247 / 515 / 714 / 868 | 62 / 40 / 39 | not measured |
+| p 9 um, n 6 um, n pull-up 3 um | 545 / 651 / 728 / 870 | 47 / 45 / 47 | 0.49 / not measured |
+| turn-on devices weakened for less overlap | 30 / 73 / 639 / not run | no carrier at ss | 0 / 0.10 |
+| turn-off devices strengthened | 235 / 340 / 708 / 851 | 42 / 49 / 47 | 0 / 0.11 |
+| as built: p 10/10 um, n 8/5 um, inverter 5/10 um, lines 12/32 um | 518 / 632 / 717 / 850 | 49 / 48 / 48 | 0.19 / 0.18 |
+
+The windows pass at the ss corners only while both window gates keep their full drive, so the
+overlap of a pfet and an nfet driver around each carrier edge is not traded away. At tt it is about
+the same as that of the six-stage taper design it replaces (0.13 of the time past mid-rail in the
+same deck).
