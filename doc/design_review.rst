@@ -127,13 +127,16 @@ schematic or the extracted layout.
        about 40 ps each half-cycle, and the seven-stage buffer swallowed the 89 ps high time, so no
        4.0 or 4.5 GHz carrier reached ``out`` at the ss corners.
      - serious
-     - The combiner squares each phase with two inverters and takes the majority as NAND3 of three
-       NAND2 pairs, all static complementary gates, with the NAND3 stacks rotated. A six-stage taper
-       at fan-out 1.6 drives ``lo_b``. Fan-out 3 to 4 lost the carrier at ss and was not kept.
+     - The carrier is no longer carried as a 4.5 GHz square wave. The combiner squares each phase and
+       drives three lines at the ring rate to the slices. Each slice has a pfet driver for each
+       carrier-high state of the ring and an nfet driver for each low state, each gated by a static
+       NAND3 of two phases and its enable, so every driver edge is one line edge through two gates.
+       A taper at fan-out 3 to 4, and the six-stage taper at fan-out 1.6 that followed it, lost the
+       carrier at the ss corners (doc/attempts/sum_carrier_ss.md).
      - Rows centre, bandwidth, swing, wake and function at both ss corners, and the project rows
-       carrier_duty and carrier_half_cycle. The sum_swing bench prints the duty and shortest
-       half-cycle at the majority node, ``lo_b`` and each driver gate. Still failing at the ss corners
-       on the drawn ring's phases (see the pending list and the carrier path attempts).
+       carrier_duty and carrier_half_cycle. The sum_swing bench prints the width of every driver
+       window, the overlap of a pfet and an nfet driver, and the duty and shortest half-cycle at
+       ``out``.
    * - DR16
      - The sum block's own bench fed its phases through kit buffers, whose sharp edges passed a
        carrier that the ring's slow phases did not.
@@ -169,8 +172,9 @@ schematic or the extracted layout.
      - Each slice latch closed on the same ``lo_b`` edge that started its driver, so a late envelope
        edge shortened the first half-cycle.
      - serious
-     - Each enable is taken by an edge-triggered flop at the carrier edge that ends its driver's
-       active half.
+     - Each driver window has its own enable latch, shut through the window and the ring state
+       before it, so an envelope edge settles a whole half-cycle before the window it opens or
+       closes.
      - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D). The slice block bench
        sweeps the envelope's arrival over one carrier period in six steps.
    * - DR21
@@ -196,7 +200,9 @@ schematic or the extracted layout.
      - A 10 ps overlap limit cannot hold at an inverter driven by a slow ring node.
      - moderate
      - The limit applies to separately driven pull-up and pull-down paths of one node.
-     - The combiner has no such paths: every node is the output of a static complementary gate.
+     - The carrier path has no such paths: every node is the output of a static complementary gate.
+       The pfet and nfet drivers of a slice are separate nodes. They are both past mid-rail for about
+       20 ps around each carrier edge, which sum_swing prints as overlap_ps.
    * - DR25
      - Energy grows with Start, so Start = 10 could pass 120 pJ at 3.5 GHz.
      - moderate

@@ -1,6 +1,6 @@
 # ludpulse
 
-ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It sends one shaped pulse centred on 3.5, 4.0 or 4.5 GHz for each rising edge of `trig` into an AC-coupled 50 ohm load, and draws only leakage between pulses. A gated three-stage ring with a switched MIM bank sets the carrier, a TSPC counter and delay line build four staggered envelopes, and four NAND/NOR push-pull slices sum them into a staircase-shaped pulse on `out`. Every block is hand-written SPICE on the kit's 1.8 V devices.
+ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It sends one shaped pulse centred on 3.5, 4.0 or 4.5 GHz for each rising edge of `trig` into an AC-coupled 50 ohm load, and draws only leakage between pulses. A gated three-stage ring with a switched MIM bank sets the carrier, a TSPC counter and delay line build four staggered envelopes, and four push-pull slices combine the ring's edges into the carrier and sum the envelopes into a staircase-shaped pulse on `out`. Every block is hand-written SPICE on the kit's 1.8 V devices.
 
 ```
  trig, tx_en, pd, prebias          code[5:0]                       start[3:0], stop[3:0]
@@ -11,7 +11,7 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
   +-----+------+        +-----+--------+--------+---+      +--------+     | delay line |
         | oe                  pa       pb       pc                        +-----+------+
         |               +-----v--------v--------v------------------------+    | env[3:0]
-        +-------------->| sum_block: majority combiner, 4 NAND/NOR       |<---+
+        +-------------->| sum_block: phase lines, 4 edge-combining       |<---+
                         | slices, diode-connected output pair            |----> out (pad)
                         +------------------------------------------------+
 ```
@@ -89,8 +89,8 @@ The tools are ngspice (45 or newer), Python 3 with the packages in requirements.
 |---|---|---|
 | delay_cell | spice/delay_cell.sp | 5.2/20 um inverter on `vr`, 124-unit segmented MIM bank decoded on vdd, switches 0.225 um a unit |
 | ring | spice/ring.sp | three delay cells, head pfet, one rest hold a phase, delayed `pa` release (drawn) |
-| combiner | spice/combiner.sp | each phase squared by two inverters, NAND3 of three NAND2 pairs with rotated stacks, six-stage taper to `lo_b` |
-| pp_slice | spice/pp_slice.sp | enables taken by flops at the carrier edge that ends each driver's active half, NAND2 and NOR2 predrivers, push-pull drivers |
+| combiner | spice/combiner.sp | each phase squared and buffered to a line (`la`, `lb`, `lc`) at the ring rate |
+| pp_slice | spice/pp_slice.sp | one pfet driver for each carrier-high state of the ring and one nfet driver for each low state, each gated by a NAND3 of two phases and its enable latch, which is shut through its window and the state before |
 | output_pair | spice/output_pair.sp | diode-connected pfet and nfet with switches, 57 ohms at tt |
 | sum_block | spice/sum_block.sp | combiner, four slices and the output pair |
 | clock_buffer | spice/clock_buffer.sp | `pa` to `ck` and `ck_b`, and dummies on `pb` and `pc` |

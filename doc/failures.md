@@ -48,7 +48,16 @@ Second rebuild of the carrier path:
 - **Half-cycles set by stack position.** With one NAND3 stack the three carrier cycles of a ring period ran from 77 to 141 ps at ss_85C_1v62. The NAND3 pull-down is now three stacks in rotated order.
 - **Taper at fan-out 3 lost the carrier.** A three-stage taper at fan-out 3 to 4 never toggled `lo_b` at ss_85C_1v62. It is six stages at fan-out 1.6.
 - **Cross-coupled taper stalled.** A complementary chain whose complement came through a transmission gate lagged by 30 ps, and the coupled chains stopped toggling.
-- **Still open: duty drifts apart at the two ss corners.** A single inverter chain drifts in opposite directions at ss_85C_1v62 and ss_m20C_1v62 whatever its P/N ratio, so on the drawn ring's slower phases the carrier reaches `out` at ss_85C_1v62 with less swing and not at ss_m20C_1v62. The attempts are recorded in doc/attempts/sum_carrier_ss.md.
+- **Duty drifted apart at the two ss corners.** A single inverter chain drifts in opposite directions at ss_85C_1v62 and ss_m20C_1v62 whatever its P/N ratio, so on the drawn ring's slower phases the carrier reached `out` at ss_85C_1v62 with less swing and not at ss_m20C_1v62. Fixed by the third rebuild below. The attempts are recorded in doc/attempts/sum_carrier_ss.md.
+
+Third rebuild of the carrier path (edge-combining slices):
+
+- **Long chains amplify a duty error at ss.** A bare inverter chain at a fan-out of 1.6 and 4.5 GHz turned 42% into 34% and then lost the carrier within three stages at ss_85C_1v62, and the balanced P/N ratio is 2.45 there and about 3.5 at ss_m20C_1v62. No 4.5 GHz signal now passes more than two gates: the combiner carries the phases at the ring rate and each slice combines their edges.
+- **Mirror minority gate too slow at ss.** A minority gate of three rotated mirror copies on the squared phases swung only 0.34 to 1.49 V at ss_85C_1v62. Dropped.
+- **Cross-coupled complementary taper latched.** A second chain made from `maj` through one more inverter, coupled at a quarter of each stage, latched at both ss corners and pulled the duty to 38% at tt. Dropped.
+- **Enable latches shut on the wrong states.** The first cut of the slice assumed the ring steps 100, 110, 010, but a ring of inverting cells steps 100, 101, 001, so each enable latch was shut through its window and the state after it and stayed open in the half-cycle before. The hold gates were rewritten from the state sequence.
+- **Turn-on at the top of the stack doubled the overlap.** With the window's opening phase next to the NAND3 output, the drivers turned on about 15 ps earlier and a pfet and an nfet driver were both past mid-rail for 0.33 of the time at tt instead of 0.18. The opening phase now sits one device down.
+- **Weaker turn-on lost the windows at ss.** Smaller turn-on devices (to turn a driver off before the next one turns on) shrank the windows until the carrier at the load fell to 30 mV at ss_85C_1v62. Full-strength window gates were kept, and about 20 ps of overlap a carrier edge with them.
 
 ## Counter and envelope
 
