@@ -7,12 +7,12 @@
 * driver edge is one line edge through two gates, and a D-wide window passes only those two gates.
 
 * TRUE PHASES
-xnta ta la vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two window NAND3s and two hold gates
-xpta ta la vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two window NAND3s and two hold gates
-xntb tb lb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two window NAND3s and two hold gates
-xptb tb lb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two window NAND3s and two hold gates
-xntc tc lc vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two window NAND3s and two hold gates
-xptc tc lc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two window NAND3s and two hold gates
+xnta ta la vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two window NAND3s and two hold gates
+xpta ta la vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.19 pd=0.58 ps=12.16 $ two window NAND3s and two hold gates
+xntb tb lb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two window NAND3s and two hold gates
+xptb tb lb vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.19 pd=0.58 ps=12.16 $ two window NAND3s and two hold gates
+xntc tc lc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two window NAND3s and two hold gates
+xptc tc lc vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.19 pd=0.58 ps=12.16 $ two window NAND3s and two hold gates
 
 * ENVELOPE
 xnen en_in env_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ six enable latches
@@ -30,9 +30,9 @@ xnhi_pca hold_pca hold_b_pca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xphi_pca hold_pca hold_b_pca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
 xnl_pca en_pca hold_b_pca en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
 xpl_pca en_pca hold_pca en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xnw1_pca gate_pca ta w1_pca vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pa falls, shuts the window
-xnw2_pca w1_pca tc w2_pca vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pc rises, opens the window one device down, for a later turn-on
-xnw3_pca w2_pca en_pca vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ enable, settled a half-cycle ahead
+xnw1_pca gate_pca ta w1_pca vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pa falls, shuts the window
+xnw2_pca w1_pca tc w2_pca vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pc rises, opens the window one device down, for a later turn-on
+xnw3_pca w2_pca en_pca vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
 xpw1_pca gate_pca tc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
 xpw2_pca gate_pca ta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pa falls, shuts the window
 xpw3_pca gate_pca en_pca vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
@@ -66,9 +66,9 @@ xnhi_pbc hold_pbc hold_b_pbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xphi_pbc hold_pbc hold_b_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
 xnl_pbc en_pbc hold_b_pbc en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
 xpl_pbc en_pbc hold_pbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xnw1_pbc gate_pbc tc w1_pbc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pc falls, shuts the window
-xnw2_pbc w1_pbc tb w2_pbc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pb rises, opens the window one device down, for a later turn-on
-xnw3_pbc w2_pbc en_pbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ enable, settled a half-cycle ahead
+xnw1_pbc gate_pbc tc w1_pbc vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pc falls, shuts the window
+xnw2_pbc w1_pbc tb w2_pbc vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pb rises, opens the window one device down, for a later turn-on
+xnw3_pbc w2_pbc en_pbc vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
 xpw1_pbc gate_pbc tb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
 xpw2_pbc gate_pbc tc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pc falls, shuts the window
 xpw3_pbc gate_pbc en_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
@@ -102,9 +102,9 @@ xnhi_pab hold_pab hold_b_pab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xphi_pab hold_pab hold_b_pab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
 xnl_pab en_pab hold_b_pab en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
 xpl_pab en_pab hold_pab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xnw1_pab gate_pab tb w1_pab vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pb falls, shuts the window
-xnw2_pab w1_pab ta w2_pab vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pa rises, opens the window one device down, for a later turn-on
-xnw3_pab w2_pab en_pab vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ enable, settled a half-cycle ahead
+xnw1_pab gate_pab tb w1_pab vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pb falls, shuts the window
+xnw2_pab w1_pab ta w2_pab vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pa rises, opens the window one device down, for a later turn-on
+xnw3_pab w2_pab en_pab vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
 xpw1_pab gate_pab ta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
 xpw2_pab gate_pab tb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pb falls, shuts the window
 xpw3_pab gate_pab en_pab vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
