@@ -1,4 +1,5 @@
 .control
+delete all
 save v(load) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
 set wr_singlescale
 set wr_vecnames

@@ -13,11 +13,13 @@ vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 
 .control
 set targets = ( 4.0e9 )
+set search_start = ( 8 34 54 )
 .endc
 .include benches/code_search.sp
 .control
-alterparam code = $nearest
-reset
+let code = $nearest
+.include benches/code_pins.sp
+delete all
 save v(xdut.run) v(xdut.xsum.lo_b) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
 set wr_singlescale
 set wr_vecnames

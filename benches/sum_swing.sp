@@ -2,25 +2,29 @@
 * Duty and shortest half-cycle at the majority node, lo_b and every driver gate and at out, and the
 * peak-to-peak swing at the 50 ohm load with all four slices enabled.
 .param code=32 t_run=0.3n t_env=4n t_step=0.5n t_len=6n
-.control
-set target = 4.5e9
-save v(pa) v(pb) v(pc) v(half) v(out) v(load) v(xsum.xcomb.maj) v(xsum.lo_b)
-save v(xsum.xslice0.gate_p) v(xsum.xslice0.gate_n) v(xsum.xslice1.gate_p) v(xsum.xslice1.gate_n)
-save v(xsum.xslice2.gate_p) v(xsum.xslice2.gate_n) v(xsum.xslice3.gate_p) v(xsum.xslice3.gate_n)
-.endc
 .include benches/sum_fixture.sp
-.include benches/sum_search.sp
+.control
+set targets = ( 4.5e9 )
+set search_node = pa
+set search_start = ( 4 27 50 )
+set search_lead = 2e-9
+.endc
+.include benches/code_search.sp
 .control
 * THE PULSE ON THE CODE FOUND
-alterparam code=$code
-reset
+delete all
+save v(pa) v(half) v(out) v(load) v(xsum.xcomb.maj) v(xsum.lo_b)
+save v(xsum.xslice0.gate_p) v(xsum.xslice0.gate_n) v(xsum.xslice1.gate_p) v(xsum.xslice1.gate_n)
+save v(xsum.xslice2.gate_p) v(xsum.xslice2.gate_n) v(xsum.xslice3.gate_p) v(xsum.xslice3.gate_n)
+let code = $nearest
+.include benches/code_pins.sp
 tran 2p 10.6n
 let vh = v(half)[0]
 meas tran ring_a when v(pa)=$&vh rise=3
 meas tran ring_b when v(pa)=$&vh rise=6
 let d_ps = 1e12 * (ring_b - ring_a) / 18
 let carrier_ghz = 1e3 / (2 * d_ps)
-echo "code = $code"
+echo "code = $nearest"
 echo "d_ps = $&d_ps"
 echo "carrier_ghz = $&carrier_ghz"
 
