@@ -31,9 +31,16 @@ set nearest = ( )
 set nearest_misses = ( )
 set search_first = 0
 
-* START CODE FOR THIS SUPPLY
+* START CODE AND FIXED LOAD FOR THIS SUPPLY
 let supply_level = @vbench[dc]
 set search_code = $search_start[1]
+set fixed_units = 40
+if supply_level > 1.7
+  set fixed_units = 53
+end
+if supply_level > 1.9
+  set fixed_units = 65
+end
 if $#search_start > 2
   if supply_level > 1.7
     set search_code = $search_start[2]
@@ -109,8 +116,8 @@ foreach target 0 $targets
 * NEXT CODE
 * The bench's own probes come first. With the target bracketed, or two codes on one side of it, the
 * next code follows the line through them on bank units. From a single code the period is taken to
-* grow with the bank units plus 50 units of fixed load, which holds within a few units over the
-* locked corners.
+* grow with the bank units plus the fixed load of the ring, which is about 40 units at the slow
+* supply, 53 at the typical and 65 at the fast one (the extracted ring at the locked corners).
     if $target = 0
       if $position >= $#search_probes
         break
@@ -141,7 +148,7 @@ foreach target 0 $targets
         let next = $search_code
       else
         let first_units = const.bank_units[$first]
-        let units = (first_units + 50) / ($first_period * $target) - 50
+        let units = (first_units + $fixed_units) / ($first_period * $target) - $fixed_units
         if ($other >= 0) and ($other < 64) and ($other_period ne $first_period)
           let other_units = const.bank_units[$other]
           let units = first_units + (1 / $target - $first_period) / ($other_period - $first_period) * (other_units - first_units)
