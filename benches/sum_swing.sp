@@ -3,9 +3,18 @@
 * the time that a pfet and an nfet driver of one slice are both on, and duty and shortest half-cycle
 * at out.
 .param code=32 t_run=0.3n t_env=4n t_step=0.5n t_len=6n
+.include benches/sum_fixture.sp
 .control
-set target = 4.5e9
-save v(pa) v(pb) v(pc) v(half) v(out) v(load) v(vdd) v(xsum.la) v(xsum.xslice0.gate_pca)
+set targets = ( 4.5e9 )
+set search_node = pa
+set search_start = ( 4 27 50 )
+set search_lead = 2e-9
+.endc
+.include benches/code_search.sp
+.control
+* THE PULSE ON THE CODE FOUND
+delete all
+save v(pa) v(half) v(out) v(load) v(vdd) v(xsum.la) v(xsum.xslice0.gate_pca)
 save v(xsum.xslice0.gate_pbc) v(xsum.xslice0.gate_pab) v(xsum.xslice0.gate_nab)
 save v(xsum.xslice0.gate_nac) v(xsum.xslice0.gate_nbc) v(xsum.xslice1.gate_pca)
 save v(xsum.xslice1.gate_pbc) v(xsum.xslice1.gate_pab) v(xsum.xslice1.gate_nab)
@@ -14,20 +23,15 @@ save v(xsum.xslice2.gate_pbc) v(xsum.xslice2.gate_pab) v(xsum.xslice2.gate_nab)
 save v(xsum.xslice2.gate_nac) v(xsum.xslice2.gate_nbc) v(xsum.xslice3.gate_pca)
 save v(xsum.xslice3.gate_pbc) v(xsum.xslice3.gate_pab) v(xsum.xslice3.gate_nab)
 save v(xsum.xslice3.gate_nac) v(xsum.xslice3.gate_nbc)
-.endc
-.include benches/sum_fixture.sp
-.include benches/sum_search.sp
-.control
-* THE PULSE ON THE CODE FOUND
-alterparam code=$code
-reset
+let code = $nearest
+.include benches/code_pins.sp
 tran 2p 10.6n
 let vh = v(half)[0]
 meas tran ring_a when v(pa)=$&vh rise=3
 meas tran ring_b when v(pa)=$&vh rise=6
 let d_ps = 1e12 * (ring_b - ring_a) / 18
 let carrier_ghz = 1e3 / (2 * d_ps)
-echo "code = $code"
+echo "code = $nearest"
 echo "d_ps = $&d_ps"
 echo "carrier_ghz = $&carrier_ghz"
 
