@@ -83,6 +83,11 @@ Ring-rate paths:
 - **Benches timed out on a slower machine.** A clean clone on a machine about 1.9 times slower ran the energy, startup and wake benches past their 8-minute limit. Most of their time went to the code searches, because each step's alterparam and reset parsed the whole macro again (about 20 s at tt). The searches now move the code pins with alter, which keeps the parsed circuit and its mismatch sample, and measure one ring period in an 8 ns transient. The energy bench takes its three codes from a two-point line of carrier period against bank units with one measured correction.
 - **Crossed corner stopped the ring bench.** At ff_85C_1v62 (outside the locked corners) the ring's block bench stopped with "timestep too small" on the precharge-delay nfet's source node at 19.7 ns. The same deck ran through with method=gear, monotonic and with every code step under 2.8%, so we take it as a numerical failure of the trapezoidal step, not of the circuit.
 - **Dollar sign read as a comment.** In the sum block's code search, lines such as `alterparam code = $mid` in an included control block lost everything from the `$` on, and the search went wrong without an error. They were rewritten as `code=$mid`. The other searches, whose variables follow a space too, gave the expected codes in their run logs.
+- **Five copies of the code search.** The pulse, edges, energy, sum block and ring benches each had their own search, and the sum block's parsed the deck again at each step (about 50 s a parse with the extracted ring). One search (benches/code_search.sp) now serves every bench: it interpolates the next code on bank units between the two nearest measured codes, probes one ring period in a short transient, and moves the sources with alter, never with a second parse.
+- **Not-equal in a control block.** `!=` gave "PPerror: syntax error", so the step through two known codes never ran and the search took extra probes. It is written `ne`.
+- **Underscore ends a variable inside an index.** `$search_probes[$probe_index]` read a variable named `probe`, so ring_tuning's codes 0 and 63 were never measured. The index variable has no underscore.
+- **Labels read as numbers.** A `foreach` over `4g5 4g0 3g5` gave 4E+09, because ngspice reads 4g5 as 4 giga. The loop runs over whole figure names.
+- **Dots end no variable name.** In sum_swing, `v(xsum.xslice$k.gate_$w)` read a variable named `k.gate_`, and every window measure failed. The bench loops over the whole node names.
 
 ## Crossed corners
 
