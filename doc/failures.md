@@ -98,10 +98,12 @@ We ran each block's shortest bench once, outside CI, at the crossings that the s
 | ring_tuning, worst centre error | -1.04% | +0.86% | -0.54% | +1.57% (code step 4.1%) |
 | stage_toggle, missed toggles | 0 | 0 | 0 | 0 |
 | output_pair, mid-rail and resistance | +5.0%, 61 ohms | -7.9%, 54 ohms | +0.1%, 90 ohms | -7.6%, 36 ohms |
-| sum_swing, swing at the load | 617 mV | 821 mV | 334 mV, pfet gate held low | 838 mV |
+| sum_swing, swing at the load (taper design) | 617 mV | 821 mV | 334 mV, pfet gate held low | 838 mV |
+| sum_swing, swing at the load (edge-combining slices) | 597 mV | 834 mV | 581 mV | 860 mV |
+| sum_swing, duty and shortest half-cycle at out (edge-combining slices) | 50.6%, 0.98 D | 50.3%, 0.98 D | 47.7%, 0.93 D | 53.3%, 0.93 D |
 | ring_osc (ring sizes before the drawn ring's resize) | stopped, see below | monotonic | monotonic | monotonic |
 
-- **Sum block at ss with low passives.** With the fast bank the 4.5 GHz code is 6, and the slices' pfet driver gate stays low for the whole pulse, as at the locked ss_85C_1v62 corner. It is the carrier path failure on the pending list, not a new one.
+- **Sum block at ss with low passives.** With the fast bank the 4.5 GHz code is 6, and with the taper design the slices' pfet driver gate stayed low for the whole pulse, as at the locked ss_85C_1v62 corner. The edge-combining slices pass there (581 mV, rerun from `benches/crossed.toml` on the same day with the sum block on its schematic).
 - **Ring bench stopped at ff_85C_1v62.** The trapezoidal step failed with "timestep too small" on the precharge-delay nfet at 19.7 ns. With method=gear the deck ran through, monotonic and with every code step under 2.8%, so we take it as numerical.
 - **Not run.** The envelope block bench takes 10 to 23 minutes a corner and was not run at the crossings. ring_osc was not run again after the ring's resize.
 - **Code step at ff with high passives.** The largest step near the centres is 4.1%, over the plan's 4% budget, while the nearest code still lands within 1.6%.
