@@ -48,7 +48,16 @@ Second rebuild of the carrier path:
 - **Half-cycles set by stack position.** With one NAND3 stack the three carrier cycles of a ring period ran from 77 to 141 ps at ss_85C_1v62. The NAND3 pull-down is now three stacks in rotated order.
 - **Taper at fan-out 3 lost the carrier.** A three-stage taper at fan-out 3 to 4 never toggled `lo_b` at ss_85C_1v62. It is six stages at fan-out 1.6.
 - **Cross-coupled taper stalled.** A complementary chain whose complement came through a transmission gate lagged by 30 ps, and the coupled chains stopped toggling.
-- **Still open: duty drifts apart at the two ss corners.** A single inverter chain drifts in opposite directions at ss_85C_1v62 and ss_m20C_1v62 whatever its P/N ratio, so on the drawn ring's slower phases the carrier reaches `out` at ss_85C_1v62 with less swing and not at ss_m20C_1v62. The attempts are recorded in doc/attempts/sum_carrier_ss.md.
+- **Duty drifted apart at the two ss corners.** A single inverter chain drifts in opposite directions at ss_85C_1v62 and ss_m20C_1v62 whatever its P/N ratio, so on the drawn ring's slower phases the carrier reached `out` at ss_85C_1v62 with less swing and not at ss_m20C_1v62. Fixed by the third rebuild below. The attempts are recorded in doc/attempts/sum_carrier_ss.md.
+
+Third rebuild of the carrier path (edge-combining slices):
+
+- **Long chains amplify a duty error at ss.** A bare inverter chain at a fan-out of 1.6 and 4.5 GHz turned 42% into 34% and then lost the carrier within three stages at ss_85C_1v62, and the balanced P/N ratio is 2.45 there and about 3.5 at ss_m20C_1v62. No 4.5 GHz signal now passes more than two gates: the combiner carries the phases at the ring rate and each slice combines their edges.
+- **Mirror minority gate too slow at ss.** A minority gate of three rotated mirror copies on the squared phases swung only 0.34 to 1.49 V at ss_85C_1v62. Dropped.
+- **Cross-coupled complementary taper latched.** A second chain made from `maj` through one more inverter, coupled at a quarter of each stage, latched at both ss corners and pulled the duty to 38% at tt. Dropped.
+- **Enable latches shut on the wrong states.** The first cut of the slice assumed the ring steps 100, 110, 010, but a ring of inverting cells steps 100, 101, 001, so each enable latch was shut through its window and the state after it and stayed open in the half-cycle before. The hold gates were rewritten from the state sequence.
+- **Turn-on at the top of the stack doubled the overlap.** With the window's opening phase next to the NAND3 output, the drivers turned on about 15 ps earlier and a pfet and an nfet driver were both past mid-rail for 0.33 of the time at tt instead of 0.18. The opening phase now sits one device down.
+- **Weaker turn-on lost the windows at ss.** Smaller turn-on devices (to turn a driver off before the next one turns on) shrank the windows until the carrier at the load fell to 30 mV at ss_85C_1v62. Full-strength window gates were kept, and about 20 ps of overlap a carrier edge with them.
 
 ## Counter and envelope
 
@@ -74,6 +83,11 @@ Ring-rate paths:
 - **Benches timed out on a slower machine.** A clean clone on a machine about 1.9 times slower ran the energy, startup and wake benches past their 8-minute limit. Most of their time went to the code searches, because each step's alterparam and reset parsed the whole macro again (about 20 s at tt). The searches now move the code pins with alter, which keeps the parsed circuit and its mismatch sample, and measure one ring period in an 8 ns transient. The energy bench takes its three codes from a two-point line of carrier period against bank units with one measured correction.
 - **Crossed corner stopped the ring bench.** At ff_85C_1v62 (outside the locked corners) the ring's block bench stopped with "timestep too small" on the precharge-delay nfet's source node at 19.7 ns. The same deck ran through with method=gear, monotonic and with every code step under 2.8%, so we take it as a numerical failure of the trapezoidal step, not of the circuit.
 - **Dollar sign read as a comment.** In the sum block's code search, lines such as `alterparam code = $mid` in an included control block lost everything from the `$` on, and the search went wrong without an error. They were rewritten as `code=$mid`. The other searches, whose variables follow a space too, gave the expected codes in their run logs.
+- **Five copies of the code search.** The pulse, edges, energy, sum block and ring benches each had their own search, and the sum block's parsed the deck again at each step (about 50 s a parse with the extracted ring). One search (benches/code_search.sp) now serves every bench: it interpolates the next code on bank units between the two nearest measured codes, probes one ring period in a short transient, and moves the sources with alter, never with a second parse.
+- **Not-equal in a control block.** `!=` gave "PPerror: syntax error", so the step through two known codes never ran and the search took extra probes. It is written `ne`.
+- **Underscore ends a variable inside an index.** `$search_probes[$probe_index]` read a variable named `probe`, so ring_tuning's codes 0 and 63 were never measured. The index variable has no underscore.
+- **Labels read as numbers.** A `foreach` over `4g5 4g0 3g5` gave 4E+09, because ngspice reads 4g5 as 4 giga. The loop runs over whole figure names.
+- **Dots end no variable name.** In sum_swing, `v(xsum.xslice$k.gate_$w)` read a variable named `k.gate_`, and every window measure failed. The bench loops over the whole node names.
 
 ## Crossed corners
 
@@ -84,10 +98,12 @@ We ran each block's shortest bench once, outside CI, at the crossings that the s
 | ring_tuning, worst centre error | -1.04% | +0.86% | -0.54% | +1.57% (code step 4.1%) |
 | stage_toggle, missed toggles | 0 | 0 | 0 | 0 |
 | output_pair, mid-rail and resistance | +5.0%, 61 ohms | -7.9%, 54 ohms | +0.1%, 90 ohms | -7.6%, 36 ohms |
-| sum_swing, swing at the load | 617 mV | 821 mV | 334 mV, pfet gate held low | 838 mV |
+| sum_swing, swing at the load (taper design) | 617 mV | 821 mV | 334 mV, pfet gate held low | 838 mV |
+| sum_swing, swing at the load (edge-combining slices) | 597 mV | 834 mV | 581 mV | 860 mV |
+| sum_swing, duty and shortest half-cycle at out (edge-combining slices) | 50.6%, 0.98 D | 50.3%, 0.98 D | 47.7%, 0.93 D | 53.3%, 0.93 D |
 | ring_osc (ring sizes before the drawn ring's resize) | stopped, see below | monotonic | monotonic | monotonic |
 
-- **Sum block at ss with low passives.** With the fast bank the 4.5 GHz code is 6, and the slices' pfet driver gate stays low for the whole pulse, as at the locked ss_85C_1v62 corner. It is the carrier path failure on the pending list, not a new one.
+- **Sum block at ss with low passives.** With the fast bank the 4.5 GHz code is 6, and with the taper design the slices' pfet driver gate stayed low for the whole pulse, as at the locked ss_85C_1v62 corner. The edge-combining slices pass there (581 mV, rerun from `benches/crossed.toml` on the same day with the sum block on its schematic).
 - **Ring bench stopped at ff_85C_1v62.** The trapezoidal step failed with "timestep too small" on the precharge-delay nfet at 19.7 ns. With method=gear the deck ran through, monotonic and with every code step under 2.8%, so we take it as numerical.
 - **Not run.** The envelope block bench takes 10 to 23 minutes a corner and was not run at the crossings. ring_osc was not run again after the ring's resize.
 - **Code step at ff with high passives.** The largest step near the centres is 4.1%, over the plan's 4% budget, while the nearest code still lands within 1.6%.
