@@ -684,10 +684,400 @@ def counter_stage(layout):
     return sheet
 
 
+# SUM BLOCK
+
+# total width (um) and fingers of each device, as the netlists give them
+SUM_SIZES = {
+    "first_n": (0.9, 1), "first_p": (2.7, 1), "second_n": (4.0, 1), "second_p": (11.0, 2),
+    "line_n": (12.0, 2), "line_p": (32.0, 4),
+    "true_n": (4.0, 1), "true_p": (11.0, 2), "env_n": (1.5, 1), "env_p": (4.0, 1),
+    "hold_n": (0.84, 1), "hold_p": (0.84, 1), "clock_n": (0.42, 1), "clock_p": (0.84, 1),
+    "latch_n": (0.84, 1), "latch_p": (0.84, 1),
+    "nand_pn": (14.0, 2), "nand_pp": (10.0, 2), "nand_nn": (8.0, 1), "nand_np": (5.0, 1), "idle_p": (0.6, 1),
+    "gate_n": (5.0, 1), "gate_p": (10.0, 2), "driver_p": (20.0, 4), "driver_n": (8.0, 1),
+    "diode_p": (216.0, 16), "diode_n": (36.0, 4), "switch_p": (72.0, 8), "switch_n": (18.0, 2),
+}
+
+# Rails, spine and buses are sized for 1 mA per um of met1, met2 and met3 width at the peak and 0.1 mA
+# a via. The drivers conduct only during a pulse of a few ns, so the average current is far lower.
+BAND_GAP = 0.5
+LINE_PITCH = 2.0
+ROOM = 1.5
+LINES = ["la", "lb", "lc"]
+SPREAD = LINES + ["ta", "tb", "tc", "en_in"]  # nets along the whole slice, on tracks of their own
+
+# window: state, hold gate (next to the output first), window NAND3 (shutting input first, then opening)
+WINDOWS = [("pca", ("ta", "lb"), ("ta", "tc")), ("nab", ("tc", "lb"), ("lb", "la")),
+           ("pbc", ("tc", "la"), ("tc", "tb")), ("nac", ("tb", "la"), ("la", "lc")),
+           ("pab", ("tb", "lc"), ("tb", "ta")), ("nbc", ("ta", "lc"), ("lc", "lb"))]
+
+
+def finger(key):
+    width, count = SUM_SIZES[key]
+    return width / count
+
+
+def parallel(kind, key, drain, gate, source):
+    width, count = SUM_SIZES[key]
+    if count == 1:
+        return fet(kind, width, drain, gate, source)
+    terms = [source]
+    for k in range(count):
+        terms += [gate, drain if k % 2 == 0 else source]
+    return fet(kind, width / count, *terms)
+
+
+def shared(kind, key, drain, gates, source):
+    # devices of one size in parallel, one gate each, on a common strip
+    width, count = SUM_SIZES[key]
+    terms = [drain]
+    for gate in gates:
+        for _ in range(count):
+            terms += [gate, source if terms.count(source) < terms.count(drain) else drain]
+    return fet(kind, width / count, *terms)
+
+
+def stack(kind, key, top, gates, bottom, inner):
+    # A two-finger stack is mirrored about its bottom node, so its inner nodes are contacted and joined.
+    width, count = SUM_SIZES[key]
+    nodes = [top] + (inner if count == 2 else [None] * len(inner))
+    half = []
+    for node, gate in zip(nodes, gates):
+        half += [node, gate]
+    terms = half + [bottom]
+    if count == 2:
+        terms += half[::-1]
+    return fet(kind, width / count, *terms)
+
+
+def element_origins(x0, elements, spacing=0.27):
+    origins, x = [], x0
+    for element in elements:
+        origins.append(x)
+        x += element_length(element) + (spacing if element[0] != "gap" else 0)
+    return origins
+
+
+def bands_for(kind, key, nets, split=None):
+    """Bus bands across a wide device's fingers, from its source side: {net: (low, high)}."""
+    width = finger(key)
+    split = split or width * 0.45
+    return {nets[0]: (0.2, split), nets[1]: (split + BAND_GAP, width - 0.2)}
+
+
+def straps(sheet, row, x, element, bands, rails):
+    """met1 over every diffusion column of a wide device, one met2 bus a net in its band, and via2
+    into the met3 rail that lies over the bus. Returns the buses as (net, x0, x1, y0, y1)."""
+    _, _, width, terms = element
+    length = element_length(element)
+    count = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+    li_top = width / 2 + (count - 1) * 0.17 + 0.165
+    mcons = [0.2 + k * 0.36 for k in range(int((li_top - 0.285 - 0.2) / 0.36) + 1)]
+    buses = []
+    for j, net in enumerate(terms[0::2]):
+        if net not in bands:
+            continue
+        cx = x + (0.145 if j == 0 else 0.58 + (j - 1) * GATE_PITCH)
+        low, high = bands[net]
+        vias = [low + 0.16 + k * 0.32 for k in range(int((high - low - 0.32) / 0.32) + 1)]
+        row.box("m1", cx - 0.13, min(mcons[0] - 0.145, vias[0] - 0.16), cx + 0.13, max(mcons[-1] + 0.145, vias[-1] + 0.16))
+        for my in mcons:
+            row.box("mcon", cx - 0.085, my - 0.085, cx + 0.085, my + 0.085)
+        for vy in vias:
+            row.box("via1", cx - 0.075, vy - 0.075, cx + 0.075, vy + 0.075)
+    for net, (low, high) in bands.items():
+        row.box("m2", x, low, x + length, high)
+        y0, y1 = sorted((row.y(low), row.y(high)))
+        buses.append((net, x, x + length, y0, y1))
+        for k in range(int((length + 0.3) / 0.25) + 1):
+            sheet.verticals.append((x - 0.15 + k * 0.25, y0 - 0.2, y1 + 0.2))
+        if net in rails:
+            r0, r1 = rails[net]
+            v0, v1 = max(y0 + 0.185, r0 + 0.165), min(y1 - 0.185, r1 - 0.165)
+            for i in range(int((length - 0.37) / 0.4) + 1):
+                for k in range(int((v1 - v0) / 0.4) + 1 if v1 >= v0 else 0):
+                    sheet.square("via2", x + 0.185 + i * 0.4, v0 + k * 0.4, 0.1)
+    return buses
+
+
+def rail_stacks(sheet, channel, net, step=2.0, margin=1.0):
+    # via1 and via2 stacked on a channel's supply track wherever no vertical passes
+    y = channel.y_of(channel.tracks[net])
+    x0, x1 = channel.span
+    x, placed = x0 + margin, []
+    while x < x1 - margin:
+        if sheet.free(snap(x), y, y):
+            sheet.vertical(snap(x), y, y)
+            sheet.via1(snap(x), y)
+            sheet.via2(snap(x), y)
+            placed.append(snap(x))
+            x += step
+        else:
+            x += 0.25
+    return placed
+
+
+def two_rows(sheet, n_row, p_row, n_base, p_base, x0, span, drop=()):
+    """An nfet row with its source side down and a pfet row above it with its source side up, and a
+    channel on each side of each row. Wide devices' sources and drains (drop) stay out of the channels."""
+    lower = Row(sheet, x0, n_base, n_row)
+    upper = Row(sheet, x0, p_base, p_row, flip=True)
+    keep = lambda terms, kind: [t for t in terms if not any(d0 <= t[1] <= d1 for k, d0, d1 in drop if k == kind)]
+    fixed = lambda terms, rail: ([rail] if rail else []) + [n for n in SPREAD if any(t[0] == n for t in terms)]
+    n_terms, p_terms = keep(lower.sd_terms, "n"), keep(upper.sd_terms, "p")
+    n_sd = Channel(sheet, n_terms, lower.sd_edge, -1, span, fixed=fixed(n_terms, "vss"))
+    n_gate = Channel(sheet, lower.gate_terms, lower.gate_edge, 1, span, fixed=fixed(lower.gate_terms, None))
+    p_gate = Channel(sheet, upper.gate_terms, upper.gate_edge, -1, span, fixed=fixed(upper.gate_terms, None))
+    p_sd = Channel(sheet, p_terms, upper.sd_edge, 1, span, fixed=fixed(p_terms, "vdd"))
+    return lower, upper, [n_sd, n_gate, p_gate, p_sd]
+
+
+def gate_room(n_row, p_row):
+    # height of the gate channels and the rows' gate sides, for the distance of the two bases
+    n_probe, p_probe = probe_row(n_row), probe_row(p_row, flip=True)
+    fixed_n = [n for n in SPREAD if any(t[0] == n for t in n_probe.gate_terms)]
+    fixed_p = [n for n in SPREAD if any(t[0] == n for t in p_probe.gate_terms)]
+    return (abs(n_probe.gate_edge) + drawn_height(n_probe.gate_terms, fixed=fixed_n)
+            + abs(p_probe.gate_edge) + drawn_height(p_probe.gate_terms, fixed=fixed_p))
+
+
+def slice_rows():
+    n_row, p_row, wide = [tap("p", "vss")], [tap("n", "vdd")], []
+
+    def group(n_part, p_part):
+        n_len = sum(element_length(e) + 0.27 for e in n_part)
+        p_len = sum(element_length(e) + 0.27 for e in p_part)
+        n_row.extend(n_part + [gap(p_len - n_len)] if p_len > n_len else n_part)
+        p_row.extend(p_part + [gap(n_len - p_len)] if n_len > p_len else p_part)
+        # room for the group's verticals beside the drivers, which no vertical crosses
+        n_row.extend([tap("p", "vss"), gap(ROOM)])
+        p_row.extend([tap("n", "vdd"), gap(ROOM)])
+
+    group([parallel("n", "env_n", "en_in", "env_b", "vss")] + [parallel("n", "true_n", "t" + l[1], l, "vss") for l in LINES],
+          [parallel("p", "env_p", "en_in", "env_b", "vdd")] + [parallel("p", "true_p", "t" + l[1], l, "vdd") for l in LINES])
+    for state, hold, window in WINDOWS:
+        hold_b, en, gate = "hold_b_" + state, "en_" + state, "gate_" + state
+        n_part = [stack("n", "hold_n", hold_b, hold, "vss", ["h_" + state]),
+                  parallel("n", "clock_n", "hold_" + state, hold_b, "vss"),
+                  parallel("n", "latch_n", en, hold_b, "en_in")]
+        p_part = [shared("p", "hold_p", hold_b, hold, "vdd"),
+                  parallel("p", "clock_p", "hold_" + state, hold_b, "vdd"),
+                  parallel("p", "latch_p", en, "hold_" + state, "en_in")]
+        if state[0] == "p":
+            n_part.append(stack("n", "nand_pn", gate, list(window) + [en], "vss", ["w1_" + state, "w2_" + state]))
+            p_part += [shared("p", "nand_pp", gate, window[::-1], "vdd"), parallel("p", "idle_p", gate, en, "vdd"),
+                       parallel("p", "driver_p", "out", gate, "vdd")]
+            wide.append(("p", len(p_row) + len(p_part) - 1, "driver_p", ["vdd", "out"]))
+        else:
+            win = "win_" + state
+            n_part += [stack("n", "nand_nn", win, list(window) + [en], "vss", ["w1_" + state, "w2_" + state]),
+                       parallel("n", "gate_n", gate, win, "vss"), parallel("n", "driver_n", "out", gate, "vss")]
+            p_part += [shared("p", "nand_np", win, window[::-1], "vdd"), parallel("p", "idle_p", win, en, "vdd"),
+                       parallel("p", "gate_p", gate, win, "vdd")]
+            wide.append(("n", len(n_row) + len(n_part) - 1, "driver_n", ["vss", "out"]))
+        group(n_part, p_part)
+    return n_row, p_row, wide
+
+
+class Frame:
+    """Rows, rails and line heights shared by every part of the sum block."""
+
+    def __init__(self, n_base, p_base):
+        self.n_base, self.p_base = n_base, p_base
+        n_split = finger("driver_n") * 0.45
+        p_split = finger("driver_p") * 0.45
+        self.rails = {
+            "vss": (n_base - 1.1, n_base + n_split),
+            "out_n": (n_base + n_split + BAND_GAP, n_base + finger("driver_n") - 0.2),
+            "out_p": (p_base - finger("driver_p") + 0.2, p_base - p_split - BAND_GAP),
+            "vdd": (p_base - p_split, p_base + 1.1),
+        }
+        middle = (n_base + p_base) / 2
+        self.lines = {net: middle + (k - 1) * LINE_PITCH for k, net in enumerate(LINES)}
+        self.bottom = -0.5
+
+    def rails_for(self, row):
+        return {"vss": self.rails["vss"], "out": self.rails["out_n"]} if row == "n" else \
+            {"vdd": self.rails["vdd"], "out": self.rails["out_p"]}
+
+
+def draw_wide(sheet, frame, rows, elements, wide, x0):
+    buses = []
+    origins = {kind: element_origins(x0, elements[kind]) for kind in rows}
+    for kind, index, key, nets in wide:
+        element = elements[kind][index]
+        bands = bands_for(kind, key, nets) if isinstance(nets, list) else nets
+        buses += straps(sheet, rows[kind], origins[kind][index], element, bands, frame.rails_for(kind))
+    return buses
+
+
+def drop_ranges(elements, wide, x0):
+    ranges = []
+    for kind, index, _, _ in wide:
+        origin = element_origins(x0, elements[kind])[index]
+        ranges.append((kind, origin - 0.01, origin + element_length(elements[kind][index]) + 0.01))
+    return ranges
+
+
+def join_channels(sheet, channels, skip=()):
+    for net in sorted({n for c in channels for n in c.tracks} - set(skip)):
+        if sum(net in c.tracks for c in channels) > 1:
+            link(sheet, net, channels)
+
+
+def supplies(sheet, channels):
+    n_sd, _, _, p_sd = channels
+    rail_stacks(sheet, n_sd, "vss")
+    rail_stacks(sheet, p_sd, "vdd")
+
+
+def pp_slice(layout, frame):
+    sheet = Sheet(layout, "pp_slice")
+    n_row, p_row, wide = slice_rows()
+    width = max(probe_row(n_row).x1, probe_row(p_row).x1)
+    span = (-0.3, width + 0.3)
+    elements = {"n": n_row, "p": p_row}
+    lower, upper, channels = two_rows(sheet, n_row, p_row, frame.n_base, frame.p_base, 0.0, span,
+                                      drop=drop_ranges(elements, wide, 0.0))
+    draw_wide(sheet, frame, {"n": lower, "p": upper}, elements, wide, 0.0)
+
+    # LINE TAPS NEAR THE MIDDLE, ENV_B DOWN TO THE EDGE
+    taps = {}
+    for k, net in enumerate(LINES):
+        taps[net] = link(sheet, net, channels, m3_points=[(0, frame.lines[net])], prefer=width / 2 + (k - 1) * 1.0)
+    env_x = link(sheet, "env_b", channels, down_to=frame.bottom)
+    join_channels(sheet, channels, skip=LINES + ["env_b"])
+    supplies(sheet, channels)
+    for c in channels:
+        c.draw()
+    return sheet, taps, env_x, width
+
+
+def combiner(layout, frame, feeds):
+    sheet = Sheet(layout, "combiner")
+    n_row, p_row = [tap("p", "vss")], [tap("n", "vdd")]
+    for phase, line in zip(["pa", "pb", "pc"], LINES):
+        low, square = phase + "_b", phase + "_q"
+        n_row += [parallel("n", "first_n", low, phase, "vss"), parallel("n", "second_n", square, low, "vss"),
+                  parallel("n", "line_n", line, square, "vss"), tap("p", "vss"), gap(ROOM)]
+        p_row += [parallel("p", "first_p", low, phase, "vdd"), parallel("p", "second_p", square, low, "vdd"),
+                  parallel("p", "line_p", line, square, "vdd"), tap("n", "vdd"), gap(ROOM)]
+    width = max(probe_row(n_row).x1, probe_row(p_row).x1)
+    x0 = snap(sum(feeds.values()) / len(feeds) - width / 2)
+    span = (min(x0, min(feeds.values()) - 1.0) - 0.3, max(x0 + width, max(feeds.values()) + 1.0) + 0.3)
+    lower, upper, channels = two_rows(sheet, n_row, p_row, frame.n_base, frame.p_base, x0, span)
+    ports = {}
+    for net in LINES:
+        link(sheet, net, channels, at=feeds[net], m3_points=[(0, frame.lines[net])])
+    for phase in ["pa", "pb", "pc"]:
+        ports[phase] = link(sheet, phase, channels, down_to=frame.bottom)
+    join_channels(sheet, channels, skip=LINES + ["pa", "pb", "pc"])
+    supplies(sheet, channels)
+    for c in channels:
+        c.draw()
+    return sheet, ports
+
+
+def output_pair(layout, frame, x0):
+    sheet = Sheet(layout, "output_pair")
+    # the gap keeps the switch's wide pair_p bus 0.28 um from the diode's out bus
+    p_row = [tap("n", "vdd"), parallel("p", "switch_p", "pair_p", "oe_b", "vdd"), gap(0.3),
+             parallel("p", "diode_p", "out", "out", "pair_p"), tap("n", "vdd")]
+    n_row = [tap("p", "vss"), parallel("n", "diode_n", "pair_n", "out", "vss"),
+             parallel("n", "switch_n", "out", "oe", "pair_n"), tap("p", "vss")]
+    p_split = finger("driver_p") * 0.45
+    n_split = finger("driver_n") * 0.45
+    out_p = (p_split + BAND_GAP, finger("driver_p") - 0.2)
+    out_n = (n_split + BAND_GAP, n_split + BAND_GAP + 2.0)
+    wide = [("p", 1, "switch_p", {"vdd": (0.2, p_split), "pair_p": (out_p[0], finger("switch_p") - 0.2)}),
+            ("p", 3, "diode_p", {"out": out_p, "pair_p": (out_p[1] + BAND_GAP, finger("diode_p") - 0.2)}),
+            ("n", 1, "diode_n", {"vss": (0.2, n_split), "pair_n": (out_n[1] + BAND_GAP, finger("diode_n") - 0.2)}),
+            ("n", 2, "switch_n", {"out": out_n, "pair_n": (out_n[1] + BAND_GAP, finger("switch_n") - 0.2)})]
+    width = max(probe_row(n_row).x1, probe_row(p_row).x1)
+    span = (x0 - 2.5, x0 + width + 2.5)
+    elements = {"n": n_row, "p": p_row}
+    lower, upper, channels = two_rows(sheet, n_row, p_row, frame.n_base, frame.p_base, x0 - 2.2, span,
+                                      drop=drop_ranges(elements, wide, x0 - 2.2))
+    buses = draw_wide(sheet, frame, {"n": lower, "p": upper}, elements, wide, x0 - 2.2)
+
+    # pair_p and pair_n buses joined across the gap between the two devices of a row
+    for net in ("pair_p", "pair_n"):
+        pieces = [b for b in buses if b[0] == net]
+        y0, y1 = max(b[3] for b in pieces), min(b[4] for b in pieces)
+        sheet.box("m2", min(b[1] for b in pieces), y0, max(b[2] for b in pieces), y1)
+
+    ports = {"out": link(sheet, "out", channels, m3_points=[(0, sum(frame.rails["out_p"]) / 2)])}
+    for net in ("oe", "oe_b"):
+        ports[net] = link(sheet, net, channels, down_to=frame.bottom)
+    join_channels(sheet, channels, skip=["out", "oe", "oe_b"])
+    supplies(sheet, channels)
+    for c in channels:
+        c.draw()
+    return sheet, ports, span
+
+
+def sum_block(layout):
+    n_row, p_row, _ = slice_rows()
+    n_terms = probe_row(n_row).sd_terms
+    n_base = drawn_height(n_terms, fixed=["vss"] + [n for n in SPREAD if any(t[0] == n for t in n_terms)]) + 0.85
+    pair_room = 2 * 1.2 + finger("diode_p") + finger("diode_n") + 4.0
+    p_base = n_base + max(gate_room(n_row, p_row) + 1.0, pair_room)
+    frame = Frame(n_base, p_base)
+    top = Sheet(layout, "sum_block")
+
+    # SLICES IN A ROW, COMBINER IN THE MIDDLE
+    slice_sheet, taps, env_x, width = pp_slice(layout, frame)
+    pitch = width + 3.0
+    middle_gap = 30.0
+    xs = [0.0, pitch, 2 * pitch + middle_gap, 3 * pitch + middle_gap]
+    for x in xs:
+        top.cell.insert(db.DCellInstArray(slice_sheet.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
+
+    # LINE TREE
+    # Each line runs on met3 from one slice's tap to its neighbour's, and the two halves are joined on
+    # met4 through the combiner's feed, so every slice sees the same length of line.
+    feeds = {}
+    for net in LINES:
+        y = frame.lines[net]
+        left, right = xs[0] + taps[net] + pitch / 2, xs[2] + taps[net] + pitch / 2
+        for first in (0, 2):
+            top.box("m3", xs[first] + taps[net] - 0.2, y - 0.2, xs[first + 1] + taps[net] + 0.2, y + 0.2)
+        top.box("m4", left - 0.2, y - 0.2, right + 0.2, y + 0.2)
+        for x in (left, right, (left + right) / 2):
+            top.via3(x, y)
+        feeds[net] = snap((left + right) / 2)
+    comb_sheet, comb_ports = combiner(layout, frame, feeds)
+    top.cell.insert(db.DCellInstArray(comb_sheet.cell.cell_index(), db.DTrans(db.DVector(0, 0))))
+
+    # OUTPUT PAIR AT THE RIGHT END
+    pair_x = xs[3] + pitch + 2.0
+    pair_sheet, pair_ports, pair_span = output_pair(layout, frame, pair_x)
+    top.cell.insert(db.DCellInstArray(pair_sheet.cell.cell_index(), db.DTrans(db.DVector(0, 0))))
+
+    # RAILS AND SPINE
+    x_end = pair_span[1]
+    for name, (y0, y1) in frame.rails.items():
+        top.box("m3", -0.5, y0, x_end, y1)
+    top.box("m3", x_end - 2.0, frame.rails["out_n"][0], x_end, frame.rails["out_p"][1])
+
+    # PORTS
+    for net, label in (("vdd", "vdd"), ("vss", "vss"), ("out_p", "out")):
+        top.label("m3", x_end - 1.0, sum(frame.rails[net]) / 2, label)
+    for k, x in enumerate(xs):
+        top.box("m2", x + env_x - 0.15, frame.bottom - 0.16, x + env_x + 0.15, frame.bottom + 0.16)
+        top.label("m2", x + env_x, frame.bottom, f"env{k}_b")
+        top.box("m3", x + env_x - 0.3, frame.bottom - 2.0, x + env_x + 0.3, frame.bottom - 1.4)
+        top.label("m3", x + env_x, frame.bottom - 1.7, f"env{k}")
+    for net, x in list(comb_ports.items()) + [(n, pair_ports[n]) for n in ("oe", "oe_b")]:
+        top.box("m2", x - 0.15, frame.bottom - 0.16, x + 0.15, frame.bottom + 0.16)
+        top.label("m2", x, frame.bottom, net)
+    return top
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, build in (("ring", ring), ("counter_stage", counter_stage)):
+    for name, build in (("ring", ring), ("counter_stage", counter_stage), ("sum_block", sum_block)):
         layout = db.Layout()
         layout.dbu = 0.001
         build(layout).cell.write(str(folder / f"{name}.gds"))

@@ -2,16 +2,12 @@
 
 * PHASE LINES
 xcomb pa pb pc la lb lc vdd vss combiner
-cw_la la vss 15f $ estimated wire load, la along four slices
-cw_lb lb vss 15f $ estimated wire load, lb along four slices
-cw_lc lc vss 15f $ estimated wire load, lc along four slices
 
 * SLICES
 xslice0 la lb lc env0 env0_b out vdd vss pp_slice
 xslice1 la lb lc env1 env1_b out vdd vss pp_slice
 xslice2 la lb lc env2 env2_b out vdd vss pp_slice
 xslice3 la lb lc env3 env3_b out vdd vss pp_slice
-cw_out out vss 25f $ estimated wire load, output spine to the pad
 
 * OUTPUT PAIR
 xpair out oe oe_b vdd vss output_pair
