@@ -47,6 +47,7 @@ layout:
 pictures: layout
 	$(PYTHON) layout/picture.py build/gds/ring.gds doc/ring.png
 	$(PYTHON) layout/picture.py build/gds/counter_stage.gds doc/counter_stage.png
+	$(PYTHON) layout/picture.py build/gds/sum_block.gds doc/sum_block.png
 
 clean:
 	rm -rf build
