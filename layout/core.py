@@ -698,8 +698,8 @@ SUM_SIZES = {
     "diode_p": (216.0, 16), "diode_n": (36.0, 4), "switch_p": (72.0, 8), "switch_n": (18.0, 2),
 }
 
-# Rails, spine and buses are sized for 1 mA per um of met1, met2 and met3 width at the peak and 0.1 mA
-# a via. The drivers conduct only during a pulse of a few ns, so the average current is far lower.
+# Spine, rails and buses carry up to 10 mA only during a pulse of about 4 ns in 100 ns. They are sized
+# for 5 mA per um of metal width and 0.5 mA a via at the peak, about 1 mA per um as an RMS figure.
 BAND_GAP = 0.5
 LINE_PITCH = 2.0
 ROOM = 1.5
@@ -817,28 +817,43 @@ def rail_stacks(sheet, channel, net, step=2.0, margin=1.0):
     return placed
 
 
+def spread_channel(sheet, terms, edge, direction, span, rail=None):
+    """A channel whose nets along the whole slice (SPREAD) lie on tracks of their own, each followed
+    by an empty track, so that two phase lines or two true phases are never neighbours."""
+    fixed = ([rail] if rail else []) + [n for n in SPREAD if any(t[0] == n for t in terms)]
+    channel = Channel(sheet, terms, edge, direction, span, fixed=fixed)
+    for net in [n for n in fixed if n in SPREAD][::-1]:
+        index = channel.tracks[net] + 1
+        channel.rows.insert(index, [])
+        for other, row in channel.tracks.items():
+            if row >= index:
+                channel.tracks[other] = row + 1
+    channel.far = channel.y_of(len(channel.rows) - 1) + direction * 0.45
+    return channel
+
+
 def two_rows(sheet, n_row, p_row, n_base, p_base, x0, span, drop=()):
     """An nfet row with its source side down and a pfet row above it with its source side up, and a
     channel on each side of each row. Wide devices' sources and drains (drop) stay out of the channels."""
     lower = Row(sheet, x0, n_base, n_row)
     upper = Row(sheet, x0, p_base, p_row, flip=True)
     keep = lambda terms, kind: [t for t in terms if not any(d0 <= t[1] <= d1 for k, d0, d1 in drop if k == kind)]
-    fixed = lambda terms, rail: ([rail] if rail else []) + [n for n in SPREAD if any(t[0] == n for t in terms)]
-    n_terms, p_terms = keep(lower.sd_terms, "n"), keep(upper.sd_terms, "p")
-    n_sd = Channel(sheet, n_terms, lower.sd_edge, -1, span, fixed=fixed(n_terms, "vss"))
-    n_gate = Channel(sheet, lower.gate_terms, lower.gate_edge, 1, span, fixed=fixed(lower.gate_terms, None))
-    p_gate = Channel(sheet, upper.gate_terms, upper.gate_edge, -1, span, fixed=fixed(upper.gate_terms, None))
-    p_sd = Channel(sheet, p_terms, upper.sd_edge, 1, span, fixed=fixed(p_terms, "vdd"))
+    n_sd = spread_channel(sheet, keep(lower.sd_terms, "n"), lower.sd_edge, -1, span, "vss")
+    n_gate = spread_channel(sheet, lower.gate_terms, lower.gate_edge, 1, span)
+    p_gate = spread_channel(sheet, upper.gate_terms, upper.gate_edge, -1, span)
+    p_sd = spread_channel(sheet, keep(upper.sd_terms, "p"), upper.sd_edge, 1, span, "vdd")
     return lower, upper, [n_sd, n_gate, p_gate, p_sd]
+
+
+def spread_height(terms, rail=None):
+    return spread_channel(Sheet(db.Layout(), "scratch"), terms, 0, 1, (0, 1), rail).height()
 
 
 def gate_room(n_row, p_row):
     # height of the gate channels and the rows' gate sides, for the distance of the two bases
     n_probe, p_probe = probe_row(n_row), probe_row(p_row, flip=True)
-    fixed_n = [n for n in SPREAD if any(t[0] == n for t in n_probe.gate_terms)]
-    fixed_p = [n for n in SPREAD if any(t[0] == n for t in p_probe.gate_terms)]
-    return (abs(n_probe.gate_edge) + drawn_height(n_probe.gate_terms, fixed=fixed_n)
-            + abs(p_probe.gate_edge) + drawn_height(p_probe.gate_terms, fixed=fixed_p))
+    return (abs(n_probe.gate_edge) + spread_height(n_probe.gate_terms)
+            + abs(p_probe.gate_edge) + spread_height(p_probe.gate_terms))
 
 
 def slice_rows():
@@ -886,11 +901,12 @@ class Frame:
         self.n_base, self.p_base = n_base, p_base
         n_split = finger("driver_n") * 0.45
         p_split = finger("driver_p") * 0.45
+        # the rails stop 1 um short of the spine, because the spine's coupling to them loads out
         self.rails = {
-            "vss": (n_base - 1.1, n_base + n_split),
+            "vss": (n_base - 1.1, n_base + n_split - BAND_GAP),
             "out_n": (n_base + n_split + BAND_GAP, n_base + finger("driver_n") - 0.2),
             "out_p": (p_base - finger("driver_p") + 0.2, p_base - p_split - BAND_GAP),
-            "vdd": (p_base - p_split, p_base + 1.1),
+            "vdd": (p_base - p_split + BAND_GAP, p_base + 1.1),
         }
         middle = (n_base + p_base) / 2
         self.lines = {net: middle + (k - 1) * LINE_PITCH for k, net in enumerate(LINES)}
@@ -980,7 +996,6 @@ def combiner(layout, frame, feeds):
 
 def output_pair(layout, frame, x0):
     sheet = Sheet(layout, "output_pair")
-    # the gap keeps the switch's wide pair_p bus 0.28 um from the diode's out bus
     p_row = [tap("n", "vdd"), parallel("p", "switch_p", "pair_p", "oe_b", "vdd"), gap(0.3),
              parallel("p", "diode_p", "out", "out", "pair_p"), tap("n", "vdd")]
     n_row = [tap("p", "vss"), parallel("n", "diode_n", "pair_n", "out", "vss"),
@@ -989,7 +1004,7 @@ def output_pair(layout, frame, x0):
     n_split = finger("driver_n") * 0.45
     out_p = (p_split + BAND_GAP, finger("driver_p") - 0.2)
     out_n = (n_split + BAND_GAP, n_split + BAND_GAP + 2.0)
-    wide = [("p", 1, "switch_p", {"vdd": (0.2, p_split), "pair_p": (out_p[0], finger("switch_p") - 0.2)}),
+    wide = [("p", 1, "switch_p", {"vdd": (0.2, p_split), "pair_p": (out_p[1] + BAND_GAP, finger("switch_p") - 0.2)}),
             ("p", 3, "diode_p", {"out": out_p, "pair_p": (out_p[1] + BAND_GAP, finger("diode_p") - 0.2)}),
             ("n", 1, "diode_n", {"vss": (0.2, n_split), "pair_n": (out_n[1] + BAND_GAP, finger("diode_n") - 0.2)}),
             ("n", 2, "switch_n", {"out": out_n, "pair_n": (out_n[1] + BAND_GAP, finger("switch_n") - 0.2)})]
@@ -1018,8 +1033,7 @@ def output_pair(layout, frame, x0):
 
 def sum_block(layout):
     n_row, p_row, _ = slice_rows()
-    n_terms = probe_row(n_row).sd_terms
-    n_base = drawn_height(n_terms, fixed=["vss"] + [n for n in SPREAD if any(t[0] == n for t in n_terms)]) + 0.85
+    n_base = spread_height(probe_row(n_row).sd_terms, "vss") + 0.85
     pair_room = 2 * 1.2 + finger("diode_p") + finger("diode_n") + 4.0
     p_base = n_base + max(gate_room(n_row, p_row) + 1.0, pair_room)
     frame = Frame(n_base, p_base)
