@@ -33,7 +33,7 @@ xpl_pca en_pca hold_pca en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xnw1_pca gate_pca ta w1_pca vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pa falls, shuts the window
 xnw2_pca w1_pca tc w2_pca vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pc rises, opens the window one device down, for a later turn-on
 xnw3_pca w2_pca en_pca vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
-xpw1_pca gate_pca tc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
+xpw1_pca gate_pca tc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opening phase, only holds the gate before the window
 xpw2_pca gate_pca ta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pa falls, shuts the window
 xpw3_pca gate_pca en_pca vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
 xdrv_pca out gate_pca vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ a quarter of the swing
@@ -50,7 +50,7 @@ xpl_nab en_nab hold_nab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xnw1_nab win_nab lb w1_nab vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pb rises, shuts the window
 xnw2_nab w1_nab la w2_nab vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pa falls, opens the window one device down, for a later turn-on
 xnw3_nab w2_nab en_nab vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
-xpw1_nab win_nab la vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle before the window
+xpw1_nab win_nab la vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opening phase, only holds the gate before the window
 xpw2_nab win_nab lb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pb rises, shuts the window
 xpw3_nab win_nab en_nab vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
 xni_nab gate_nab win_nab vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nfet driver gate
@@ -69,7 +69,7 @@ xpl_pbc en_pbc hold_pbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xnw1_pbc gate_pbc tc w1_pbc vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pc falls, shuts the window
 xnw2_pbc w1_pbc tb w2_pbc vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pb rises, opens the window one device down, for a later turn-on
 xnw3_pbc w2_pbc en_pbc vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
-xpw1_pbc gate_pbc tb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
+xpw1_pbc gate_pbc tb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opening phase, only holds the gate before the window
 xpw2_pbc gate_pbc tc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pc falls, shuts the window
 xpw3_pbc gate_pbc en_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
 xdrv_pbc out gate_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ a quarter of the swing
@@ -86,7 +86,7 @@ xpl_nac en_nac hold_nac en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xnw1_nac win_nac la w1_nac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pa rises, shuts the window
 xnw2_nac w1_nac lc w2_nac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pc falls, opens the window one device down, for a later turn-on
 xnw3_nac w2_nac en_nac vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
-xpw1_nac win_nac lc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle before the window
+xpw1_nac win_nac lc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opening phase, only holds the gate before the window
 xpw2_nac win_nac la vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pa rises, shuts the window
 xpw3_nac win_nac en_nac vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
 xni_nac gate_nac win_nac vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nfet driver gate
@@ -105,7 +105,7 @@ xpl_pab en_pab hold_pab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xnw1_pab gate_pab tb w1_pab vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pb falls, shuts the window
 xnw2_pab w1_pab ta w2_pab vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pa rises, opens the window one device down, for a later turn-on
 xnw3_pab w2_pab en_pab vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
-xpw1_pab gate_pab ta vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ idle before the window
+xpw1_pab gate_pab ta vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opening phase, only holds the gate before the window
 xpw2_pab gate_pab tb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ pb falls, shuts the window
 xpw3_pab gate_pab en_pab vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
 xdrv_pab out gate_pab vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ a quarter of the swing
@@ -122,7 +122,7 @@ xpl_nbc en_nbc hold_nbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xnw1_nbc win_nbc lc w1_nbc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pc rises, shuts the window
 xnw2_nbc w1_nbc lb w2_nbc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pb falls, opens the window one device down, for a later turn-on
 xnw3_nbc w2_nbc en_nbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
-xpw1_nbc win_nbc lb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle before the window
+xpw1_nbc win_nbc lb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opening phase, only holds the gate before the window
 xpw2_nbc win_nbc lc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pc rises, shuts the window
 xpw3_nbc win_nbc en_nbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the driver off while disabled
 xni_nbc gate_nbc win_nbc vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nfet driver gate
