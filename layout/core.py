@@ -693,7 +693,8 @@ SUM_SIZES = {
     "true_n": (4.0, 1), "true_p": (11.0, 2), "env_n": (1.5, 1), "env_p": (4.0, 1),
     "hold_n": (0.84, 1), "hold_p": (0.84, 1), "clock_n": (0.42, 1), "clock_p": (0.84, 1),
     "latch_n": (0.84, 1), "latch_p": (0.84, 1),
-    "nand_pn": (14.0, 2), "nand_pp": (10.0, 2), "nand_nn": (8.0, 1), "nand_np": (5.0, 1), "idle_p": (0.6, 1),
+    "nand_pn": (14.0, 2), "shut_pp": (10.0, 2), "open_pp": (1.0, 1), "nand_nn": (8.0, 1), "shut_np": (5.0, 1),
+    "open_np": (1.0, 1), "idle_p": (0.6, 1),
     "gate_n": (5.0, 1), "gate_p": (10.0, 2), "driver_p": (20.0, 4), "driver_n": (8.0, 1),
     "diode_p": (216.0, 16), "diode_n": (36.0, 4), "switch_p": (72.0, 8), "switch_n": (18.0, 2),
 }
@@ -704,7 +705,7 @@ BAND_GAP = 0.5
 LINE_PITCH = 2.0
 ROOM = 1.5
 LINES = ["la", "lb", "lc"]
-SPREAD = LINES + ["ta", "tb", "tc", "en_in"]  # nets along the whole slice, on tracks of their own
+SPREAD = LINES + ["ta", "tb", "tc"]  # gate nets along the whole slice, on tracks of their own
 
 # window: state, hold gate (next to the output first), window NAND3 (shutting input first, then opening)
 WINDOWS = [("pca", ("ta", "lb"), ("ta", "tc")), ("nab", ("tc", "lb"), ("lb", "la")),
@@ -817,12 +818,13 @@ def rail_stacks(sheet, channel, net, step=2.0, margin=1.0):
     return placed
 
 
-def spread_channel(sheet, terms, edge, direction, span, rail=None):
-    """A channel whose nets along the whole slice (SPREAD) lie on tracks of their own, each followed
-    by an empty track, so that two phase lines or two true phases are never neighbours."""
-    fixed = ([rail] if rail else []) + [n for n in SPREAD if any(t[0] == n for t in terms)]
+def spread_channel(sheet, terms, edge, direction, span, rail=None, spread=SPREAD):
+    """A channel whose gate nets along the whole slice (SPREAD) lie on tracks of their own, each
+    followed by an empty track, so that two phase lines or two true phases are never neighbours.
+    The true phases' drains stay near their inverters, and en_in runs along the drains."""
+    fixed = ([rail] if rail else []) + [n for n in spread if any(t[0] == n for t in terms)]
     channel = Channel(sheet, terms, edge, direction, span, fixed=fixed)
-    for net in [n for n in fixed if n in SPREAD][::-1]:
+    for net in [n for n in fixed if n in spread][::-1]:
         index = channel.tracks[net] + 1
         channel.rows.insert(index, [])
         for other, row in channel.tracks.items():
@@ -832,21 +834,21 @@ def spread_channel(sheet, terms, edge, direction, span, rail=None):
     return channel
 
 
-def two_rows(sheet, n_row, p_row, n_base, p_base, x0, span, drop=()):
+def two_rows(sheet, n_row, p_row, n_base, p_base, x0, span, drop=(), along=("en_in",)):
     """An nfet row with its source side down and a pfet row above it with its source side up, and a
     channel on each side of each row. Wide devices' sources and drains (drop) stay out of the channels."""
     lower = Row(sheet, x0, n_base, n_row)
     upper = Row(sheet, x0, p_base, p_row, flip=True)
     keep = lambda terms, kind: [t for t in terms if not any(d0 <= t[1] <= d1 for k, d0, d1 in drop if k == kind)]
-    n_sd = spread_channel(sheet, keep(lower.sd_terms, "n"), lower.sd_edge, -1, span, "vss")
+    n_sd = spread_channel(sheet, keep(lower.sd_terms, "n"), lower.sd_edge, -1, span, "vss", along)
     n_gate = spread_channel(sheet, lower.gate_terms, lower.gate_edge, 1, span)
     p_gate = spread_channel(sheet, upper.gate_terms, upper.gate_edge, -1, span)
-    p_sd = spread_channel(sheet, keep(upper.sd_terms, "p"), upper.sd_edge, 1, span, "vdd")
+    p_sd = spread_channel(sheet, keep(upper.sd_terms, "p"), upper.sd_edge, 1, span, "vdd", along)
     return lower, upper, [n_sd, n_gate, p_gate, p_sd]
 
 
-def spread_height(terms, rail=None):
-    return spread_channel(Sheet(db.Layout(), "scratch"), terms, 0, 1, (0, 1), rail).height()
+def spread_height(terms, rail=None, spread=SPREAD):
+    return spread_channel(Sheet(db.Layout(), "scratch"), terms, 0, 1, (0, 1), rail, spread).height()
 
 
 def gate_room(n_row, p_row):
@@ -880,14 +882,16 @@ def slice_rows():
                   parallel("p", "latch_p", en, "hold_" + state, "en_in")]
         if state[0] == "p":
             n_part.append(stack("n", "nand_pn", gate, list(window) + [en], "vss", ["w1_" + state, "w2_" + state]))
-            p_part += [shared("p", "nand_pp", gate, window[::-1], "vdd"), parallel("p", "idle_p", gate, en, "vdd"),
+            p_part += [parallel("p", "shut_pp", gate, window[0], "vdd"), parallel("p", "open_pp", gate, window[1], "vdd"),
+                       parallel("p", "idle_p", gate, en, "vdd"),
                        parallel("p", "driver_p", "out", gate, "vdd")]
             wide.append(("p", len(p_row) + len(p_part) - 1, "driver_p", ["vdd", "out"]))
         else:
             win = "win_" + state
             n_part += [stack("n", "nand_nn", win, list(window) + [en], "vss", ["w1_" + state, "w2_" + state]),
                        parallel("n", "gate_n", gate, win, "vss"), parallel("n", "driver_n", "out", gate, "vss")]
-            p_part += [shared("p", "nand_np", win, window[::-1], "vdd"), parallel("p", "idle_p", win, en, "vdd"),
+            p_part += [parallel("p", "shut_np", win, window[0], "vdd"), parallel("p", "open_np", win, window[1], "vdd"),
+                       parallel("p", "idle_p", win, en, "vdd"),
                        parallel("p", "gate_p", gate, win, "vdd")]
             wide.append(("n", len(n_row) + len(n_part) - 1, "driver_n", ["vss", "out"]))
         group(n_part, p_part)
@@ -981,7 +985,7 @@ def combiner(layout, frame, feeds):
     width = max(probe_row(n_row).x1, probe_row(p_row).x1)
     x0 = snap(sum(feeds.values()) / len(feeds) - width / 2)
     span = (min(x0, min(feeds.values()) - 1.0) - 0.3, max(x0 + width, max(feeds.values()) + 1.0) + 0.3)
-    lower, upper, channels = two_rows(sheet, n_row, p_row, frame.n_base, frame.p_base, x0, span)
+    lower, upper, channels = two_rows(sheet, n_row, p_row, frame.n_base, frame.p_base, x0, span, along=LINES)
     ports = {}
     for net in LINES:
         link(sheet, net, channels, at=feeds[net], m3_points=[(0, frame.lines[net])])
@@ -1033,7 +1037,7 @@ def output_pair(layout, frame, x0):
 
 def sum_block(layout):
     n_row, p_row, _ = slice_rows()
-    n_base = spread_height(probe_row(n_row).sd_terms, "vss") + 0.85
+    n_base = spread_height(probe_row(n_row).sd_terms, "vss", ["en_in"]) + 0.85
     pair_room = 2 * 1.2 + finger("diode_p") + finger("diode_n") + 4.0
     p_base = n_base + max(gate_room(n_row, p_row) + 1.0, pair_room)
     frame = Frame(n_base, p_base)
