@@ -703,7 +703,8 @@ SUM_SIZES = {
 # for 5 mA per um of metal width and 0.5 mA a via at the peak, about 1 mA per um as an RMS figure.
 BAND_GAP = 0.5
 LINE_PITCH = 2.0
-ROOM = 1.5
+ROOM = 0.5
+SPACERS = 1
 LINES = ["la", "lb", "lc"]
 SPREAD = LINES + ["ta", "tb", "tc"]  # gate nets along the whole slice, on tracks of their own
 
@@ -820,16 +821,16 @@ def rail_stacks(sheet, channel, net, step=2.0, margin=1.0):
 
 def spread_channel(sheet, terms, edge, direction, span, rail=None, spread=SPREAD):
     """A channel whose gate nets along the whole slice (SPREAD) lie on tracks of their own, each
-    followed by an empty track, so that two phase lines or two true phases are never neighbours.
+    followed by empty tracks, so that two phase lines or two true phases are never neighbours.
     The true phases' drains stay near their inverters, and en_in runs along the drains."""
     fixed = ([rail] if rail else []) + [n for n in spread if any(t[0] == n for t in terms)]
     channel = Channel(sheet, terms, edge, direction, span, fixed=fixed)
     for net in [n for n in fixed if n in spread][::-1]:
         index = channel.tracks[net] + 1
-        channel.rows.insert(index, [])
+        channel.rows[index:index] = [[] for _ in range(SPACERS)]
         for other, row in channel.tracks.items():
             if row >= index:
-                channel.tracks[other] = row + 1
+                channel.tracks[other] = row + SPACERS
     channel.far = channel.y_of(len(channel.rows) - 1) + direction * 0.45
     return channel
 
@@ -979,9 +980,9 @@ def combiner(layout, frame, feeds):
     for phase, line in zip(["pa", "pb", "pc"], LINES):
         low, square = phase + "_b", phase + "_q"
         n_row += [parallel("n", "first_n", low, phase, "vss"), parallel("n", "second_n", square, low, "vss"),
-                  parallel("n", "line_n", line, square, "vss"), tap("p", "vss"), gap(ROOM)]
+                  parallel("n", "line_n", line, square, "vss"), tap("p", "vss"), gap(3 * ROOM)]
         p_row += [parallel("p", "first_p", low, phase, "vdd"), parallel("p", "second_p", square, low, "vdd"),
-                  parallel("p", "line_p", line, square, "vdd"), tap("n", "vdd"), gap(ROOM)]
+                  parallel("p", "line_p", line, square, "vdd"), tap("n", "vdd"), gap(3 * ROOM)]
     width = max(probe_row(n_row).x1, probe_row(p_row).x1)
     x0 = snap(sum(feeds.values()) / len(feeds) - width / 2)
     span = (min(x0, min(feeds.values()) - 1.0) - 0.3, max(x0 + width, max(feeds.values()) + 1.0) + 0.3)
