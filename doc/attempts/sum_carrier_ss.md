@@ -257,3 +257,57 @@ The windows pass at the ss corners only while both window gates keep their full 
 overlap of a pfet and an nfet driver around each carrier edge is not traded away. At tt it is about
 the same as that of the six-stage taper design it replaces (0.13 of the time past mid-rail in the
 same deck).
+
+## Attempt 14, the drawn sum block extracted, and driver sizes tried on its extracted netlist
+
+The sum block was drawn as one strip of about 340 x 40 um: four slices in a row on the output spine,
+the combiner in the middle and the output pair at the right end (layout/core.py). Inside each slice
+the three lines and the three true phases run the whole slice length on tracks of their own, because
+the six windows' gates are spread along it. Capacitance extraction (`signoff run
+signoff/sum_block.toml`, 2026-12-20) gives 180 to 187 fF of wiring on each line against the 15 fF
+the schematic had carried, 42 to 46 fF on each slice's true phase, 39 fF on each enable input, 15 fF
+on each nfet window node and 334 fF on `out`.
+
+The sum_swing row on the extracted sum block and extracted ring in that run:
+
+| corner | swing (mV) | window widths (D) | duty at out (%) | shortest half-cycle (D) |
+|---|---|---|---|---|
+| ss_m20C_1v62 | 247 | 0 to 1.85 | 47.2 | 0.38 |
+| ss_85C_1v62 | 402 | 0 to 1.63 | 54.6 | 0.34 |
+| tt_27C_1v80 | 662 | 0.63 to 1.54 | 51.8 | 0.37 |
+| ff_m20C_1v98 | 814 | 1.02 to 1.46 | 52.7 | 0.87 |
+
+At ss_m20C_1v62 no nfet window opens in any slice: the window node falls only to 0.89 V. A rerun of
+the tt deck with edge probes (ngspice by hand) put the combiner's delay from a ring phase to its line
+at 286 to 306 ps, 2.6 to 2.8 D, with the `lc` path 20 ps slower than the `la` path, and the slices'
+true-phase inverters at 87 ps behind their lines. The ring's own phases were spaced within 5 ps of
+each other; the lines were 213 to 235 ps apart. The window widths at tt follow that skew (0.63 D for
+the window of `la` and `lc`, 1.54 D for `lc` and `lb`).
+
+We then scaled devices in the extracted netlist with `m` and reran the ss_m20C_1v62 deck (new wiring
+of wider devices not included):
+
+| variant | line duty (%) | swing (mV) | p windows, slice 0 (D) | n windows, slice 0 (D) |
+|---|---|---|---|---|
+| line drivers x2, second stage x2 | 44.6 | 237 | 1.54 / 1.61 / 1.85 | 0 / 0 / 0 |
+| same and true-phase inverters x2 | 43.5 | 237 | 1.69 / 1.64 / 1.80 | 0 / 0 / 0 |
+| line drivers x3 | 42.6 | 241 | 1.44 / 1.58 / 1.83 | 0 / 0 / 0 |
+| line drivers x2, nfet window NAND3 x1.75 | 44.4 | 235 | 1.54 / 1.65 / 1.91 | 0 / 0 / 0 |
+| same, line pfets x3 | 45.8 | 577 | 0.62 / 1.27 / 1.54 | 1.58 / 0.61 / 1.71 |
+| same, second-stage nfets x1.2 | 48.1 | 408 | 0 / 0.93 / 1.22 | 1.82 / 1.60 / 1.93 |
+| same, second-stage nfets x1.4 | 49.8 | 309 | 0 / 0.58 / 0.84 | 1.96 / 1.82 / 2.07 |
+| same, second-stage nfets x2 | 53.0 | 236 | 0 / 0 / 0 | 2.19 / 2.14 / 2.29 |
+
+A shift of the lines' duty by 2% moves a window by about half of D, and the skew between the three
+line paths closes the window of `pa` and `pc` before the others are even. No driver size gave every
+window at ss_m20C_1v62 a width near D; the best (577 mV) still had two windows at 0.6 D and the
+shortest half-cycle at 0.12 D.
+
+Why it misses: with 180 fF lines the carrier's timing rests on a 290 ps combiner path whose three
+copies differ by 20 ps, and the slices' windows are the difference of two such paths. The schematic
+had 15 fF lines, a path of about a third of that, and windows of 1.1 to 1.4 D. The lines also cost
+energy: the whole transmitter drew 148 pJ a pulse at tt with the drawn sum block extracted (`signoff
+sim signoff/ludpulse.toml energy --corner tt_27C_1v80`, 2026-12-20) against 117 pJ on its
+schematic. The next attempt has to shorten the lines, not strengthen them: slices placed around the
+combiner so that the lines run a few tens of microns, the three line paths drawn alike, and each
+slice's windows grouped by the lines they use.
