@@ -102,6 +102,9 @@ We ran each block's shortest bench once, outside CI, at the crossings that the s
 | sum_swing, swing at the load (edge-combining slices) | 597 mV | 834 mV | 581 mV | 860 mV |
 | sum_swing, duty and shortest half-cycle at out (edge-combining slices) | 50.6%, 0.98 D | 50.3%, 0.98 D | 47.7%, 0.93 D | 53.3%, 0.93 D |
 | ring_osc (ring sizes before the drawn ring's resize) | stopped, see below | monotonic | monotonic | monotonic |
+| envelope, misplaced edges in eleven Start settings | 0 | 0 | 0 | 0 |
+| envelope, worst edge margin | 79 ps | 79 ps | 135 ps | 59 ps |
+| envelope, counter / envelope / done paths | 346 / 329 / 380 ps | 317 / 301 / 371 ps | 471 / 451 / 513 ps | 242 / 230 / 292 ps |
 | ring_osc, drawn ring extracted: code 31 to 32 | D falls 0.68 ps | rises 0.02 ps | D falls 0.79 ps | D falls 0.10 ps |
 | ring_osc, drawn ring extracted: largest code step at the three centres | 2.9% | 2.6% | 1.4% | 4.3% (code 48) |
 | ring_osc, drawn ring extracted: idle current with the head switch off | 1776 nA | 0.4 nA | 27 nA | 9.7 nA |
@@ -109,6 +112,7 @@ We ran each block's shortest bench once, outside CI, at the crossings that the s
 - **Sum block at ss with low passives.** With the fast bank the 4.5 GHz code is 6, and with the taper design the slices' pfet driver gate stayed low for the whole pulse, as at the locked ss_85C_1v62 corner. The edge-combining slices pass there (581 mV, rerun from `benches/crossed.toml` on the same day with the sum block on its schematic).
 - **Ring bench stopped at ff_85C_1v62.** The trapezoidal step failed with "timestep too small" on the precharge-delay nfet at 19.7 ns. With method=gear the deck ran through, monotonic and with every code step under 2.8%, so we take it as numerical.
 - **Bank not monotonic at the step from segment 1 to segment 2.** ring_osc on the drawn ring, extracted (`signoff sim benches/crossed.toml ring_osc`, 2026-12-20), measures D at codes 15 and 16, 31 and 32, 47 and 48. At three of the four crossings D at code 32 lies 0.1 to 0.8 ps under D at code 31, against the plan's monotonic bank. The fall is under one unit's step; its cause in the bank's segment bases was not traced in this session, and at the locked corners the bench was not rerun after the ring's resize. The codes that set the three centres stay on one side of that step at every corner, so the pulse rows do not see it, but the plan's budget is missed (pending as code_step). The same run shows a 4.3% step at code 48 at ff_m20C_1v98 with high passives, over the 4% budget, while the nearest code still lands within 2%.
+- **Envelope at the crossings.** `signoff sim benches/crossed.toml envelope` (2026-12-20, counter stage extracted, tspc_dff with its split q_b) kept every envelope edge on its half-count at all four crossings. The ring-rate paths run 301 to 471 ps at the three slow or mixed crossings, over the plan's 300 ps as at the locked ss_m20C_1v62 corner (pending as ring_rate_paths), and the slowest, ss_85C_1v62 with low passives, still leaves 135 ps of edge margin because its count period is 663 ps. At ff_85C_1v62 the bench's own code search stopped after ten steps at code 22, so the ring ran 10% fast there, a harder case for the paths than the product code.
 - **Idle current at ff_85C_1v62.** The ring draws 1.78 uA with its head switch off at ff, 85 C and 1.62 V, against 0.06 uA for the whole transmitter at tt. The power-down row is judged at tt only; the figure is for the datasheet.
 - **ring_osc at ff_85C_1v62** ran through with the default method on the drawn ring, so the earlier timestep failure does not recur there.
 - **Code step at ff with high passives.** The largest step near the centres is 4.1%, over the plan's 4% budget, while the nearest code still lands within 1.6%.
