@@ -211,7 +211,8 @@ class Channel:
                 for index, row in enumerate(self.rows):
                     if self.rows[index][0][2] in fixed or self.rows[index][0][2] in near:
                         continue
-                    if row[-1][1] + 1.2 < x0:
+                    # gate clusters share tracks only with each other, so that the nets they pass keep their windows
+                    if row[-1][1] + 1.2 < x0 and ("@" in row[0][2]) == ("@" in net):
                         row.append([x0, x1, net])
                         self.tracks[net] = index
                         placed = True
@@ -704,11 +705,11 @@ SUM_SIZES = {
 # Spine, rails and buses carry up to 10 mA only during a pulse of about 4 ns in 100 ns. They are sized
 # for 5 mA per um of metal width and 0.5 mA a via at the peak, about 1 mA per um as an RMS figure.
 BAND_GAP = 0.5
-LINE_PITCH = 2.0
 ROOM = 0.5
 SPACERS = 1
 LINES = ["la", "lb", "lc"]
-SPREAD = LINES + ["ta", "tb", "tc"]  # gate nets along the whole slice, on tracks of their own
+TRUE = ["ta", "tb", "tc"]
+SPREAD = ()  # gate nets that run the whole slice on tracks of their own
 
 # window: state, hold gate (next to the output first), window NAND3 (shutting input first, then opening)
 WINDOWS = [("pca", ("ta", "lb"), ("ta", "tc")), ("nab", ("tc", "lb"), ("lb", "la")),
@@ -861,6 +862,12 @@ def gate_room(n_row, p_row):
             + abs(p_probe.gate_edge) + spread_height(p_probe.gate_terms))
 
 
+def cluster(net, index):
+    # A line or true phase is met1 only across the group that uses it, and each group reaches the
+    # net's met3 track with a vertical of its own, to keep the switched wiring short.
+    return f"{net}@{index}" if net in LINES + TRUE else net
+
+
 def slice_rows():
     n_row, p_row, wide = [tap("p", "vss")], [tap("n", "vdd")], []
 
@@ -873,10 +880,12 @@ def slice_rows():
         n_row.extend([tap("p", "vss"), gap(ROOM)])
         p_row.extend([tap("n", "vdd"), gap(ROOM)])
 
-    group([parallel("n", "env_n", "en_in", "env_b", "vss")] + [parallel("n", "true_n", "t" + l[1], l, "vss") for l in LINES],
-          [parallel("p", "env_p", "en_in", "env_b", "vdd")] + [parallel("p", "true_p", "t" + l[1], l, "vdd") for l in LINES])
-    for state, hold, window in WINDOWS:
+    group([parallel("n", "env_n", "en_in", "env_b", "vss")] + [parallel("n", "true_n", "t" + l[1], cluster(l, 0), "vss") for l in LINES],
+          [parallel("p", "env_p", "en_in", "env_b", "vdd")] + [parallel("p", "true_p", "t" + l[1], cluster(l, 0), "vdd") for l in LINES])
+    for index, (state, hold, window) in enumerate(WINDOWS, 1):
         hold_b, en, gate = "hold_b_" + state, "en_" + state, "gate_" + state
+        hold = [cluster(net, index) for net in hold]
+        window = [cluster(net, index) for net in window]
         n_part = [stack("n", "hold_n", hold_b, hold, "vss", ["h_" + state]),
                   parallel("n", "clock_n", "hold_" + state, hold_b, "vss"),
                   parallel("n", "latch_n", en, hold_b, "en_in")]
@@ -915,8 +924,11 @@ class Frame:
             "out_p": (p_base - finger("driver_p") + 0.2, p_base - p_split - BAND_GAP),
             "vdd": (p_base - p_split + BAND_GAP, p_base + 1.1),
         }
-        middle = (n_base + p_base) / 2
-        self.lines = {net: middle + (k - 1) * LINE_PITCH for k, net in enumerate(LINES)}
+        # met3 tracks of the lines and true phases spread evenly between the out rails
+        low, high = self.rails["out_n"][1] + 0.8, self.rails["out_p"][0] - 0.8
+        tracks = ["ta", "la", "tb", "lb", "tc", "lc"]
+        pitch = (high - low) / (len(tracks) - 1)
+        self.lines = {net: snap(low + k * pitch) for k, net in enumerate(tracks)}
         self.bottom = -0.5
 
     def rails_for(self, row):
@@ -964,20 +976,24 @@ def pp_slice(layout, frame):
                                       drop=drop_ranges(elements, wide, 0.0))
     draw_wide(sheet, frame, {"n": lower, "p": upper}, elements, wide, 0.0)
 
-    # LINE TAPS NEAR THE MIDDLE, ENV_B DOWN TO THE EDGE
-    taps = {}
-    for k, net in enumerate(LINES):
-        taps[net] = link(sheet, net, channels, m3_points=[(0, frame.lines[net])], prefer=width / 2 + (k - 1) * 1.0)
+    # GATE CLUSTERS UP TO THEIR MET3 TRACKS, ENV_B DOWN TO THE EDGE
+    taps = {net: [] for net in LINES + TRUE}
+    clusters = sorted({n for c in channels for n in c.tracks if "@" in n})
+    join_channels(sheet, channels, skip=clusters + TRUE + ["env_b"])
+    for name in clusters + TRUE:
+        net = name.split("@")[0]
+        taps[net].append(link(sheet, name, channels, m3_points=[(0, frame.lines[net])]))
+    for net in TRUE:
+        y = frame.lines[net]
+        sheet.box("m3", min(taps[net]) - 0.2, y - 0.2, max(taps[net]) + 0.2, y + 0.2)
     env_x = link(sheet, "env_b", channels, down_to=frame.bottom)
-    join_channels(sheet, channels, skip=LINES + ["env_b"])
     supplies(sheet, channels)
     for c in channels:
         c.draw()
     return sheet, taps, env_x, width
 
 
-def combiner(layout, frame, feeds):
-    sheet = Sheet(layout, "combiner")
+def combiner_rows():
     n_row, p_row = [tap("p", "vss")], [tap("n", "vdd")]
     for phase, line in zip(["pa", "pb", "pc"], LINES):
         low, square = phase + "_b", phase + "_q"
@@ -985,20 +1001,25 @@ def combiner(layout, frame, feeds):
                   parallel("n", "line_n", line, square, "vss"), tap("p", "vss"), gap(3 * ROOM)]
         p_row += [parallel("p", "first_p", low, phase, "vdd"), parallel("p", "second_p", square, low, "vdd"),
                   parallel("p", "line_p", line, square, "vdd"), tap("n", "vdd"), gap(3 * ROOM)]
+    return n_row, p_row
+
+
+def combiner(layout, frame, x0):
+    sheet = Sheet(layout, "combiner")
+    n_row, p_row = combiner_rows()
     width = max(probe_row(n_row).x1, probe_row(p_row).x1)
-    x0 = snap(sum(feeds.values()) / len(feeds) - width / 2)
-    span = (min(x0, min(feeds.values()) - 1.0) - 0.3, max(x0 + width, max(feeds.values()) + 1.0) + 0.3)
+    span = (x0 - 0.3, x0 + width + 0.3)
     lower, upper, channels = two_rows(sheet, n_row, p_row, frame.n_base, frame.p_base, x0, span, along=LINES)
-    ports = {}
+    ports, feeds = {}, {}
     for net in LINES:
-        link(sheet, net, channels, at=feeds[net], m3_points=[(0, frame.lines[net])])
+        feeds[net] = link(sheet, net, channels, m3_points=[(0, frame.lines[net])])
     for phase in ["pa", "pb", "pc"]:
         ports[phase] = link(sheet, phase, channels, down_to=frame.bottom)
     join_channels(sheet, channels, skip=LINES + ["pa", "pb", "pc"])
     supplies(sheet, channels)
     for c in channels:
         c.draw()
-    return sheet, ports
+    return sheet, ports, feeds, width
 
 
 def output_pair(layout, frame, x0):
@@ -1054,21 +1075,15 @@ def sum_block(layout):
     for x in xs:
         top.cell.insert(db.DCellInstArray(slice_sheet.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
 
-    # LINE TREE
-    # Each line runs on met3 from one slice's tap to its neighbour's, and the two halves are joined on
-    # met4 through the combiner's feed, so every slice sees the same length of line.
-    feeds = {}
+    # COMBINER IN THE MIDDLE GAP, LINES ON MET3 ALONG THE WHOLE ROW
+    comb_width = max(probe_row(row).x1 for row in combiner_rows())
+    comb_x = snap(xs[1] + pitch + (xs[2] - xs[1] - pitch - comb_width) / 2)
+    comb_sheet, comb_ports, feeds, _ = combiner(layout, frame, comb_x)
+    top.cell.insert(db.DCellInstArray(comb_sheet.cell.cell_index(), db.DTrans(db.DVector(0, 0))))
     for net in LINES:
         y = frame.lines[net]
-        left, right = xs[0] + taps[net] + pitch / 2, xs[2] + taps[net] + pitch / 2
-        for first in (0, 2):
-            top.box("m3", xs[first] + taps[net] - 0.2, y - 0.2, xs[first + 1] + taps[net] + 0.2, y + 0.2)
-        top.box("m4", left - 0.2, y - 0.2, right + 0.2, y + 0.2)
-        for x in (left, right, (left + right) / 2):
-            top.via3(x, y)
-        feeds[net] = snap((left + right) / 2)
-    comb_sheet, comb_ports = combiner(layout, frame, feeds)
-    top.cell.insert(db.DCellInstArray(comb_sheet.cell.cell_index(), db.DTrans(db.DVector(0, 0))))
+        reach = [x + tap for x in xs for tap in taps[net]] + [feeds[net]]
+        top.box("m3", min(reach) - 0.2, y - 0.2, max(reach) + 0.2, y + 0.2)
 
     # OUTPUT PAIR AT THE RIGHT END
     pair_x = xs[3] + pitch + 2.0
