@@ -56,8 +56,8 @@ class Sheet:
         self.box("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    def free(self, x, y0, y1):
-        return all(abs(x - vx) >= SLOT or y1 < vy0 - 0.3 or y0 > vy1 + 0.3 for vx, vy0, vy1 in self.verticals)
+    def free(self, x, y0, y1, clear=SLOT):
+        return all(abs(x - vx) >= clear or y1 < vy0 - 0.3 or y0 > vy1 + 0.3 for vx, vy0, vy1 in self.verticals)
 
     def vertical(self, x, y0, y1):
         y0, y1 = sorted((y0, y1))
@@ -257,7 +257,7 @@ class Channel:
         seg[0], seg[1] = min(seg[0], x - 0.3), max(seg[1], x + 0.3)
 
 
-def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, prefer=None, lanes=()):
+def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, prefer=None, lanes=(), clear=SLOT):
     """Joins a net's tracks in several channels with one met2 vertical, optionally down to a
     given y (a drop to the cell's edge) and to met3 points (x fixed)."""
     holders = [c for c in channels if net in c.tracks]
@@ -282,13 +282,14 @@ def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, 
             if left <= x <= right and sheet.free(snap(x), y0, y1):
                 at = snap(x)
                 break
-        for step in range(400 if at is None else 0):
-            for x in (centre + step * 0.05, centre - step * 0.05):
-                if left <= x <= right and sheet.free(snap(x), y0, y1):
-                    at = snap(x)
+        for distance in sorted({clear, SLOT}, reverse=True):
+            for step in range(400 if at is None else 0):
+                for x in (centre + step * 0.05, centre - step * 0.05):
+                    if left <= x <= right and sheet.free(snap(x), y0, y1, distance):
+                        at = snap(x)
+                        break
+                if at is not None:
                     break
-            if at is not None:
-                break
         if at is None:
             raise RuntimeError(f"no room for a vertical on {net} in {sheet.cell.name}")
     elif not sheet.free(at, y0, y1):
@@ -692,14 +693,14 @@ def counter_stage(layout):
 # total width (um) and fingers of each device, as the netlists give them
 SUM_SIZES = {
     "first_n": (0.9, 1), "first_p": (2.7, 1), "second_n": (4.0, 1), "second_p": (11.0, 2),
-    "line_n": (12.0, 2), "line_p": (32.0, 4),
+    "line_n": (18.0, 3), "line_p": (48.0, 6),
     "true_n": (4.0, 1), "true_p": (11.0, 2), "env_n": (1.5, 1), "env_p": (4.0, 1),
     "hold_n": (0.84, 1), "hold_p": (0.84, 1), "clock_n": (0.42, 1), "clock_p": (0.84, 1),
     "latch_n": (0.84, 1), "latch_p": (0.84, 1),
     "nand_pn": (14.0, 2), "shut_pp": (10.0, 2), "open_pp": (1.0, 1), "nand_nn": (8.0, 1), "shut_np": (5.0, 1),
     "open_np": (1.0, 1), "idle_p": (0.6, 1),
     "gate_n": (5.0, 1), "gate_p": (10.0, 2), "driver_p": (20.0, 4), "driver_n": (8.0, 1),
-    "diode_p": (216.0, 16), "diode_n": (36.0, 4), "switch_p": (72.0, 8), "switch_n": (18.0, 2),
+    "diode_p": (216.0, 24), "diode_n": (36.0, 4), "switch_p": (72.0, 12), "switch_n": (18.0, 2),
 }
 
 # Spine, rails and buses carry up to 10 mA only during a pulse of about 4 ns in 100 ns. They are sized
@@ -707,6 +708,7 @@ SUM_SIZES = {
 BAND_GAP = 0.5
 ROOM = 0.5
 SPACERS = 1
+CLEAR = 1.0  # preferred distance from a switched vertical to its neighbours
 LINES = ["la", "lb", "lc"]
 TRUE = ["ta", "tb", "tc"]
 SPREAD = ()  # gate nets that run the whole slice on tracks of their own
@@ -924,11 +926,12 @@ class Frame:
             "out_p": (p_base - finger("driver_p") + 0.2, p_base - p_split - BAND_GAP),
             "vdd": (p_base - p_split + BAND_GAP, p_base + 1.1),
         }
-        # met3 tracks of the lines and true phases spread evenly between the out rails
-        low, high = self.rails["out_n"][1] + 0.8, self.rails["out_p"][0] - 0.8
+        # The met3 tracks of the lines and true phases are spread evenly between the out rails, a pitch
+        # from each, so that every line has two neighbours at the same distance.
+        low, high = self.rails["out_n"][1], self.rails["out_p"][0]
         tracks = ["ta", "la", "tb", "lb", "tc", "lc"]
-        pitch = (high - low) / (len(tracks) - 1)
-        self.lines = {net: snap(low + k * pitch) for k, net in enumerate(tracks)}
+        pitch = (high - low) / (len(tracks) + 1)
+        self.lines = {net: snap(low + (k + 1) * pitch) for k, net in enumerate(tracks)}
         self.bottom = -0.5
 
     def rails_for(self, row):
@@ -982,7 +985,7 @@ def pp_slice(layout, frame):
     join_channels(sheet, channels, skip=clusters + TRUE + ["env_b"])
     for name in clusters + TRUE:
         net = name.split("@")[0]
-        taps[net].append(link(sheet, name, channels, m3_points=[(0, frame.lines[net])]))
+        taps[net].append(link(sheet, name, channels, m3_points=[(0, frame.lines[net])], clear=CLEAR))
     for net in TRUE:
         y = frame.lines[net]
         sheet.box("m3", min(taps[net]) - 0.2, y - 0.2, max(taps[net]) + 0.2, y + 0.2)
@@ -1062,7 +1065,7 @@ def output_pair(layout, frame, x0):
 def sum_block(layout):
     n_row, p_row, _ = slice_rows()
     n_base = spread_height(probe_row(n_row).sd_terms, "vss", ["en_in"]) + 0.85
-    pair_room = 2 * 1.2 + finger("diode_p") + finger("diode_n") + 4.0
+    pair_room = 2 * 1.2 + max(finger("diode_p"), finger("switch_p")) + max(finger("diode_n"), finger("switch_n")) + 4.0
     p_base = n_base + max(gate_room(n_row, p_row) + 1.0, pair_room)
     frame = Frame(n_base, p_base)
     top = Sheet(layout, "sum_block")
