@@ -711,7 +711,6 @@ SPACERS = 1
 CLEAR = 1.0  # preferred distance from a switched vertical to its neighbours
 LINES = ["la", "lb", "lc"]
 TRUE = ["ta", "tb", "tc"]
-SPREAD = ()  # gate nets that run the whole slice on tracks of their own
 
 # window: state, hold gate (next to the output first), window NAND3 (shutting input first, then opening)
 WINDOWS = [("pca", ("ta", "lb"), ("ta", "tc")), ("nab", ("tc", "lb"), ("lb", "la")),
@@ -824,10 +823,9 @@ def rail_stacks(sheet, channel, net, step=2.0, margin=1.0):
     return placed
 
 
-def spread_channel(sheet, terms, edge, direction, span, rail=None, spread=SPREAD):
-    """A channel whose gate nets along the whole slice (SPREAD) lie on tracks of their own, each
-    followed by empty tracks, so that two phase lines or two true phases are never neighbours.
-    The true phases' drains stay near their inverters, and en_in runs along the drains."""
+def spread_channel(sheet, terms, edge, direction, span, rail=None, spread=()):
+    """A channel whose nets along the whole row (spread) lie on tracks of their own, each followed
+    by empty tracks. en_in runs along the slice's drains, and the lines along the combiner's."""
     fixed = ([rail] if rail else []) + [n for n in spread if any(t[0] == n for t in terms)]
     channel = Channel(sheet, terms, edge, direction, span, fixed=fixed)
     for net in [n for n in fixed if n in spread][::-1]:
@@ -853,7 +851,7 @@ def two_rows(sheet, n_row, p_row, n_base, p_base, x0, span, drop=(), along=("en_
     return lower, upper, [n_sd, n_gate, p_gate, p_sd]
 
 
-def spread_height(terms, rail=None, spread=SPREAD):
+def spread_height(terms, rail=None, spread=()):
     return spread_channel(Sheet(db.Layout(), "scratch"), terms, 0, 1, (0, 1), rail, spread).height()
 
 
