@@ -59,6 +59,11 @@ Third rebuild of the carrier path (edge-combining slices):
 - **Turn-on at the top of the stack doubled the overlap.** With the window's opening phase next to the NAND3 output, the drivers turned on about 15 ps earlier and a pfet and an nfet driver were both past mid-rail for 0.33 of the time at tt instead of 0.18. The opening phase now sits one device down.
 - **Weaker turn-on lost the windows at ss.** Smaller turn-on devices (to turn a driver off before the next one turns on) shrank the windows until the carrier at the load fell to 30 mV at ss_85C_1v62. Full-strength window gates were kept, and about 20 ps of overlap a carrier edge with them.
 
+Drawn sum block:
+
+- **Full-length tracks and an equal-branch tree.** The first drawing ran every line and true phase on met1 along the whole slice in two channels and joined the slices through an equal-branch met3 and met4 tree. The lines carried 180 fF of wiring each, a third of it coupling to the neighbouring line, and the branch lengths bought nothing because a met3 line of 300 um has a few ohms. Each line and true phase now has a met3 track of its own, and met1 only across the group that uses it (125 fF a line, attempt 15 in doc/attempts/sum_carrier_ss.md).
+- **Output pair set the slices' height.** Its 13.5 um diode fingers fixed the distance between the slices' rows at 28.9 um, and every switched vertical crossed it. The pair is now drawn in 9 and 6 um fingers of the same widths.
+
 ## Counter and envelope
 
 - **Duplicate instance names.** Two devices in `counter_stage` and two in `envelope` shared a name and ngspice stopped with "device already exists". They were renamed.

@@ -311,3 +311,72 @@ sim signoff/ludpulse.toml energy --corner tt_27C_1v80`, 2026-12-20) against 117 
 schematic. The next attempt has to shorten the lines, not strengthen them: slices placed around the
 combiner so that the lines run a few tens of microns, the three line paths drawn alike, and each
 slice's windows grouped by the lines they use.
+
+## Attempt 15, short switched wiring in the drawn sum block
+
+The floorplan stays one strip of four slices on the output spine with the combiner in the middle
+gap and the output pair at the right end, but the switched nets are drawn differently
+(layout/core.py):
+
+- Each line and each slice's true phase has a met3 track of its own between the two out rails. The
+  six tracks (`ta`, `la`, `tb`, `lb`, `tc`, `lc`) are spread evenly there, with a pitch left to each
+  rail, so every line has two neighbours at the same distance.
+- In a slice a line or true phase is met1 only across the group that uses it (one window, or the
+  true-phase inverters), and each group reaches the net's met3 track with a met2 vertical of its own.
+  These gate clusters share channel tracks only with each other.
+- The met4 tree of equal branches is gone. A met3 line of 300 um has a few ohms of resistance, so
+  the branch lengths never mattered, and each line now runs the whole row on met3 from the combiner's
+  output.
+- The output pair is drawn in 9 um fingers (diode pfet, 24 fingers) and 6 um fingers (switch pfet,
+  12 fingers), the same widths as before. Its 13.5 um diode fingers had set the distance between the
+  slices' rows, 28.9 um, and every vertical crossed it. The distance is now 24.4 um.
+- The combiner's line drivers are 18/48 um instead of 12/32 um (below).
+
+Capacitance extraction (`signoff run signoff/sum_block.toml`, 2026-12-20) gives 125 to 126 fF of
+wiring on each line (attempt 14: 181 to 187 fF), 28 to 32 fF on each slice's true phase (42 to
+46 fF), 37 fF on each enable input (39 fF) and 339 fF on `out` (334 fF). The three lines now differ
+by less than 1 fF. The block is 11848 um2 against 13099 um2.
+
+The sum_swing row on the extracted sum block and extracted ring in that run passes at all four
+corners:
+
+| corner | code | swing (mV) | window widths (D) | line duty (%) | duty at out (%) | shortest half-cycle (D) | overlap (ps) |
+|---|---|---|---|---|---|---|---|
+| ss_m20C_1v62 | 0 | 389 | 0.27 to 1.31 | 51.5 | 50.2 | 0.73 | 13 |
+| ss_85C_1v62 | 1 | 363 | 0.48 to 1.50 | 54.2 | 46.9 | 0.76 | 14 |
+| tt_27C_1v80 | 24 | 666 | 1.12 to 1.37 | 47.7 | 47.8 | 0.93 | 26 |
+| ff_m20C_1v98 | 49 | 819 | 1.05 to 1.49 | 50.4 | 52.3 | 0.94 | 24 |
+
+An earlier run of the same configuration, with the gate clusters and met3 tracks but the old output
+pair and 12/32 um line drivers (lines at 131 to 139 fF), gave 215, 312, 658 and 817 mV in the same
+corner order. At ss_m20C_1v62 no nfet window opened there, as in attempt 14.
+
+We then ran ngspice by hand on edited copies of that run's ss decks, with the code fixed and the
+newest extraction substituted, to see the edges. The phase-to-line delay was 337 to 370 ps at both ss
+corners, and the three line paths now agreed within 5 ps. The line's rise (phase falling) came 25 ps
+after its fall at ss_m20C_1v62 and 21 ps before it at ss_85C_1v62, so each nfet window lost about
+0.2 D at the cold corner and each pfet window at the hot one. Widths were scaled with `m` in the
+extracted netlist:
+
+| variant | ss_m20C swing (mV) | ss_m20C windows (D) | ss_m20C rise minus fall (ps) | ss_85C swing (mV) |
+|---|---|---|---|---|
+| as extracted, 12/32 um line drivers | 214 | 0 to 1.57 | +25 | 351 |
+| line drivers x1.6 | 444 | 0.44 to 1.28 | +8 | 362 |
+| line drivers x2 | 392 | 0.61 to 1.52 | +2 | not run |
+| second stage x0.6 | 126 | 0 to 1.15 | +9 | not run |
+
+A stronger last stage pulls the line's rise and fall together at ss_m20C_1v62, but not at
+ss_85C_1v62, where the line still rises 25 ps early. We drew 1.5 times the old line drivers, a size
+that keeps the combiner in its gap. In the probes of the drawn version the per-window figures show
+where the margin is thin. At ss_m20C_1v62 the window of state 010 (`nac`, opened by `pc` falling and
+shut by `pa` rising) is the shortest in every slice, 0.27 to 0.42 D, while the other two nfet
+windows are 0.35 to 1.12 D. At ss_85C_1v62 the pfet windows are 0.48 to 0.83 D. In most windows slice 3
+is 0.1 to 0.27 D shorter than the other three at both ss corners, with the same extracted loads as
+the others. That was not traced.
+
+What still misses in this attempt:
+
+- The window widths at the ss corners are outside the 0.7 to 1.6 D we aim for, and the shortest
+  half-cycle at out is 0.73 and 0.76 D there against 0.8. The swing row passes with 21% to spare at
+  ss_85C_1v62.
+- The energy of the whole transmitter at tt is in the next section.
