@@ -379,4 +379,18 @@ What still misses in this attempt:
 - The window widths at the ss corners are outside the 0.7 to 1.6 D we aim for, and the shortest
   half-cycle at out is 0.73 and 0.76 D there against 0.8. The swing row passes with 21% to spare at
   ss_85C_1v62.
-- The energy of the whole transmitter at tt is in the next section.
+- The whole transmitter draws 144.6 pJ a pulse at tt with the drawn sum block, ring and counter
+  stage extracted (`signoff sim signoff/ludpulse.toml energy --corner tt_27C_1v80`, 2026-12-20),
+  against the 120 pJ limit and 148 pJ in attempt 14.
+
+Why the energy misses: about 340 fF of line and true-phase wiring came off, and the wider line
+drivers put back roughly 150 fF of gate and junction (an estimate at 1.5 fF per um of gate and
+0.9 fF per um of junction). That took 3.4 pJ off a pulse. From the extracted netlist the sum block
+switches about 3.7 pF every ring period by the same estimate, and only about 1.1 pF of it is wiring:
+the lines and true phases carry about 0.43 pF each including their gates, the hold gates and latch
+clocks about 0.6 pF in all. The 25 pJ still missing is about seven times what this attempt saved,
+so shorter wiring alone cannot close it. Most of the rest is the window gates, which the phases
+switch every ring period in all four slices whether a slice is enabled or not. The next step is a
+slice whose phase-driven gates stop while its envelope is off, which needs an enable settled a whole
+ring period ahead, or a smaller set of window gates shared by the four slices. We did not run
+pulse45, because the energy row was not met.
