@@ -61,7 +61,7 @@ Third rebuild of the carrier path (edge-combining slices):
 
 Drawn sum block:
 
-- **Full-length tracks and an equal-branch tree.** The first drawing ran every line and true phase on met1 along the whole slice in two channels and joined the slices through an equal-branch met3 and met4 tree. The lines carried 180 fF of wiring each, a third of it coupling to the neighbouring line, and the branch lengths bought nothing because a met3 line of 300 um has a few ohms. Each line and true phase now has a met3 track of its own, and met1 only across the group that uses it (125 fF a line, attempt 15 in doc/attempts/sum_carrier_ss.md).
+- **Full-length tracks and an equal-branch tree.** The first drawing ran every line and true phase on met1 along the whole slice in two channels and joined the slices through an equal-branch met3 and met4 tree. The lines carried 180 fF of wiring each, a quarter to a half of it coupling to the neighbouring lines, and the branch lengths bought nothing because a met3 line of 300 um has a few ohms. Each line and true phase now has a met3 track of its own, and met1 only across the group that uses it (125 fF a line, attempt 15 in doc/attempts/sum_carrier_ss.md).
 - **Output pair set the slices' height.** Its 13.5 um diode fingers fixed the distance between the slices' rows at 28.9 um, and every switched vertical crossed it. The pair is now drawn in 9 and 6 um fingers of the same widths.
 
 ## Counter and envelope
