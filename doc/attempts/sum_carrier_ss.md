@@ -388,7 +388,11 @@ drivers put back roughly 150 fF of gate and junction (an estimate at 1.5 fF per 
 0.9 fF per um of junction). That took 3.4 pJ off a pulse. From the extracted netlist the sum block
 switches about 3.7 pF every ring period by the same estimate, and only about 1.1 pF of it is wiring:
 the lines and true phases carry about 0.43 pF each including their gates, the hold gates and latch
-clocks about 0.6 pF in all. The 25 pJ still missing is about seven times what this attempt saved,
+clocks about 0.6 pF in all. A hand-run copy of the tt sum_swing deck of that run, with a 0 V
+source in the sum block's supply (code 24, extracted), puts the sum block at 10.9 pJ a ring period
+while the ring runs with every slice off, of which 1.4 pJ is the output pair's rest current, and at
+23.7 pJ with all four slices on. The phases alone therefore switch about 2.9 pF a ring period in the
+block. The 25 pJ still missing is about seven times what this attempt saved,
 so shorter wiring alone cannot close it. Most of the rest is the window gates, which the phases
 switch every ring period in all four slices whether a slice is enabled or not. The next step is a
 slice whose phase-driven gates stop while its envelope is off, which needs an enable settled a whole
