@@ -353,14 +353,14 @@ corner order. At ss_m20C_1v62 no nfet window opened there, as in attempt 14.
 
 We then ran ngspice by hand on edited copies of that run's ss decks, with the code fixed and the
 newest extraction substituted, to see the edges. The phase-to-line delay was 337 to 370 ps at both ss
-corners, and the three line paths now agreed within 5 ps. The line's rise (phase falling) came 25 ps
-after its fall at ss_m20C_1v62 and 21 ps before it at ss_85C_1v62, so each nfet window lost about
-0.2 D at the cold corner and each pfet window at the hot one. Widths were scaled with `m` in the
+corners, and the three line paths now agreed within 5 ps. A line took 25 ps longer to rise after
+its phase fell than to fall after its phase rose at ss_m20C_1v62, and 21 ps less at ss_85C_1v62, so
+each nfet window lost about 0.2 D at the cold corner and each pfet window at the hot one. Widths were scaled with `m` in the
 extracted netlist:
 
 | variant | ss_m20C swing (mV) | ss_m20C windows (D) | ss_m20C rise minus fall (ps) | ss_85C swing (mV) |
 |---|---|---|---|---|
-| as extracted, 12/32 um line drivers | 214 | 0 to 1.57 | +25 | 351 |
+| tracks a pitch apart, 12/32 um line drivers | 214 | 0 to 1.57 | +25 | 351 |
 | line drivers x1.6 | 444 | 0.44 to 1.28 | +8 | 362 |
 | line drivers x2 | 392 | 0.61 to 1.52 | +2 | not run |
 | second stage x0.6 | 126 | 0 to 1.15 | +9 | not run |
@@ -370,9 +370,9 @@ ss_85C_1v62, where the line still rises 25 ps early. We drew 1.5 times the old l
 that keeps the combiner in its gap. In the probes of the drawn version the per-window figures show
 where the margin is thin. At ss_m20C_1v62 the window of state 010 (`nac`, opened by `pc` falling and
 shut by `pa` rising) is the shortest in every slice, 0.27 to 0.42 D, while the other two nfet
-windows are 0.35 to 1.12 D. At ss_85C_1v62 the pfet windows are 0.48 to 0.83 D. In most windows slice 3
-is 0.1 to 0.27 D shorter than the other three at both ss corners, with the same extracted loads as
-the others. That was not traced.
+windows are 0.35 to 1.12 D. At ss_85C_1v62 the pfet windows are 0.48 to 0.83 D. In most windows
+slice 3 is 0.1 to 0.27 D shorter than the other three at both ss corners, with the same extracted
+loads as the others. That was not traced.
 
 What still misses in this attempt:
 
@@ -386,14 +386,14 @@ What still misses in this attempt:
 Why the energy misses: about 340 fF of line and true-phase wiring came off, and the wider line
 drivers put back roughly 150 fF of gate and junction (an estimate at 1.5 fF per um of gate and
 0.9 fF per um of junction). That took 3.4 pJ off a pulse. From the extracted netlist the sum block
-switches about 3.7 pF every ring period by the same estimate, and only about 1.1 pF of it is wiring:
-the lines and true phases carry about 0.43 pF each including their gates, the hold gates and latch
-clocks about 0.6 pF in all. A hand-run copy of the tt sum_swing deck of that run, with a 0 V
+switches about 3.7 pF every ring period by the same estimate, and only about 1.1 pF of it is wiring.
+Each line, and each true phase over the four slices, carries about 0.43 pF with its gates, and the
+hold gates and latch clocks about 0.6 pF in all. A hand-run copy of the tt sum_swing deck of that run, with a 0 V
 source in the sum block's supply (code 24, extracted), puts the sum block at 10.9 pJ a ring period
 while the ring runs with every slice off, of which 1.4 pJ is the output pair's rest current, and at
-23.7 pJ with all four slices on. The phases alone therefore switch about 2.9 pF a ring period in the
-block. The 25 pJ still missing is about seven times what this attempt saved,
-so shorter wiring alone cannot close it. Most of the rest is the window gates, which the phases
+23.7 pJ with all four slices on. With every slice off the block therefore switches about 2.9 pF a
+ring period, less than the estimate but of the same order. The 25 pJ still missing is about seven
+times what this attempt saved, so shorter wiring alone cannot close it. Most of the rest is the window gates, which the phases
 switch every ring period in all four slices whether a slice is enabled or not. The next step is a
 slice whose phase-driven gates stop while its envelope is off, which needs an enable settled a whole
 ring period ahead, or a smaller set of window gates shared by the four slices. We did not run
