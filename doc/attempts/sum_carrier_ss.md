@@ -335,7 +335,7 @@ gap and the output pair at the right end, but the switched nets are drawn differ
 Capacitance extraction (`signoff run signoff/sum_block.toml`, 2026-12-20) gives 125 to 126 fF of
 wiring on each line (attempt 14: 181 to 187 fF), 28 to 32 fF on each slice's true phase (42 to
 46 fF), 37 fF on each enable input (39 fF) and 339 fF on `out` (334 fF). The three lines now differ
-by less than 1 fF. The block is 11848 um2 against 13099 um2.
+by less than 1 fF. The block covers 11848 um2 (13099 um2 before the output pair was redrawn).
 
 The sum_swing row on the extracted sum block and extracted ring in that run passes at all four
 corners:
