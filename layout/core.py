@@ -56,8 +56,8 @@ class Sheet:
         self.box("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    def free(self, x, y0, y1):
-        return all(abs(x - vx) >= SLOT or y1 < vy0 - 0.3 or y0 > vy1 + 0.3 for vx, vy0, vy1 in self.verticals)
+    def free(self, x, y0, y1, clear=SLOT):
+        return all(abs(x - vx) >= clear or y1 < vy0 - 0.3 or y0 > vy1 + 0.3 for vx, vy0, vy1 in self.verticals)
 
     def vertical(self, x, y0, y1):
         y0, y1 = sorted((y0, y1))
@@ -211,7 +211,8 @@ class Channel:
                 for index, row in enumerate(self.rows):
                     if self.rows[index][0][2] in fixed or self.rows[index][0][2] in near:
                         continue
-                    if row[-1][1] + 1.2 < x0:
+                    # gate clusters share tracks only with each other, so that the nets they pass keep their windows
+                    if row[-1][1] + 1.2 < x0 and ("@" in row[0][2]) == ("@" in net):
                         row.append([x0, x1, net])
                         self.tracks[net] = index
                         placed = True
@@ -256,7 +257,7 @@ class Channel:
         seg[0], seg[1] = min(seg[0], x - 0.3), max(seg[1], x + 0.3)
 
 
-def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, prefer=None, lanes=()):
+def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, prefer=None, lanes=(), clear=SLOT):
     """Joins a net's tracks in several channels with one met2 vertical, optionally down to a
     given y (a drop to the cell's edge) and to met3 points (x fixed)."""
     holders = [c for c in channels if net in c.tracks]
@@ -281,13 +282,14 @@ def link(sheet, net, channels, down_to=None, at=None, m3_points=(), up_to=None, 
             if left <= x <= right and sheet.free(snap(x), y0, y1):
                 at = snap(x)
                 break
-        for step in range(400 if at is None else 0):
-            for x in (centre + step * 0.05, centre - step * 0.05):
-                if left <= x <= right and sheet.free(snap(x), y0, y1):
-                    at = snap(x)
+        for distance in sorted({clear, SLOT}, reverse=True):
+            for step in range(400 if at is None else 0):
+                for x in (centre + step * 0.05, centre - step * 0.05):
+                    if left <= x <= right and sheet.free(snap(x), y0, y1, distance):
+                        at = snap(x)
+                        break
+                if at is not None:
                     break
-            if at is not None:
-                break
         if at is None:
             raise RuntimeError(f"no room for a vertical on {net} in {sheet.cell.name}")
     elif not sheet.free(at, y0, y1):
@@ -691,24 +693,24 @@ def counter_stage(layout):
 # total width (um) and fingers of each device, as the netlists give them
 SUM_SIZES = {
     "first_n": (0.9, 1), "first_p": (2.7, 1), "second_n": (4.0, 1), "second_p": (11.0, 2),
-    "line_n": (12.0, 2), "line_p": (32.0, 4),
+    "line_n": (18.0, 3), "line_p": (48.0, 6),
     "true_n": (4.0, 1), "true_p": (11.0, 2), "env_n": (1.5, 1), "env_p": (4.0, 1),
     "hold_n": (0.84, 1), "hold_p": (0.84, 1), "clock_n": (0.42, 1), "clock_p": (0.84, 1),
     "latch_n": (0.84, 1), "latch_p": (0.84, 1),
     "nand_pn": (14.0, 2), "shut_pp": (10.0, 2), "open_pp": (1.0, 1), "nand_nn": (8.0, 1), "shut_np": (5.0, 1),
     "open_np": (1.0, 1), "idle_p": (0.6, 1),
     "gate_n": (5.0, 1), "gate_p": (10.0, 2), "driver_p": (20.0, 4), "driver_n": (8.0, 1),
-    "diode_p": (216.0, 16), "diode_n": (36.0, 4), "switch_p": (72.0, 8), "switch_n": (18.0, 2),
+    "diode_p": (216.0, 24), "diode_n": (36.0, 4), "switch_p": (72.0, 12), "switch_n": (18.0, 2),
 }
 
 # Spine, rails and buses carry up to 10 mA only during a pulse of about 4 ns in 100 ns. They are sized
 # for 5 mA per um of metal width and 0.5 mA a via at the peak, about 1 mA per um as an RMS figure.
 BAND_GAP = 0.5
-LINE_PITCH = 2.0
 ROOM = 0.5
 SPACERS = 1
+CLEAR = 1.0  # preferred distance from a switched vertical to its neighbours
 LINES = ["la", "lb", "lc"]
-SPREAD = LINES + ["ta", "tb", "tc"]  # gate nets along the whole slice, on tracks of their own
+TRUE = ["ta", "tb", "tc"]
 
 # window: state, hold gate (next to the output first), window NAND3 (shutting input first, then opening)
 WINDOWS = [("pca", ("ta", "lb"), ("ta", "tc")), ("nab", ("tc", "lb"), ("lb", "la")),
@@ -821,10 +823,9 @@ def rail_stacks(sheet, channel, net, step=2.0, margin=1.0):
     return placed
 
 
-def spread_channel(sheet, terms, edge, direction, span, rail=None, spread=SPREAD):
-    """A channel whose gate nets along the whole slice (SPREAD) lie on tracks of their own, each
-    followed by empty tracks, so that two phase lines or two true phases are never neighbours.
-    The true phases' drains stay near their inverters, and en_in runs along the drains."""
+def spread_channel(sheet, terms, edge, direction, span, rail=None, spread=()):
+    """A channel whose nets along the whole row (spread) lie on tracks of their own, each followed
+    by empty tracks. en_in runs along the slice's drains, and the lines along the combiner's."""
     fixed = ([rail] if rail else []) + [n for n in spread if any(t[0] == n for t in terms)]
     channel = Channel(sheet, terms, edge, direction, span, fixed=fixed)
     for net in [n for n in fixed if n in spread][::-1]:
@@ -850,7 +851,7 @@ def two_rows(sheet, n_row, p_row, n_base, p_base, x0, span, drop=(), along=("en_
     return lower, upper, [n_sd, n_gate, p_gate, p_sd]
 
 
-def spread_height(terms, rail=None, spread=SPREAD):
+def spread_height(terms, rail=None, spread=()):
     return spread_channel(Sheet(db.Layout(), "scratch"), terms, 0, 1, (0, 1), rail, spread).height()
 
 
@@ -859,6 +860,12 @@ def gate_room(n_row, p_row):
     n_probe, p_probe = probe_row(n_row), probe_row(p_row, flip=True)
     return (abs(n_probe.gate_edge) + spread_height(n_probe.gate_terms)
             + abs(p_probe.gate_edge) + spread_height(p_probe.gate_terms))
+
+
+def cluster(net, index):
+    # A line or true phase is met1 only across the group that uses it, and each group reaches the
+    # net's met3 track with a vertical of its own, to keep the switched wiring short.
+    return f"{net}@{index}" if net in LINES + TRUE else net
 
 
 def slice_rows():
@@ -873,10 +880,12 @@ def slice_rows():
         n_row.extend([tap("p", "vss"), gap(ROOM)])
         p_row.extend([tap("n", "vdd"), gap(ROOM)])
 
-    group([parallel("n", "env_n", "en_in", "env_b", "vss")] + [parallel("n", "true_n", "t" + l[1], l, "vss") for l in LINES],
-          [parallel("p", "env_p", "en_in", "env_b", "vdd")] + [parallel("p", "true_p", "t" + l[1], l, "vdd") for l in LINES])
-    for state, hold, window in WINDOWS:
+    group([parallel("n", "env_n", "en_in", "env_b", "vss")] + [parallel("n", "true_n", "t" + l[1], cluster(l, 0), "vss") for l in LINES],
+          [parallel("p", "env_p", "en_in", "env_b", "vdd")] + [parallel("p", "true_p", "t" + l[1], cluster(l, 0), "vdd") for l in LINES])
+    for index, (state, hold, window) in enumerate(WINDOWS, 1):
         hold_b, en, gate = "hold_b_" + state, "en_" + state, "gate_" + state
+        hold = [cluster(net, index) for net in hold]
+        window = [cluster(net, index) for net in window]
         n_part = [stack("n", "hold_n", hold_b, hold, "vss", ["h_" + state]),
                   parallel("n", "clock_n", "hold_" + state, hold_b, "vss"),
                   parallel("n", "latch_n", en, hold_b, "en_in")]
@@ -915,8 +924,12 @@ class Frame:
             "out_p": (p_base - finger("driver_p") + 0.2, p_base - p_split - BAND_GAP),
             "vdd": (p_base - p_split + BAND_GAP, p_base + 1.1),
         }
-        middle = (n_base + p_base) / 2
-        self.lines = {net: middle + (k - 1) * LINE_PITCH for k, net in enumerate(LINES)}
+        # The met3 tracks of the lines and true phases are spread evenly between the out rails, a pitch
+        # from each, so that every line has two neighbours at the same distance.
+        low, high = self.rails["out_n"][1], self.rails["out_p"][0]
+        tracks = ["ta", "la", "tb", "lb", "tc", "lc"]
+        pitch = (high - low) / (len(tracks) + 1)
+        self.lines = {net: snap(low + (k + 1) * pitch) for k, net in enumerate(tracks)}
         self.bottom = -0.5
 
     def rails_for(self, row):
@@ -964,20 +977,24 @@ def pp_slice(layout, frame):
                                       drop=drop_ranges(elements, wide, 0.0))
     draw_wide(sheet, frame, {"n": lower, "p": upper}, elements, wide, 0.0)
 
-    # LINE TAPS NEAR THE MIDDLE, ENV_B DOWN TO THE EDGE
-    taps = {}
-    for k, net in enumerate(LINES):
-        taps[net] = link(sheet, net, channels, m3_points=[(0, frame.lines[net])], prefer=width / 2 + (k - 1) * 1.0)
+    # GATE CLUSTERS UP TO THEIR MET3 TRACKS, ENV_B DOWN TO THE EDGE
+    taps = {net: [] for net in LINES + TRUE}
+    clusters = sorted({n for c in channels for n in c.tracks if "@" in n})
+    join_channels(sheet, channels, skip=clusters + TRUE + ["env_b"])
+    for name in clusters + TRUE:
+        net = name.split("@")[0]
+        taps[net].append(link(sheet, name, channels, m3_points=[(0, frame.lines[net])], clear=CLEAR))
+    for net in TRUE:
+        y = frame.lines[net]
+        sheet.box("m3", min(taps[net]) - 0.2, y - 0.2, max(taps[net]) + 0.2, y + 0.2)
     env_x = link(sheet, "env_b", channels, down_to=frame.bottom)
-    join_channels(sheet, channels, skip=LINES + ["env_b"])
     supplies(sheet, channels)
     for c in channels:
         c.draw()
     return sheet, taps, env_x, width
 
 
-def combiner(layout, frame, feeds):
-    sheet = Sheet(layout, "combiner")
+def combiner_rows():
     n_row, p_row = [tap("p", "vss")], [tap("n", "vdd")]
     for phase, line in zip(["pa", "pb", "pc"], LINES):
         low, square = phase + "_b", phase + "_q"
@@ -985,20 +1002,25 @@ def combiner(layout, frame, feeds):
                   parallel("n", "line_n", line, square, "vss"), tap("p", "vss"), gap(3 * ROOM)]
         p_row += [parallel("p", "first_p", low, phase, "vdd"), parallel("p", "second_p", square, low, "vdd"),
                   parallel("p", "line_p", line, square, "vdd"), tap("n", "vdd"), gap(3 * ROOM)]
+    return n_row, p_row
+
+
+def combiner(layout, frame, x0):
+    sheet = Sheet(layout, "combiner")
+    n_row, p_row = combiner_rows()
     width = max(probe_row(n_row).x1, probe_row(p_row).x1)
-    x0 = snap(sum(feeds.values()) / len(feeds) - width / 2)
-    span = (min(x0, min(feeds.values()) - 1.0) - 0.3, max(x0 + width, max(feeds.values()) + 1.0) + 0.3)
+    span = (x0 - 0.3, x0 + width + 0.3)
     lower, upper, channels = two_rows(sheet, n_row, p_row, frame.n_base, frame.p_base, x0, span, along=LINES)
-    ports = {}
+    ports, feeds = {}, {}
     for net in LINES:
-        link(sheet, net, channels, at=feeds[net], m3_points=[(0, frame.lines[net])])
+        feeds[net] = link(sheet, net, channels, m3_points=[(0, frame.lines[net])])
     for phase in ["pa", "pb", "pc"]:
         ports[phase] = link(sheet, phase, channels, down_to=frame.bottom)
     join_channels(sheet, channels, skip=LINES + ["pa", "pb", "pc"])
     supplies(sheet, channels)
     for c in channels:
         c.draw()
-    return sheet, ports
+    return sheet, ports, feeds, width
 
 
 def output_pair(layout, frame, x0):
@@ -1041,7 +1063,7 @@ def output_pair(layout, frame, x0):
 def sum_block(layout):
     n_row, p_row, _ = slice_rows()
     n_base = spread_height(probe_row(n_row).sd_terms, "vss", ["en_in"]) + 0.85
-    pair_room = 2 * 1.2 + finger("diode_p") + finger("diode_n") + 4.0
+    pair_room = 2 * 1.2 + max(finger("diode_p"), finger("switch_p")) + max(finger("diode_n"), finger("switch_n")) + 4.0
     p_base = n_base + max(gate_room(n_row, p_row) + 1.0, pair_room)
     frame = Frame(n_base, p_base)
     top = Sheet(layout, "sum_block")
@@ -1054,21 +1076,15 @@ def sum_block(layout):
     for x in xs:
         top.cell.insert(db.DCellInstArray(slice_sheet.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
 
-    # LINE TREE
-    # Each line runs on met3 from one slice's tap to its neighbour's, and the two halves are joined on
-    # met4 through the combiner's feed, so every slice sees the same length of line.
-    feeds = {}
+    # COMBINER IN THE MIDDLE GAP, LINES ON MET3 ALONG THE WHOLE ROW
+    comb_width = max(probe_row(row).x1 for row in combiner_rows())
+    comb_x = snap(xs[1] + pitch + (xs[2] - xs[1] - pitch - comb_width) / 2)
+    comb_sheet, comb_ports, feeds, _ = combiner(layout, frame, comb_x)
+    top.cell.insert(db.DCellInstArray(comb_sheet.cell.cell_index(), db.DTrans(db.DVector(0, 0))))
     for net in LINES:
         y = frame.lines[net]
-        left, right = xs[0] + taps[net] + pitch / 2, xs[2] + taps[net] + pitch / 2
-        for first in (0, 2):
-            top.box("m3", xs[first] + taps[net] - 0.2, y - 0.2, xs[first + 1] + taps[net] + 0.2, y + 0.2)
-        top.box("m4", left - 0.2, y - 0.2, right + 0.2, y + 0.2)
-        for x in (left, right, (left + right) / 2):
-            top.via3(x, y)
-        feeds[net] = snap((left + right) / 2)
-    comb_sheet, comb_ports = combiner(layout, frame, feeds)
-    top.cell.insert(db.DCellInstArray(comb_sheet.cell.cell_index(), db.DTrans(db.DVector(0, 0))))
+        reach = [x + tap for x in xs for tap in taps[net]] + [feeds[net]]
+        top.box("m3", min(reach) - 0.2, y - 0.2, max(reach) + 0.2, y + 0.2)
 
     # OUTPUT PAIR AT THE RIGHT END
     pair_x = xs[3] + pitch + 2.0
