@@ -201,8 +201,9 @@ schematic or the extracted layout.
      - moderate
      - The limit applies to separately driven pull-up and pull-down paths of one node.
      - The carrier path has no such paths: every node is the output of a static complementary gate.
-       The pfet and nfet drivers of a slice are separate nodes. They are both past mid-rail for about
-       20 ps around each carrier edge, which sum_swing prints as overlap_ps.
+       The pfet and nfet drivers of a slice are separate nodes. They are both past mid-rail for 13 to
+       26 ps around each carrier edge on the drawn sum block, extracted, which sum_swing prints as
+       overlap_ps (pending as carrier_path).
    * - DR25
      - Energy grows with Start, so Start = 10 could pass 120 pJ at 3.5 GHz.
      - moderate

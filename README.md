@@ -18,26 +18,26 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
 
 ## Results
 
-The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse`, 2026-12-20, 8 cores shared with other jobs). Every figure comes from the whole transmitter with the drawn ring and counter stage extracted (capacitance only) and every other block on its schematic with estimated wire loads, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" for such a mix. The verdict of that run was SIGNOFF FAIL, because the pending list of the time lacked the new carrier rows and the start-up row and still held three rows that the run met (swing at 4.0 GHz, edges, function). signoff/pending was then brought up to date with the figures below.
+The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse2`, 2026-12-20, 8 cores). Every figure comes from the whole transmitter with the drawn ring, counter stage and sum block extracted (capacitance only) and every other block on its schematic, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" because the envelope logic, clock buffer and pulse control are not drawn. The verdict of that run was SIGNOFF FAIL, because the pending list of the time held the figures of the earlier schematic sum block and lacked the energy, function, swing_4g0 and carrier_duty_3g5 rows. signoff/pending was then brought up to date with the figures below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -0.45663 | % | tt_27C_1v80 | -0.45663 | 0.15602 | met on the schematic |
-| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -96.876 | % | ss_m20C_1v62 | -96.876 | -0.33838 | missed on the schematic |
-| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -96.871 | % | ss_85C_1v62 | -96.871 | 1.4852 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.52887 | GHz | ss_m20C_1v62 | 0.52887 | 0.67158 | met on the schematic |
-| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 0.20144 | GHz | ss_m20C_1v62 | 0.20144 | 0.74274 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 2.1073 | GHz | ss_m20C_1v62 | 0.22771 | 2.1073 | missed on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 571.64 | mV | ss_85C_1v62 | 571.64 | 799.25 | met on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 513.67 | mV | ss_m20C_1v62 | 513.67 | 799.6 | met on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 4.1974 | mV | ss_m20C_1v62 | 4.1974 | 799.07 | missed on the schematic |
-| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 12.178 | % | ss_m20C_1v62 | -0.036023 | 12.178 | missed on the schematic |
+| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | 0.3998 | % | ss_m20C_1v62 | -0.36358 | 0.3998 | met on the schematic |
+| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -93.708 | % | ss_85C_1v62 | -93.708 | -1.0138 | missed on the schematic |
+| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -93.216 | % | ss_85C_1v62 | -93.216 | 0.052242 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.64013 | GHz | ff_m20C_1v98 | 0.64013 | 0.76547 | met on the schematic |
+| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 0.33738 | GHz | ss_85C_1v62 | 0.33738 | 0.94147 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.43895 | GHz | ss_85C_1v62 | 0.43895 | 1.1895 | missed on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 464.72 | mV | ss_m20C_1v62 | 464.72 | 809.71 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 290.72 | mV | ss_85C_1v62 | 290.72 | 803.03 | missed on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 178.67 | mV | ss_m20C_1v62 | 178.67 | 787.06 | missed on the schematic |
+| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | -14.633 | % | ss_m20C_1v62 | -14.633 | 0.041063 | missed on the schematic |
 | oscillation and envelope edges on their half-counts, 15 samples each at -20 and 85 C, 4.5 GHz code (transistors) | at most 0 | 0 | edges | ss_m20C_1v62 sample 1 | 0 | 0 | met on the schematic |
-| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 108.32 | pJ | tt_27C_1v80 | 108.32 | 108.32 | met on the schematic |
-| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.062663 | uA | tt_27C_1v80 | 0.062663 | 0.062663 | met on the schematic |
+| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 144.6 | pJ | tt_27C_1v80 | 144.6 | 144.6 | missed on the schematic |
+| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.083577 | uA | tt_27C_1v80 | 0.083577 | 0.083577 | met on the schematic |
 | OOK pattern sent by the whole circuit: symbols whose pulse is missing, extra or malformed (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 44 | periods | ss_85C_1v62 | 0 | 44 | missed on the schematic |
+| OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 4 | symbols | ss_m20C_1v62 | 0 | 4 | missed on the schematic |
+| LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 45 | periods | ss_85C_1v62 | 1 | 45 | missed on the schematic |
 | model against transistors on pulse centre frequency, worst of the three centres | at least -3, at most 3 |  | % |  |  |  | not measured |
 | largest side lobe of the shaped pulse below that of a rectangular envelope of equal length (model) | at least 8 |  | dB |  |  |  | not measured (stretch) |
 | self-checking bench of the power sequencer against its model | at most 0 |  | failures |  |  |  | not measured |
@@ -45,17 +45,17 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 | worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and DRC violations of the sequencer after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 2.8206 | ps | ss_85C_1v62 | 0.93338 | 2.8206 | met on the schematic |
-| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 47.601 | % | ff_m20C_1v98 | 47.601 | 51.31 | met on the schematic |
-| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 59.895 | % | ss_m20C_1v62 | 47.521 | 59.895 | missed on the schematic |
-| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 30.881 | % | ss_85C_1v62 | 30.881 | 66.52 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.038858 | D | tt_27C_1v80 | 0.038858 | 0.94135 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.019286 | D | ss_m20C_1v62 | 0.019286 | 0.93514 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.015813 | D | ss_85C_1v62 | 0.015813 | 0.92443 | missed on the schematic |
+| shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 3.5747 | ps | ss_85C_1v62 | 0.83304 | 3.5747 | met on the schematic |
+| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 40.058 | % | ss_85C_1v62 | 40.058 | 50.765 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 41.698 | % | ss_85C_1v62 | 41.698 | 50.493 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 31.511 | % | ss_85C_1v62 | 31.511 | 66.829 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.12383 | D | ff_m20C_1v98 | 0.12383 | 0.76713 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.035923 | D | ss_85C_1v62 | 0.035923 | 0.88481 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.020511 | D | ss_85C_1v62 | 0.020511 | 0.87335 | missed on the schematic |
 
-At tt_27C_1v80 and ff_m20C_1v98 every centre, bandwidth and swing row is met, and the OOK function and the mismatch edges are met at every corner. At both ss corners the carrier path does not pass the 4.0 and 4.5 GHz carriers cleanly: the six-stage taper drifts the duty in opposite directions at ss_85C_1v62 and ss_m20C_1v62, the pulse's spectrum then peaks near 0.13 GHz, and at ss_m20C_1v62 the 4.5 GHz carrier does not reach `out`. That is the main open design item, with twelve attempts recorded in doc/attempts/sum_carrier_ss.md. The start-up row misses at the ss corners because the carrier periods at `lo_b` repeat a pattern of about +/-2.5% over each ring period.
+The centre, bandwidth and swing rows at 3.5 GHz, the mismatch edges, power-down, the rest-state row and the OOK pattern at tt are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met. The drawn sum block misses where its schematic had passed: at ss_85C_1v62 the 4.0 and 4.5 GHz carriers break up between the envelope steps, and at ss_m20C_1v62 the 4.5 GHz pulse is too weak. The slices' driver windows at the ss corners shrink to 0.27 to 0.48 D once their phase lines carry 125 fF of wiring (doc/attempts/sum_carrier_ss.md, attempts 14 and 15). Energy is 144.6 pJ at tt, 117 pJ with the sum block on its schematic, because the slices' window gates switch every ring period in all four slices. The start-up row misses because the carrier periods taken from the three phase lines repeat a pattern of about +/-2% over each ring period.
 
-The pulse benches also print the second harmonic against the peak (harmonic2_dbc). In the same run it was -20 dB at tt at 3.5 and 4.0 GHz, -18 dB at 4.5 GHz, and -27 to -29 dB at ff_m20C_1v98.
+The pulse benches also print the second harmonic against the peak (harmonic2_dbc). In the same run it was -29, -26 and -24 dB at tt for the 3.5, 4.0 and 4.5 GHz codes, and -21 to -22 dB at ff_m20C_1v98.
 
 ## Getting started
 
@@ -105,34 +105,35 @@ The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on
 
 ## Layout
 
-`make layout` runs layout/core.py (klayout.db) and writes build/gds/ring.gds and build/gds/counter_stage.gds; `make pictures` draws doc/ring.png and doc/counter_stage.png from them. The three delay cells sit in one row with one orientation and shorted dummies at both ends, the bank is built from one 1 x 1 um MIM unit, and `pa`, `pb` and `pc` run at equal length and pitch. Each drawn cell has a configuration of kind analog (signoff/ring.toml, signoff/counter_stage.toml) with DRC in KLayout and Magic, LVS in Netgen, capacitance extraction and one row. signoff/ludpulse.toml simulates both cells extracted in every row bench, and signoff/sum_block.toml drives the sum block's row from the extracted ring. The sum block is not drawn yet.
+`make layout` runs layout/core.py (klayout.db) and writes build/gds/ring.gds, build/gds/counter_stage.gds and build/gds/sum_block.gds; `make pictures` draws doc/ring.png, doc/counter_stage.png and doc/sum_block.png from them. The three delay cells sit in one row with one orientation and shorted dummies at both ends, the bank is built from one 1 x 1 um MIM unit, and `pa`, `pb` and `pc` run at equal length and pitch. The sum block is one strip: four slices on the output spine, the combiner in the middle gap and the output pair at the right end. Each line and each slice's true phase has a met3 track of its own between the out rails, and reaches in met1 only the group of gates that uses it. Each drawn cell has a configuration of kind analog (signoff/ring.toml, signoff/counter_stage.toml, signoff/sum_block.toml) with DRC in KLayout and Magic, LVS in Netgen, capacitance extraction and one row, and signoff/ludpulse.toml simulates all three cells extracted in every row bench.
 
 | Drawn cell | Area (um2) | Extracted wiring (fF) | Row |
 |---|---|---|---|
 | ring | 16628 | 1923 | ring_tuning: worst centre error -1.39% (ss_85C_1v62), codes 4/9/16 for 4.5/4.0/3.5 GHz at ss_85C_1v62 and 50/54/60 at ff_m20C_1v98 |
-| counter_stage | 329.5 | 51.9 | stage_toggle: 0 missed toggles at 1.5 GHz at every corner |
+| counter_stage | 349.5 | 56.5 | stage_toggle: 0 missed toggles at 1.5 GHz at every corner |
+| sum_block | 11848 | 2022 | sum_swing: 363 mV at worst (ss_85C_1v62), 389 mV at ss_m20C_1v62, 666 mV at tt, 819 mV at ff_m20C_1v98 |
 
-Both from `signoff run signoff/ring.toml` and `signoff run signoff/counter_stage.toml` (runs `ring` and `counter_stage`, 2026-12-20), extracted layout, SIGNOFF PASS for both. The ring's planted fault (one switch gate's contact removed) is caught by LVS. The ring's phase nets carry about 73 fF of wiring each, so the bank switches were narrowed to 0.225 um a unit and the inverter widened to reach 4.5 GHz at ss (doc/attempts/ring_tuning.md).
+The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/counter_stage.toml` and `signoff run signoff/sum_block.toml` (runs `ring`, `counter_stage` and `sum_block`, 2026-12-20), extracted layout. DRC, LVS and extraction pass for all three. The ring and the counter stage are signed off, and the sum block's configuration ended SIGNOFF FAIL only because signoff/pending still listed its row, which it then met. The ring's planted fault (one switch gate's contact removed) is caught by LVS. The ring's phase nets carry about 73 fF of wiring each, so the bank switches were narrowed to 0.225 um a unit and the inverter widened to reach 4.5 GHz at ss (doc/attempts/ring_tuning.md). The sum block's lines carry 125 fF of wiring each against the 15 fF its schematic had assumed. At both ss corners its shortest window is 0.27 to 0.48 D and its shortest half-cycle at `out` 0.73 to 0.76 D, so the carrier rows of the whole transmitter are thin there (doc/attempts/sum_carrier_ss.md, attempts 14 and 15).
 
 ## Benches
 
 Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample. The measurement code is in `model/` and is tested by `tests/`.
 
-The wall time of each run in the clean-clone CI run of 2026-12-20 (one ngspice thread a run, eight runs at a time on 8 cores, so close to its CPU time), taken from the file times in the run folders:
+The wall time of each run in run `ludpulse2` of 2026-12-20 (one ngspice thread a run, eight runs at a time on 8 cores, so close to its CPU time), taken from the file times in the run folders:
 
 | Bench | Runs | Wall at tt (s) | Longest run (s) | All runs (s) | Limit (min) |
 |---|---|---|---|---|---|
-| pulse35 | 4 | 298 | 458 | 1292 | 25 |
-| pulse40 | 4 | 357 | 492 | 1506 | 25 |
-| pulse45 | 4 | 299 | 417 | 1238 | 25 |
-| startup | 4 | 407 | 537 | 1633 | 30 |
-| wake | 4 | 473 | 680 | 1965 | 35 |
-| edges | 30 | | 131 | 3177 | 8 |
-| energy | 1 | 489 | 489 | 489 | 25 |
-| sleep | 1 | 37 | 37 | 37 | 4 |
-| ook | 4 | 338 | 487 | 1448 | 25 |
+| pulse35 | 4 | 217 | 319 | 951 | 25 |
+| pulse40 | 4 | 283 | 399 | 1241 | 25 |
+| pulse45 | 4 | 221 | 315 | 958 | 25 |
+| startup | 4 | 343 | 396 | 1377 | 30 |
+| wake | 4 | 417 | 884 | 2120 | 45 |
+| edges | 30 | | 118 | 3243 | 8 |
+| energy | 1 | 591 | 591 | 591 | 30 |
+| sleep | 1 | 48 | 48 | 48 | 4 |
+| ook | 4 | 237 | 529 | 1247 | 30 |
 
-The runs of signoff/ludpulse.toml add up to 213 CPU-minutes, and its spec check took 33 minutes on 8 cores. That is about twice the 2026-12-19 figures, because every run now carries the extracted ring with its 1923 fF of wiring and 372 MIM units, and it misses the plan's 30 minutes for the whole CI (pending as ci_time). Each limit is at least three times the longest run. In the same CI run the longest ring_tuning run of signoff/ring.toml took 159 s, stage_toggle of signoff/counter_stage.toml 96 s and sum_swing of signoff/sum_block.toml 315 s, and the whole of `.ci/run` took 43.5 minutes and 232 CPU-minutes, ending with SIGNOFF PASS for the ring and the counter stage and SIGNOFF OPEN for ludpulse and the sum block.
+The runs of signoff/ludpulse.toml add up to 196 CPU-minutes, and the run took 29 minutes on 8 cores, with the ring, counter stage and sum block extracted in every run. The whole CI adds the three block configurations and misses the plan's 30 minutes on 8 cores (pending as ci_time). Each limit is at least three times the longest run; the wake, energy and ook limits were raised for that after this run. In the sum block's configuration run of the same day the longest sum_swing run took 234 s against its 18-minute limit.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C 1.62 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 

@@ -116,9 +116,10 @@ We ran each block's shortest bench once, outside CI, at the crossings that the s
 
 - **Sum block at ss with low passives.** With the fast bank the 4.5 GHz code is 6, and with the taper design the slices' pfet driver gate stayed low for the whole pulse, as at the locked ss_85C_1v62 corner. The edge-combining slices pass there (581 mV, rerun from `benches/crossed.toml` on the same day with the sum block on its schematic).
 - **Ring bench stopped at ff_85C_1v62.** The trapezoidal step failed with "timestep too small" on the precharge-delay nfet at 19.7 ns. With method=gear the deck ran through, monotonic and with every code step under 2.8%, so we take it as numerical.
-- **Bank not monotonic at the step from segment 1 to segment 2.** ring_osc on the drawn ring, extracted (`signoff sim benches/crossed.toml ring_osc`, 2026-12-20), measures D at codes 15 and 16, 31 and 32, 47 and 48. At three of the four crossings D at code 32 lies 0.1 to 0.8 ps under D at code 31, against the plan's monotonic bank. The fall is under one unit's step; its cause in the bank's segment bases was not traced in this session, and at the locked corners the bench was not rerun after the ring's resize. The codes that set the three centres stay on one side of that step at every corner, so the pulse rows do not see it, but the plan's budget is missed (pending as code_step). The same run shows a 4.3% step at code 48 at ff_m20C_1v98 with high passives, over the 4% budget, while the nearest code still lands within 2%.
+- **Bank not monotonic at the step from segment 1 to segment 2.** ring_osc on the drawn ring, extracted (`signoff sim benches/crossed.toml ring_osc`, 2026-12-20), measures D at codes 15 and 16, 31 and 32, 47 and 48. At three of the four crossings D at code 32 lies 0.1 to 0.8 ps under D at code 31, against the plan's monotonic bank. The fall is under one unit's step; its cause in the bank's segment bases was not traced in this session, and at the locked corners the bench was not rerun after the ring's resize. At ff_85C_1v62 the 4.5 GHz centre falls on code 32, right at that step, where the bench measured a 2.3% step to the next code. A code search that assumes a monotonic bank can stop on the wrong side of it, and the plan's budget is missed (pending as code_step). The same run shows a 4.3% step at code 48 at ff_m20C_1v98 with high passives, over the 4% budget, while the nearest code still lands within 2%.
 - **Envelope at the crossings.** `signoff sim benches/crossed.toml envelope` (2026-12-20, counter stage extracted, tspc_dff with its split q_b) kept every envelope edge on its half-count at all four crossings. The ring-rate paths run 301 to 471 ps at the three slow or mixed crossings, over the plan's 300 ps as at the locked ss_m20C_1v62 corner (pending as ring_rate_paths), and the slowest, ss_85C_1v62 with low passives, still leaves 135 ps of edge margin because its count period is 663 ps. At ff_85C_1v62 the bench's own code search stopped after ten steps at code 22, so the ring ran 10% fast there, a harder case for the paths than the product code.
 - **Idle current at ff_85C_1v62.** The ring draws 1.78 uA with its head switch off at ff, 85 C and 1.62 V, against 0.06 uA for the whole transmitter at tt. The power-down row is judged at tt only; the figure is for the datasheet.
+- **Sum block at the crossings.** The sum_swing rows above ran the sum block on its schematic, before it was drawn. They were not repeated on the drawn block, which misses at the locked ss corners already (doc/attempts/sum_carrier_ss.md, attempts 14 and 15).
 - **ring_osc at ff_85C_1v62** ran through with the default method on the drawn ring, so the earlier timestep failure does not recur there.
 - **Code step at ff with high passives.** The largest step near the centres is 4.1%, over the plan's 4% budget, while the nearest code still lands within 1.6%.
 
