@@ -5,12 +5,9 @@
 .param code=32 t_run=0.3n t_env=4n t_step=0.5n t_len=6n
 .include benches/sum_fixture.sp
 .control
-set targets = ( 4.5e9 )
-set search_node = pa
-set search_start = ( 4 27 50 )
-set search_lead = 2e-9
+set target = 4.5e9
 .endc
-.include benches/code_search.sp
+.include benches/sum_search.sp
 .control
 * THE PULSE ON THE CODE FOUND
 delete all
