@@ -53,7 +53,7 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 | shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.035923 | D | ss_85C_1v62 | 0.035923 | 0.88481 | missed on the schematic |
 | shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.020511 | D | ss_85C_1v62 | 0.020511 | 0.87335 | missed on the schematic |
 
-The centre, bandwidth and swing rows at 3.5 GHz, the mismatch edges, power-down, the rest-state row and the OOK pattern at tt are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met. The drawn sum block misses where its schematic had passed: at ss_85C_1v62 the 4.0 and 4.5 GHz carriers break up between the envelope steps, and at ss_m20C_1v62 the 4.5 GHz pulse is too weak. The slices' driver windows at the ss corners shrink to 0.27 to 0.48 D once their phase lines carry 125 fF of wiring (doc/attempts/sum_carrier_ss.md, attempts 14 and 15). Energy is 144.6 pJ at tt, 117 pJ with the sum block on its schematic, because the slices' window gates switch every ring period in all four slices. The start-up row misses because the carrier periods taken from the three phase lines repeat a pattern of about +/-2% over each ring period.
+The centre, bandwidth and swing rows at 3.5 GHz, the mismatch edges, power-down, the rest-state row and the OOK pattern at tt are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met. The drawn sum block misses where its schematic had passed: at ss_85C_1v62 the 4.0 and 4.5 GHz carriers break up between the envelope steps, and at ss_m20C_1v62 the 4.5 GHz pulse is too weak. In run `sum_block` (extracted) the slices' driver windows at the ss corners shrink to 0.27 to 0.48 D, with 125 fF of wiring on each phase line (doc/attempts/sum_carrier_ss.md, attempts 14 and 15). Energy is 144.6 pJ at tt, against 117 pJ with the sum block on its schematic in a single energy run at tt before the block was drawn (`signoff sim signoff/ludpulse.toml energy --corner tt_27C_1v80`, 2026-12-20), because the slices' window gates switch every ring period in all four slices. The start-up row misses because the carrier periods taken from the three phase lines repeat a pattern of about +/-2% over each ring period.
 
 The pulse benches also print the second harmonic against the peak (harmonic2_dbc). In the same run it was -29, -26 and -24 dB at tt for the 3.5, 4.0 and 4.5 GHz codes, and -21 to -22 dB at ff_m20C_1v98.
 
@@ -66,7 +66,7 @@ make typical    # one pulse at tt_27C_1v80 on the 4.0 GHz code: centre, bandwidt
 make test       # the measurement tests, the layout, then `signoff run` on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs the packages and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py).
+`.ci/run` installs the packages and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py). The committed one comes from that command on 2026-12-20, with the drawn ring, counter stage and sum block extracted: code 33, centre 3.959 GHz, -10 dB width 0.762 GHz, 658 mV peak to peak, the same figures as run `ludpulse2` at tt.
 
 The tools are ngspice (45 or newer), Python 3 with the packages in requirements.txt (klayout among them), KLayout, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row and part not yet met or built, with its reason.
 
@@ -91,7 +91,7 @@ The tools are ngspice (45 or newer), Python 3 with the packages in requirements.
 | ring | spice/ring.sp | three delay cells, head pfet, one rest hold a phase, delayed `pa` release (drawn) |
 | combiner | spice/combiner.sp | each phase squared and buffered to a line (`la`, `lb`, `lc`) at the ring rate |
 | pp_slice | spice/pp_slice.sp | one pfet driver for each carrier-high state of the ring and one nfet driver for each low state, each gated by a NAND3 of two phases and its enable latch, which is shut through its window and the state before |
-| output_pair | spice/output_pair.sp | diode-connected pfet and nfet with switches, 57 ohms at tt |
+| output_pair | spice/output_pair.sp | diode-connected pfet and nfet with switches, 57 ohms at tt (output_pair block bench, schematic, 2026-12-20) |
 | sum_block | spice/sum_block.sp | combiner, four slices and the output pair |
 | clock_buffer | spice/clock_buffer.sp | `pa` to `ck` and `ck_b`, and dummies on `pb` and `pc` |
 | tspc_dff, tspc_dffn | spice/tspc_dff.sp, spice/tspc_dffn.sp | TSPC flops with a reset that drives every dynamic node |
