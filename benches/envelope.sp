@@ -53,8 +53,8 @@ xbuf_stop3 stop3_src 0 0 vdd vdd stop3 sky130_fd_sc_hd__buf_2
 xctl trig tx_en pd prebias done run run_b rst oe oe_b vdd 0 pulse_ctl
 xring run run_b code0 code1 code2 code3 code4 code5 pa pb pc vdd 0 ring
 xclock pa ck ck_b vdd 0 clock_buffer
-xdummy_b pb dummy_b_ck dummy_b_ck_b vdd 0 clock_buffer
-xdummy_c pc dummy_c_ck dummy_c_ck_b vdd 0 clock_buffer
+xdummy_b pb vdd 0 phase_load
+xdummy_c pc vdd 0 phase_load
 
 * COUNTER AND ENVELOPE
 xcount ck rst q0 q1 q2 q3 q0_b q1_b q2_b q3_b vdd 0 counter

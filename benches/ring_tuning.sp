@@ -3,6 +3,7 @@ ring tuning at the three centres, ring loaded by the combiner and the clock buff
 
 .include spice/combiner.sp
 .include spice/clock_buffer.sp
+.include spice/phase_load.sp
 
 * SUPPLY
 vbench vdd 0 {vdd}
@@ -30,8 +31,8 @@ xdut run run_b c0 c1 c2 c3 c4 c5 pa pb pc vdd 0 ring
 * NEXT STAGES
 xcombiner pa pb pc la lb lc vdd 0 combiner
 xclock pa ck ck_b vdd 0 clock_buffer
-xdummy_b pb dummy_b_ck dummy_b_ck_b vdd 0 clock_buffer
-xdummy_c pc dummy_c_ck dummy_c_ck_b vdd 0 clock_buffer
+xdummy_b pb vdd 0 phase_load
+xdummy_c pc vdd 0 phase_load
 
 .save v(pa)
 

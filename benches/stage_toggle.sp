@@ -12,6 +12,7 @@ counter stage toggling at the 4.5 GHz ring rate, clocked by the ring through the
 .include spice/delay_cell.sp
 .include spice/combiner.sp
 .include spice/clock_buffer.sp
+.include spice/phase_load.sp
 .include spice/tspc_dff.sp
 .include spice/counter.sp
 
@@ -42,8 +43,8 @@ xbuf_c5 code_in5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
 xring run run_b c0 c1 c2 c3 c4 c5 pa pb pc vdd 0 ring
 xcombiner pa pb pc la lb lc vdd 0 combiner
 xclock pa ck ck_b vdd 0 clock_buffer
-xdummy_b pb dummy_b_ck dummy_b_ck_b vdd 0 clock_buffer
-xdummy_c pc dummy_c_ck dummy_c_ck_b vdd 0 clock_buffer
+xdummy_b pb vdd 0 phase_load
+xdummy_c pc vdd 0 phase_load
 
 * COUNTER, BIT 0 UNDER TEST
 xcount ck run_b q0 q1 q2 q3 q0_b q1_b q2_b q3_b vdd 0 counter

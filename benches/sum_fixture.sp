@@ -1,12 +1,13 @@
 * SUM BLOCK DRIVEN BY THE REAL RING
-* The ring with its delay cells, loaded as in spice/ludpulse_tx.sp (the clock buffer on pa, dummy clock
-* buffers on pb and pc, the 10 fF wire estimate in each delay cell), feeds the sum block. Only chip
+* The ring with its delay cells, loaded as in spice/ludpulse_tx.sp (the clock buffer on pa, the phase
+* loads on pb and pc, the 10 fF wire estimate in each delay cell), feeds the sum block. Only chip
 * inputs (run, the code pins, the envelopes and oe) come through kit buffers. The supply comes through
 * 0.5 ohms and 1 nH with the decoupling of ludpulse_tx, and out drives 200 fF and 100 pF in series with
 * 50 ohms. Parameters: code, t_env (first envelope rise), t_step (envelope to envelope), t_len (length
 * of env0), t_oe.
 .include spice/ring.sp
 .include spice/clock_buffer.sp
+.include spice/phase_load.sp
 .include spice/sum_block.sp
 .option klu
 
@@ -40,8 +41,8 @@ xbuf_code5 code5_src 0 0 vio vio code5 sky130_fd_sc_hd__buf_2
 * RING AND ITS LOADS AS IN LUDPULSE_TX
 xring run run_b code0 code1 code2 code3 code4 code5 pa pb pc vdd 0 ring
 xclock pa ck ck_b vdd 0 clock_buffer
-xdummy_b pb dummy_b_ck dummy_b_ck_b vdd 0 clock_buffer
-xdummy_c pc dummy_c_ck dummy_c_ck_b vdd 0 clock_buffer
+xdummy_b pb vdd 0 phase_load
+xdummy_c pc vdd 0 phase_load
 cw_ck ck 0 8f
 cw_ck_b ck_b 0 4f
 cflops_ck ck 0 140f

@@ -514,6 +514,9 @@ PHASES = {"xa": ("pc", "pa"), "xb": ("pa", "pb"), "xc": ("pb", "pc")}  # in, out
 BUS = CODE + ["vdd", "vr"]
 PHASE_PITCH = 2.5
 PHASE_CLEAR = 3.0
+# Phase track order under each of the three delay cells. Every phase couples to each of the others
+# over two thirds of the run, so each cell sees the same coupling from its input to its output.
+PHASE_ORDERS = [["pa", "pb", "pc"], ["pc", "pa", "pb"], ["pb", "pc", "pa"]]
 
 
 def dummy_row(sheet, x, base, kind):
@@ -563,6 +566,8 @@ def ring(layout):
     shield_y.append(y)
     phase_floor = bus_y["pc"] - 0.3
     bus_bottom = y - 0.5
+    lanes = [bus_y[net] for net in PHASE_ORDERS[0]]
+    drop_x = [[], [], []]
 
     # DUMMIES AND DELAY CELLS IN ONE ROW
     left_row, left_channels, _ = dummy_row(sheet, 0, lift, "p")
@@ -578,10 +583,13 @@ def ring(layout):
             if target in ("pa", "pb", "pc"):
                 low = phase_floor
                 phase_span = [min(phase_span[0], ax), max(phase_span[1], ax)]
+                landing = lanes[PHASE_ORDERS[k].index(target)]
+                drop_x[k].append(ax)
             else:
                 low = shield_y[0] if target == "vss" else bus_y[target]
+                landing = shield_y[0] if target == "vss" else bus_y[target]
             sheet.vertical(ax, low, lift + bottom)
-            sheet.via2(ax, bus_y[target] if target != "vss" else shield_y[0])
+            sheet.via2(ax, landing)
     x_right = x0 + box.left + 3 * pitch + 0.5
     right_row, right_channels, _ = dummy_row(sheet, x_right, lift, "n")
     for channels, net in ((left_channels, "vdd"), (right_channels, "vss")):
@@ -616,16 +624,34 @@ def ring(layout):
         sheet.via2(x, target)
         if net in ("pa", "pb", "pc"):
             phase_span = [min(phase_span[0], x), max(phase_span[1], x)]
+            drop_x[0].append(x)
     link(sheet, "vss", [below], at=contacts["vss"][0], m3_points=[contacts["vss"]])
     below.draw()
     above.draw()
     x_end = max(x_end, devices.x1 + 8.0)
 
     # BUS TRACKS AND PORTS
+    left, right = phase_span[0] - 0.5, phase_span[1] + 0.5
+    turns = [left + (right - left) * k / 3 for k in (1, 2)]
+    for k, turn in enumerate(turns):
+        if not (max(drop_x[k]) + 3.0 < turn < min(drop_x[k + 1]) - 3.0):
+            raise RuntimeError("a phase drop lies in a track crossover of the ring")
+    ends = [left] + turns + [right]
+    for k, order in enumerate(PHASE_ORDERS):
+        for lane, net in enumerate(order):
+            start = ends[k] if k == 0 else ends[k] + (2.0, 0.6, -0.6)[lane]
+            stop = ends[k + 1] if k == 2 else ends[k + 1] + (0.6, -0.6, -2.0)[lane]
+            sheet.box("m3", start - 0.2, lanes[lane] - 0.2, stop + 0.2, lanes[lane] + 0.2)
+    for turn in turns:
+        # The net in the lowest lane jumps to the top lane on met4; the other two step down on met3.
+        sheet.box("m3", turn - 0.6 - 0.2, lanes[2] - 0.2, turn - 0.6 + 0.2, lanes[1] + 0.2)
+        sheet.box("m3", turn + 0.6 - 0.2, lanes[1] - 0.2, turn + 0.6 + 0.2, lanes[0] + 0.2)
+        sheet.via3(turn - 2.0, lanes[2])
+        sheet.via3(turn + 2.0, lanes[0])
+        sheet.box("m4", turn - 2.2, lanes[2] - 0.2, turn - 1.8, lanes[0] + 0.2)
+        sheet.box("m4", turn - 2.2, lanes[0] - 0.2, turn + 2.2, lanes[0] + 0.2)
     for net, y in bus_y.items():
-        if net in ("pa", "pb", "pc"):
-            sheet.box("m3", phase_span[0] - 0.5, y - 0.2, phase_span[1] + 0.5, y + 0.2)
-        else:
+        if net not in ("pa", "pb", "pc"):
             sheet.box("m3", -1.0, y - 0.2, x_end, y + 0.2)
     for y in shield_y:
         sheet.box("m3", -2.0, y - 0.2, x_end, y + 0.2)

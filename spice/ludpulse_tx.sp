@@ -7,8 +7,8 @@ xctl trig tx_en pd prebias done run run_b rst oe oe_b vdd vss pulse_ctl
 * GATED RING AND PHASE BUFFERS
 xring run run_b code0 code1 code2 code3 code4 code5 pa pb pc vdd vss ring
 xclock pa ck ck_b vdd vss clock_buffer
-xdummy_b pb dummy_b_ck dummy_b_ck_b vdd vss clock_buffer
-xdummy_c pc dummy_c_ck dummy_c_ck_b vdd vss clock_buffer
+xdummy_b pb vdd vss phase_load
+xdummy_c pc vdd vss phase_load
 
 * COUNTER AND ENVELOPE
 xcount ck rst q0 q1 q2 q3 q0_b q1_b q2_b q3_b vdd vss counter
