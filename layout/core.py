@@ -720,9 +720,10 @@ def counter_stage(layout):
 SUM_SIZES = {
     "first_n": (0.9, 1), "first_p": (2.7, 1), "second_n": (4.0, 1), "second_p": (11.0, 2),
     "line_n": (18.0, 3), "line_p": (48.0, 6),
-    "true_n": (4.0, 1), "true_p": (11.0, 2), "env_n": (1.5, 1), "env_p": (4.0, 1),
+    "true_n": (4.0, 1), "true_p": (11.0, 2), "env_n": (3.75, 1), "env_p": (10.0, 2),
     "hold_n": (0.84, 1), "hold_p": (0.84, 1), "clock_n": (0.42, 1), "clock_p": (0.84, 1),
-    "latch_n": (0.84, 1), "latch_p": (0.84, 1),
+    "latch_n": (0.84, 1), "latch_p": (0.84, 1), "store_n": (0.42, 1), "store_p": (0.84, 1),
+    "enable_n": (1.5, 1), "enable_p": (3.5, 1),
     "nand_pn": (14.0, 2), "shut_pp": (10.0, 2), "open_pp": (1.0, 1), "nand_nn": (8.0, 1), "shut_np": (5.0, 1),
     "open_np": (1.0, 1), "idle_p": (0.6, 1),
     "gate_n": (5.0, 1), "gate_p": (10.0, 2), "driver_p": (20.0, 4), "driver_n": (8.0, 1),
@@ -912,12 +913,17 @@ def slice_rows():
         hold_b, en, gate = "hold_b_" + state, "en_" + state, "gate_" + state
         hold = [cluster(net, index) for net in hold]
         window = [cluster(net, index) for net in window]
+        store, store_b = "store_" + state, "store_b_" + state
         n_part = [stack("n", "hold_n", hold_b, hold, "vss", ["h_" + state]),
                   parallel("n", "clock_n", "hold_" + state, hold_b, "vss"),
-                  parallel("n", "latch_n", en, hold_b, "en_in")]
+                  parallel("n", "latch_n", store, hold_b, "en_in"),
+                  parallel("n", "store_n", store_b, store, "vss"),
+                  parallel("n", "enable_n", en, store_b, "vss")]
         p_part = [shared("p", "hold_p", hold_b, hold, "vdd"),
                   parallel("p", "clock_p", "hold_" + state, hold_b, "vdd"),
-                  parallel("p", "latch_p", en, "hold_" + state, "en_in")]
+                  parallel("p", "latch_p", store, "hold_" + state, "en_in"),
+                  parallel("p", "store_p", store_b, store, "vdd"),
+                  parallel("p", "enable_p", en, store_b, "vdd")]
         if state[0] == "p":
             n_part.append(stack("n", "nand_pn", gate, list(window) + [en], "vss", ["w1_" + state, "w2_" + state]))
             p_part += [parallel("p", "shut_pp", gate, window[0], "vdd"), parallel("p", "open_pp", gate, window[1], "vdd"),

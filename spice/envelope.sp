@@ -169,14 +169,14 @@ xmp_env3_q env3 env3_store vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305
 xmn_env3_q env3 env3_store vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a slice pair, the next latch and wire
 
 * ENVELOPE COMPLEMENTS
-xmp_env0 env0_b env0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one slice latch pair and wire
-xmn_env0 env0_b env0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one slice latch pair and wire
-xmp_env1 env1_b env1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one slice latch pair and wire
-xmn_env1 env1_b env1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one slice latch pair and wire
-xmp_env2 env2_b env2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one slice latch pair and wire
-xmn_env2 env2_b env2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one slice latch pair and wire
-xmp_env3 env3_b env3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one slice latch pair and wire
-xmn_env3 env3_b env3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one slice latch pair and wire
+xmp_env0 env0_b env0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ a slow edge reached the slice's enable latches half-way as they shut, and the first step lost its carrier
+xmn_env0 env0_b env0 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmp_env1 env1_b env1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ as env0_b
+xmn_env1 env1_b env1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as env0_b
+xmp_env2 env2_b env2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ as env0_b
+xmn_env2 env2_b env2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as env0_b
+xmp_env3 env3_b env3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ as env0_b
+xmn_env3 env3_b env3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as env0_b
 
 * DONE
 * env3 & !env1 holds only in the count after env1 falls, so done rises at the edge where env3 falls.

@@ -15,21 +15,27 @@ xntc tc lc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xptc tc lc vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.19 pd=0.58 ps=12.16 $ two window NAND3s and two hold gates
 
 * ENVELOPE
-xnen en_in env_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ six enable latches
-xpen en_in env_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six enable latches
+xnen en_in env_b vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ six enable latches on 37 fF of wiring
+xpen en_in env_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ six enable latches on 37 fF of wiring
 
 * WINDOW PCA, STATE 101
 * The enable latch is shut through the window and the state before it, so an envelope edge
-* settles a whole half-cycle before the window it opens or closes. It is a pass gate into the
-* NAND3, which holds its charge for two states at most. With the ring at rest every latch is open.
+* settles a whole half-cycle before the window it opens or closes. It is a pass gate into a small
+* inverter, which holds its charge for two states at most, and two inverters drive the NAND3's
+* enable. A pass gate straight into the NAND3 charged it over several windows at ss and cut runts.
+* With the ring at rest every latch is open.
 xnh1_pca hold_b_pca ta h_pca vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
 xnh2_pca h_pca lb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
 xph1_pca hold_b_pca ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
 xph2_pca hold_b_pca lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pb low (100 and 101)
 xnhi_pca hold_pca hold_b_pca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
 xphi_pca hold_pca hold_b_pca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
-xnl_pca en_pca hold_b_pca en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xpl_pca en_pca hold_pca en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnl_pca store_pca hold_b_pca en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_pca store_pca hold_pca en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xns_pca store_b_pca store_pca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small storage node
+xps_pca store_b_pca store_pca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small storage node
+xne_pca en_pca store_b_pca vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND3 enable within the state before the window
+xpe_pca en_pca store_b_pca vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NAND3 enable within the state before the window
 xnw1_pca gate_pca ta w1_pca vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pa falls, shuts the window
 xnw2_pca w1_pca tc w2_pca vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pc rises, opens the window one device down, for a later turn-on
 xnw3_pca w2_pca en_pca vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
@@ -45,8 +51,12 @@ xph1_nab hold_b_nab tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xph2_nab hold_b_nab lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pb low (101 and 001)
 xnhi_nab hold_nab hold_b_nab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
 xphi_nab hold_nab hold_b_nab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
-xnl_nab en_nab hold_b_nab en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xpl_nab en_nab hold_nab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnl_nab store_nab hold_b_nab en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_nab store_nab hold_nab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xns_nab store_b_nab store_nab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small storage node
+xps_nab store_b_nab store_nab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small storage node
+xne_nab en_nab store_b_nab vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND3 enable within the state before the window
+xpe_nab en_nab store_b_nab vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NAND3 enable within the state before the window
 xnw1_nab win_nab lb w1_nab vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pb rises, shuts the window
 xnw2_nab w1_nab la w2_nab vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pa falls, opens the window one device down, for a later turn-on
 xnw3_nab w2_nab en_nab vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
@@ -64,8 +74,12 @@ xph1_pbc hold_b_pbc tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xph2_pbc hold_b_pbc la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pc high, pa low (001 and 011)
 xnhi_pbc hold_pbc hold_b_pbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
 xphi_pbc hold_pbc hold_b_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
-xnl_pbc en_pbc hold_b_pbc en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xpl_pbc en_pbc hold_pbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnl_pbc store_pbc hold_b_pbc en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_pbc store_pbc hold_pbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xns_pbc store_b_pbc store_pbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small storage node
+xps_pbc store_b_pbc store_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small storage node
+xne_pbc en_pbc store_b_pbc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND3 enable within the state before the window
+xpe_pbc en_pbc store_b_pbc vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NAND3 enable within the state before the window
 xnw1_pbc gate_pbc tc w1_pbc vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pc falls, shuts the window
 xnw2_pbc w1_pbc tb w2_pbc vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pb rises, opens the window one device down, for a later turn-on
 xnw3_pbc w2_pbc en_pbc vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
@@ -81,8 +95,12 @@ xph1_nac hold_b_nac tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xph2_nac hold_b_nac la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pa low (011 and 010)
 xnhi_nac hold_nac hold_b_nac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
 xphi_nac hold_nac hold_b_nac vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
-xnl_nac en_nac hold_b_nac en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xpl_nac en_nac hold_nac en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnl_nac store_nac hold_b_nac en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_nac store_nac hold_nac en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xns_nac store_b_nac store_nac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small storage node
+xps_nac store_b_nac store_nac vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small storage node
+xne_nac en_nac store_b_nac vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND3 enable within the state before the window
+xpe_nac en_nac store_b_nac vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NAND3 enable within the state before the window
 xnw1_nac win_nac la w1_nac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pa rises, shuts the window
 xnw2_nac w1_nac lc w2_nac vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pc falls, opens the window one device down, for a later turn-on
 xnw3_nac w2_nac en_nac vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
@@ -100,8 +118,12 @@ xph1_pab hold_b_pab tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xph2_pab hold_b_pab lc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pb high, pc low (010 and 110)
 xnhi_pab hold_pab hold_b_pab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
 xphi_pab hold_pab hold_b_pab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
-xnl_pab en_pab hold_b_pab en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xpl_pab en_pab hold_pab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnl_pab store_pab hold_b_pab en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_pab store_pab hold_pab en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xns_pab store_b_pab store_pab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small storage node
+xps_pab store_b_pab store_pab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small storage node
+xne_pab en_pab store_b_pab vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND3 enable within the state before the window
+xpe_pab en_pab store_b_pab vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NAND3 enable within the state before the window
 xnw1_pab gate_pab tb w1_pab vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pb falls, shuts the window
 xnw2_pab w1_pab ta w2_pab vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ pa rises, opens the window one device down, for a later turn-on
 xnw3_pab w2_pab en_pab vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16 $ enable, settled a half-cycle ahead
@@ -117,8 +139,12 @@ xph1_nbc hold_b_nbc ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xph2_nbc hold_b_nbc lc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shut while pa high, pc low (110 and 100)
 xnhi_nbc hold_nbc hold_b_nbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock
 xphi_nbc hold_nbc hold_b_nbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock
-xnl_nbc en_nbc hold_b_nbc en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
-xpl_nbc en_nbc hold_nbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xnl_nbc store_nbc hold_b_nbc en_in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xpl_nbc store_nbc hold_nbc en_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable latch
+xns_nbc store_b_nbc store_nbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small storage node
+xps_nbc store_b_nbc store_nbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small storage node
+xne_nbc en_nbc store_b_nbc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND3 enable within the state before the window
+xpe_nbc en_nbc store_b_nbc vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NAND3 enable within the state before the window
 xnw1_nbc win_nbc lc w1_nbc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pc rises, shuts the window
 xnw2_nbc w1_nbc lb w2_nbc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pb falls, opens the window one device down, for a later turn-on
 xnw3_nbc w2_nbc en_nbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, settled a half-cycle ahead
