@@ -174,9 +174,14 @@ schematic or the extracted layout.
      - serious
      - Each driver window has its own enable latch, shut through the window and the ring state
        before it, so an envelope edge settles a whole half-cycle before the window it opens or
-       closes.
+       closes. The latch stores on a small inverter and two inverters drive the window's enable,
+       because a pass gate straight onto the NAND3 charged it over several windows in the whole
+       transmitter, which the block bench with buffered envelopes did not show.
      - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D). The slice block bench
-       sweeps the envelope's arrival over one carrier period in six steps.
+       sweeps the envelope's arrival over one carrier period in six steps. In run ``ludpulse3`` the
+       rows are met at tt and ff_m20C_1v98 at 3.5 and 4.0 GHz and missed at the ss corners and at
+       4.5 GHz at tt (0.799 D) and ff_m20C_1v98 (0.14 D), where an envelope edge that reaches a
+       latch as it shuts leaves it part-way (pending).
    * - DR21
      - A gate-level sequencer in the wake and ook benches would about double their cost.
      - serious

@@ -58,3 +58,31 @@ copies of the two decks run by hand the combiner's `pb` to `lb` path was 2 to 3 
 other two at tt and 3 to 5 ps at ss_85C_1v62. In the extracted sum block `lb` couples to the other
 two lines by 23.6 fF (13.1 fF to `la`, 10.5 fF to `lc`), `la` by 18.6 fF and `lc` by 16.0 fF, the
 same kind of asymmetry on the lines.
+
+## Attempt 3, line coupling evened out with met4 strips (hand experiment, not built)
+
+We drew met4 strips over the line tracks (an `lc` strip over `la`'s track, and for the second
+variant half of it plus an `la` strip over `lc`'s track), extracted the sum block with `signoff
+extract`, put it into copies of the startup decks of run `ludpulse3` and ran them by hand on the
+bench's codes, one long pulse each (5 ps print step):
+
+| variant | line couplings la-lb / lb-lc / la-lc (fF) | line totals la / lb / lc (fF) | tt | ss_85C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 |
+|---|---|---|---|---|---|---|
+| as drawn | 13.3 / 11.7 / 5.6 | 137 / 137 / 138 | 1 | 44 | 44 | 1 |
+| 150 um `lc` strip over `la` | 13.3 / 12.1 / 10.8 | 143 / 137 / 155 | 1 | 39 | not run | not run |
+| two 75 um strips | 13.5 / 11.9 / 10.9 | 149 / 137 / 149 | 1 | 12 | 45 | 1 |
+
+The entries are settle periods. With the two strips the three line paths agree within 1.5 ps at
+ss_85C_1v62, and the pattern left at both ss corners (+1.3% every third period) follows cell C of the
+ring, whose input-to-output coupling is the largest of the three after the rotation (3.90 fF against
+3.72 and 3.48 fF). At ss_m20C_1v62 the last period before `run` falls is still 2.1% short, as the
+supply recovers when the slices stop. The strips were not built, because neither ss corner meets
+the row with them.
+
+## Where it stands
+
+The row is met at ff_m20C_1v98 and missed at tt and both ss corners in run `ludpulse3` (the tt
+miss is the last period, 2.1% short; the hand run of the same deck with a 5 ps print step gave
+1.5% and a settle count of 1). Meeting it at the ss corners needs the three ring cells' couplings
+equal within a few percent and the lines' couplings equal, and the supply's recovery at the end of
+the pulse kept under about 1% of the period, for example with a larger decoupling capacitance.

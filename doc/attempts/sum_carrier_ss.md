@@ -398,3 +398,58 @@ switch every ring period in all four slices whether a slice is enabled or not. T
 slice whose phase-driven gates stop while its envelope is off, which needs an enable settled a whole
 ring period ahead, or a smaller set of window gates shared by the four slices. We did not run
 pulse45, because the energy row was not met.
+
+## Attempt 16, enable latches that store on a small inverter (built)
+
+Probes of the whole transmitter's pulse decks (ngspice by hand on copies of the pulse35 deck at tt
+and the pulse45 deck at ss_m20C_1v62 of `signoff sim signoff/ludpulse.toml`, 2026-12-20) showed that
+the slices' enables, not their windows, broke the first envelope steps. Each window's latch was a
+0.84 um pass gate straight onto its NAND3's 14 um enable device, fed from a 1.5/4 um inverter on
+37 fF of slice wiring, and the envelope complements came from 0.84/1.68 um inverters. An enable rose
+570 ps after `env0` at tt and about 780 ps after it at ss_m20C_1v62, and ramped across several
+windows, so windows opened part-way. The sum block's own bench drives its envelopes from kit
+buffers and holds them, so it never showed this.
+
+Scaled by hand in the extracted netlist (pulse45 deck, ss_m20C_1v62, code 0):
+
+| variant | centre error (%) | swing (mV) | duty (%) | shortest half-cycle (D) |
+|---|---|---|---|---|
+| before this attempt (ring phase tracks already rotated) | +7.8 | 141 | 67.8 | 0.35 |
+| envelope complements x4 | +8.0 | 116 | 63.9 | 0.40 |
+| envelope complements x4, slice enable inverter x2.5, pass gates x3, latch clocks x2 | +0.41 | 167 | 63.9 | 0.38 |
+| envelope complements x4, slice enable inverter x2.5, each latch storing on a 0.42/0.84 um inverter that drives the NAND3 enable through a 1.5/3.5 um inverter | +0.28 | 306 | 61.4 | 0.25 |
+
+The last variant was built (spice/pp_slice.sp, layout/core.py, spice/envelope.sp). The sum block
+stays clean in DRC and LVS and passes its row (`signoff run signoff/sum_block.toml`, 2026-12-20:
+336, 359, 656 and 809 mV at ss_m20C_1v62, ss_85C_1v62, tt and ff_m20C_1v98; window widths 0.26 to
+1.30 D at ss_m20C_1v62 and 0.42 to 1.58 D at ss_85C_1v62). In run `ludpulse3` of the whole
+transmitter (2026-12-20, ring, counter stage and sum block extracted):
+
+- function is met at every corner (4 symbols at ss_m20C_1v62 in run `ludpulse2`);
+- swing_4g0 is met at every corner, and centre_4g5 and bandwidth_4g5 at ss_m20C_1v62;
+- carrier_half_cycle_3g5 is met at tt and ff_m20C_1v98 (0.88 and 0.89 D, against 0.24 and 0.12 D);
+- the ss_85C_1v62 carriers at 4.0 and 4.5 GHz still break up (centre -94%), with a duty of 34.5 and
+  35.9% at `out`, and swing_4g5 is 212 mV at ss_m20C_1v62;
+- carrier_half_cycle_4g5 fell to 0.14 D at ff_m20C_1v98 and 0.799 D at tt (0.87 and 0.86 D in run
+  `ludpulse2`).
+
+The ff figure comes from a race that the slow enable had hidden. In a probe of the ff deck the
+envelope edge reached the latch of window `pca` just as it shut, the storage node was left at
+1.55 V of 1.98 V, and the enable ramped over about 130 ps into the window.
+
+## Attempt 17, a keeper on each storage node (hand experiment, not built)
+
+A weak inverter from each latch's inverted node back to its storage node should restore a partial
+level. We added it to the extracted netlist and reran the four pulse decks of run `ludpulse3`:
+
+| keeper | tt 4.5 GHz | ff_m20C_1v98 4.5 GHz | ss_m20C_1v62 4.5 GHz | ss_85C_1v62 4.0 GHz |
+|---|---|---|---|---|
+| none (as built) | 601 mV, 0.80 D | 780 mV, 0.045 D | 211 mV, 0.34 D | 380 mV, centre -94% |
+| 0.42 um pfet, two 0.42 um nfets in series | 47 mV | 458 mV, 0.54 D | 24 mV | no carrier |
+| two 0.42 um pfets and two 0.42 um nfets in series, pass gates 1.5 um | 456 mV, 0.83 D | 763 mV, 0.71 D | 24 mV | 287 mV, centre -94% |
+
+(The figures of the first row come from the same hand runs, so the ff half-cycle differs a little
+from the bench's 0.14 D.) Against the 0.84 um pass gates a keeper holds the storage node near
+mid-rail while the latch is open, most of all at ss_m20C_1v62, where the slices then never turn on.
+It was not built. A latch that restores partial levels needs the pass gates and the latch clocks
+sized with it, which costs energy in every window of every slice.
