@@ -53,7 +53,7 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 | shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.036073 | D | ss_85C_1v62 | 0.036073 | 0.88814 | missed on the schematic |
 | shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.025527 | D | ss_85C_1v62 | 0.025527 | 0.79926 | missed on the schematic |
 
-The centre, bandwidth and swing rows at 3.5 GHz, the swing at 4.0 GHz, the mismatch edges, power-down, the rest-state row and the OOK pattern at every corner are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, and at ss_m20C_1v62 all but the 4.5 GHz swing (212 mV). At ss_85C_1v62 the 4.0 and 4.5 GHz carriers have a duty of 34.5 and 35.9% at `out`, and the baseline's shift during the pulse puts the spectrum's peak near 0.24 GHz. In the sum block's own bench the slices' shortest driver windows are 0.26 and 0.42 D at the two ss corners (doc/attempts/sum_carrier_ss.md). Energy is 143.7 pJ at tt; the best figure, 139.8 pJ, came from a single energy run at tt before the slices' enable latches were buffered (doc/attempts/energy.md). The start-up row misses at tt and both ss corners because the settled carrier periods repeat a pattern of 1 to 2% over each ring period and shorten by up to 2.2% at the end of the pulse (doc/attempts/startup.md). The 4.5 GHz half-cycle at ff_m20C_1v98 (0.14 D) comes from an enable latch that shuts as an envelope edge arrives (doc/failures.md).
+The centre, bandwidth and swing rows at 3.5 GHz, the swing at 4.0 GHz, the mismatch edges, power-down, the rest-state row and the OOK pattern at every corner are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, and at ss_m20C_1v62 all but the 4.5 GHz swing (212 mV). At ss_85C_1v62 the 4.0 and 4.5 GHz carriers have a duty of 34.5 and 35.9% at `out`, and the baseline's shift during the pulse puts the spectrum's peak near 0.24 GHz. In the sum block's own bench the slices' shortest driver windows are 0.26 and 0.42 D at the two ss corners (doc/attempts/sum_carrier_ss.md). Energy is 143.7 pJ at tt. The best figure, 139.8 pJ, came from a single energy run at tt before the slices' enable latches were buffered (doc/attempts/energy.md). The start-up row misses at tt and both ss corners because the settled carrier periods repeat a pattern of 1 to 2% over each ring period and shorten by up to 2.2% at the end of the pulse (doc/attempts/startup.md). The 4.5 GHz half-cycle at ff_m20C_1v98 (0.14 D) appeared when the slices' enable latches were buffered, and its cause is not fully traced (doc/failures.md).
 
 The pulse benches also print the second harmonic against the peak (harmonic2_dbc). In the same run it was -25, -23 and -24 dB at tt for the 3.5, 4.0 and 4.5 GHz codes, and -21 dB at ff_m20C_1v98.
 
@@ -134,7 +134,7 @@ The wall time of each run in run `ludpulse3` of 2026-12-20 (one ngspice thread a
 | sleep | 1 | 44 | 44 | 44 | 4 |
 | ook | 4 | 199 | 448 | 1002 | 30 |
 
-The runs of signoff/ludpulse.toml add up to 164 CPU-minutes, and the run took 25 minutes on 8 cores, with the ring, counter stage and sum block extracted in every run. The whole CI adds the three block configurations and misses the plan's 30 minutes on 8 cores (pending as ci_time). Each limit is at least three times the longest run of this run and of run `ludpulse2` (wake 884 s, energy 591 s, ook 529 s).
+The runs of signoff/ludpulse.toml add up to 164 CPU-minutes, and the run took 25 minutes on 8 cores, with the ring, counter stage and sum block extracted in every run. The whole CI adds the three block configurations. On a clean clone it took 29.5 minutes and 179 CPU-minutes on 8 cores (2026-12-20), within the plan's 30 minutes, but the wake and energy runs are longer than the plan's 8 minutes a run (pending as ci_time). Each limit is at least three times the longest run of this run and of run `ludpulse2` (wake 884 s, energy 591 s, ook 529 s).
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C 1.62 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 

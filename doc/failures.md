@@ -90,7 +90,7 @@ Ring-rate paths:
 - **Dollar sign read as a comment.** In the sum block's code search, lines such as `alterparam code = $mid` in an included control block lost everything from the `$` on, and the search went wrong without an error. They were rewritten as `code=$mid`. The other searches, whose variables follow a space too, gave the expected codes in their run logs.
 - **Five copies of the code search.** The pulse, edges, energy, sum block and ring benches each had their own search, and the sum block's parsed the deck again at each step (about 50 s a parse with the extracted ring). One search (benches/code_search.sp) now serves every bench: it interpolates the next code on bank units between the two nearest measured codes, probes one ring period in a short transient, and moves the sources with alter, never with a second parse.
 - **Slice enables charged over several windows.** In the whole transmitter, ENV0's first count at tt carried no carrier and cut a 56 ps half-cycle (pulse35, 0.39 D). Each window's enable latch was a 0.84 um pass gate straight onto its NAND3's 14 um enable device, fed from a 1.5/4 um inverter on 37 fF of slice wiring, and the envelope complement came from a 0.84/1.68 um inverter. At tt an enable took 570 ps to rise after `env0`, and at ss_m20C_1v62 about 780 ps, longer than a ring period, so windows opened part-way and cut runts. The sum block's own bench had not shown it, because kit buffers drive its envelopes with sharp edges and hold them. The latch now stores on a small inverter and two inverters drive the NAND3's enable, the slice's enable inverter is 3.75/10 um and the envelope complements are 3.36/6.72 um. pulse35 at tt then gave 0.88 D, and pulse45 at ss_m20C_1v62 moved from +7.8% and 140 mV to +0.36% and 212 mV (`signoff sim signoff/ludpulse.toml`, 2026-12-20).
-- **Enable race at ff after the enable latches were buffered.** With the slice enables fast, an envelope edge that reaches a latch just as it shuts leaves the storage node part-way (1.55 V of 1.98 V in a probe at ff_m20C_1v98), and the buffered enable ramps into the window. carrier_half_cycle_4g5 fell to 0.14 D at ff_m20C_1v98 in run `ludpulse3`. A keeper tried by hand kept the latches from being written at ss_m20C_1v62 (doc/attempts/sum_carrier_ss.md, attempt 17). Not mended; the row is pending.
+- **Runt at ff after the enable latches were buffered.** With the slice enables fast, an envelope edge that reaches a latch just as it shuts can leave the storage node part-way (1.55 V of 1.98 V in a probe at ff_m20C_1v98), and the buffered enable ramps into the window. carrier_half_cycle_4g5 fell to 0.14 D at ff_m20C_1v98 in run `ludpulse3`. A keeper tried by hand kept the latches from being written at ss_m20C_1v62, and a clocked feedback that restores the node left a runt of 0.12 D at ff, so the part-way node is not the only cause (doc/attempts/sum_carrier_ss.md, attempts 17 and 18). Not mended, and the row is pending.
 - **Ring cells unequal from their phase tracks.** The drawn ring ran `pa`, `pb` and `pc` side by side, so two cells had 4.6 fF from input to output and cell A none, and cell A was 2 to 3.5 ps faster. The carrier periods repeated a 1.5% pattern and the startup row missed. The tracks now rotate under the three cells (doc/attempts/startup.md).
 - **Not-equal in a control block.** `!=` gave "PPerror: syntax error", so the step through two known codes never ran and the search took extra probes. It is written `ne`.
 - **Underscore ends a variable inside an index.** `$search_probes[$probe_index]` read a variable named `probe`, so ring_tuning's codes 0 and 63 were never measured. The index variable has no underscore.

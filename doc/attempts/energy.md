@@ -1,7 +1,7 @@
 # Energy per pulse at tt (energy.pj_per_pulse, at most 120 pJ)
 
 The energy row is the supply energy of the third pulse at 10 MHz, worst of the three centres, which
-is always the 3.5 GHz pulse because its ring period is the longest. At tt that is code 39, a ring
+in every energy run was the 3.5 GHz pulse, whose ring period is the longest. At tt that is code 39, a ring
 period of about 850 ps and `run` high for 4.96 ns.
 
 ## Where the energy goes
@@ -9,7 +9,7 @@ period of about 850 ps and `run` high for 4.96 ns.
 We ran a copy of the pulse40 deck of `signoff sim signoff/ludpulse.toml pulse40 --corner
 tt_27C_1v80` (2026-12-20, ring, counter stage and sum block extracted) by hand, with each block's
 supply through its own 0 V source, code 39, Start 1 and Stop 3, one pulse from the armed state. The
-figures are charge times 1.8 V over 12 ns from 0.1 ns before `trig`.
+figures are charge times 1.8 V over 12.1 ns from 0.1 ns before `trig`.
 
 | block | energy (pJ) |
 |---|---|
@@ -61,7 +61,7 @@ put some of it back.
   `phase_load`, the buffer's input stage and the gates of its second stage, so the three phases
   still see the same load and the same Miller edge.
 - `oe` fell 480 ps after `run`, because the NOR2 that drives the pair's pfet switch pulled `oe_b` up
-  through two 4 um pfets in series. At 12 um the pair is cut off about 300 ps sooner.
+  through two 4 um pfets in series. At 12 um `oe` falls 224 ps after `run` in the hand-run deck, against 476 ps before.
 
 In the hand-run deck above the clock buffers fell from 11.6 to 7.3 pJ and the sum block from 103.1
 to 102.1 pJ, while pulse_ctl rose from 1.9 to 2.3 pJ. The energy bench gave 139.8 pJ
@@ -80,7 +80,10 @@ Two further measures were estimated and not built:
   That saves at most about 1.1 pJ a slice for each ring period with the slice idle, about 7 pJ a
   pulse.
 
-Together they leave about 123 pJ. The rest is set by the slice design: 24 windows whose phase
+Together they would leave about 123 pJ of the 139.8 pJ of attempt 3. Between that run and run
+`ludpulse3` the ring's phase tracks were rotated and the slices' enable latches buffered (which
+made the slices longer), and the energy rose by about 4 pJ to 143.7 pJ, which the two measures
+would bring to about 127 pJ. The rest is set by the slice design: 24 windows whose phase
 gates and hold latches switch every ring period, sized so that their windows pass at the ss
 corners (attempts 13 to 15 of the carrier path), and the drivers' load current at the swing that
 the ss corners need. A sum block with one set of six windows shared by the four slices would

@@ -81,8 +81,8 @@ the row with them.
 
 ## Where it stands
 
-The row is met at ff_m20C_1v98 and missed at tt and both ss corners in run `ludpulse3` (the tt
-miss is the last period, 2.1% short; the hand run of the same deck with a 5 ps print step gave
-1.5% and a settle count of 1). Meeting it at the ss corners needs the three ring cells' couplings
+The row is met at ff_m20C_1v98 and missed at tt and both ss corners in run `ludpulse3`. At tt only
+the last period misses, 2.1% short, and the hand run of the same deck with a 5 ps print step gave
+1.5% and a settle count of 1. Meeting it at the ss corners needs the three ring cells' couplings
 equal within a few percent and the lines' couplings equal, and the supply's recovery at the end of
 the pulse kept under about 1% of the period, for example with a larger decoupling capacitance.

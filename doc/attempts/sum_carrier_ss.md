@@ -453,3 +453,19 @@ from the bench's 0.14 D.) Against the 0.84 um pass gates a keeper holds the stor
 mid-rail while the latch is open, most of all at ss_m20C_1v62, where the slices then never turn on.
 It was not built. A latch that restores partial levels needs the pass gates and the latch clocks
 sized with it, which costs energy in every window of every slice.
+
+## Attempt 18, a clocked feedback on each storage node (hand experiment, not built)
+
+A static latch instead of a keeper: an inverter from each latch's inverted node drives a
+transmission gate back onto its storage node, on only while the latch is shut, so it never fights
+the pass gate. Added to the extracted netlist of run `ludpulse3` (0.42 um devices) and rerun by hand:
+
+| deck | as built | with the clocked feedback |
+|---|---|---|
+| pulse45 ff_m20C_1v98, code 49 | 780 mV, 0.045 D | 780 mV, 0.12 D |
+| pulse45 tt, code 23 | 601 mV, 0.80 D, duty 45.7% | 544 mV, 0.74 D, duty 42.3% |
+| pulse45 ss_m20C_1v62, code 0 | 211 mV, 0.34 D | 211 mV, 0.43 D |
+| pulse40 ss_85C_1v62, code 6 | 380 mV, centre -94% | 390 mV, centre -94% |
+
+The short half-cycle at ff stays, so the part-way storage node is not its only cause, and tt gets
+worse. It was not built. What sets the ff runt was not traced further.
