@@ -10,8 +10,9 @@ the end.
 
 ## Where the pattern comes from
 
-In run `ludpulse2` the three ring stages were not alike. We ran copies of the tt startup deck by
-hand (code 33, edges at mid-rail, 5 to 7 ns):
+With the ring as drawn for run `ludpulse2` the three ring stages were not alike. We ran copies of
+the tt deck of `signoff sim signoff/ludpulse.toml startup` (2026-12-20) by hand (code 33, edges at
+mid-rail, 5 to 7 ns):
 
 | edge interval at tt (ps) | pb+ to pc- | pc- to pa+ | pa+ to pb- | pb- to pc+ | pc+ to pa- | pa- to pb+ |
 |---|---|---|---|---|---|---|
@@ -28,11 +29,11 @@ cell A did not.
 We added 4.6 fF from `pc` to `pa` in the extracted ring and took 3.3 fF off `pa` to ground, then
 ran the startup pulse by hand at tt with the same code:
 
-| deck | settle periods | pattern of the settled periods | supply at the end of the pulse |
+| deck | settle periods | pattern of the settled periods | supply at the end of the pulse (0.1 ns before `run` falls) |
 |---|---|---|---|
-| as drawn | 44 | -1.5% every third period, -2.4% at the end | recovers by 8 mV |
-| `pc` to `pa` 4.6 fF | 1 | +/-0.3%, -1.1% at the end | recovers by 8 mV |
-| same, decoupling doubled | 1 | +/-0.3%, -1.0% at the end | recovers by 6 mV |
+| as drawn | 44 | -1.5% every third period, -2.4% at the end | rises 10.5 mV from mid-pulse |
+| `pc` to `pa` 4.6 fF | 1 | +/-0.3%, -1.1% at the end | rises 10.5 mV |
+| same, decoupling doubled | 1 | +/-0.3%, -1.0% at the end | rises 7.9 mV |
 | same, ideal supply (1 mOhm, 1 pH) | 1 | +/-0.4% | flat |
 
 The coupling, not the supply, set the pattern, and with it gone the row was met at tt.
