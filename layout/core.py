@@ -517,6 +517,8 @@ PHASE_CLEAR = 3.0
 # Phase track order under each of the three delay cells. Every phase couples to each of the others
 # over two thirds of the run, so each cell sees the same coupling from its input to its output.
 PHASE_ORDERS = [["pa", "pb", "pc"], ["pc", "pa", "pb"], ["pb", "pc", "pa"]]
+JUMP = 2.0  # met4 jump of the lowest lane, each side of a turn
+STEP = 0.6  # met3 steps of the other two lanes, each side of a turn
 
 
 def dummy_row(sheet, x, base, kind):
@@ -639,17 +641,17 @@ def ring(layout):
     ends = [left] + turns + [right]
     for k, order in enumerate(PHASE_ORDERS):
         for lane, net in enumerate(order):
-            start = ends[k] if k == 0 else ends[k] + (2.0, 0.6, -0.6)[lane]
-            stop = ends[k + 1] if k == 2 else ends[k + 1] + (0.6, -0.6, -2.0)[lane]
+            start = ends[k] if k == 0 else ends[k] + (JUMP, STEP, -STEP)[lane]
+            stop = ends[k + 1] if k == 2 else ends[k + 1] + (STEP, -STEP, -JUMP)[lane]
             sheet.box("m3", start - 0.2, lanes[lane] - 0.2, stop + 0.2, lanes[lane] + 0.2)
     for turn in turns:
         # The net in the lowest lane jumps to the top lane on met4; the other two step down on met3.
-        sheet.box("m3", turn - 0.6 - 0.2, lanes[2] - 0.2, turn - 0.6 + 0.2, lanes[1] + 0.2)
-        sheet.box("m3", turn + 0.6 - 0.2, lanes[1] - 0.2, turn + 0.6 + 0.2, lanes[0] + 0.2)
-        sheet.via3(turn - 2.0, lanes[2])
-        sheet.via3(turn + 2.0, lanes[0])
-        sheet.box("m4", turn - 2.2, lanes[2] - 0.2, turn - 1.8, lanes[0] + 0.2)
-        sheet.box("m4", turn - 2.2, lanes[0] - 0.2, turn + 2.2, lanes[0] + 0.2)
+        sheet.box("m3", turn - STEP - 0.2, lanes[2] - 0.2, turn - STEP + 0.2, lanes[1] + 0.2)
+        sheet.box("m3", turn + STEP - 0.2, lanes[1] - 0.2, turn + STEP + 0.2, lanes[0] + 0.2)
+        sheet.via3(turn - JUMP, lanes[2])
+        sheet.via3(turn + JUMP, lanes[0])
+        sheet.box("m4", turn - JUMP - 0.2, lanes[2] - 0.2, turn - JUMP + 0.2, lanes[0] + 0.2)
+        sheet.box("m4", turn - JUMP - 0.2, lanes[0] - 0.2, turn + JUMP + 0.2, lanes[0] + 0.2)
     for net, y in bus_y.items():
         if net not in ("pa", "pb", "pc"):
             sheet.box("m3", -1.0, y - 0.2, x_end, y + 0.2)
