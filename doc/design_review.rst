@@ -180,8 +180,9 @@ schematic or the extracted layout.
      - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D). The slice block bench
        sweeps the envelope's arrival over one carrier period in six steps. In run ``ludpulse3`` the
        rows are met at tt and ff_m20C_1v98 at 3.5 and 4.0 GHz and missed at the ss corners and at
-       4.5 GHz at tt (0.799 D) and ff_m20C_1v98 (0.14 D), where an envelope edge that reaches a
-       latch as it shuts leaves it part-way (pending).
+       4.5 GHz at tt (0.799 D) and ff_m20C_1v98 (0.14 D). At ff a latch that shuts as an envelope
+       edge arrives is left part-way, but restoring it by hand did not remove the runt, so its cause
+       is not fully traced (pending).
    * - DR21
      - A gate-level sequencer in the wake and ook benches would about double their cost.
      - serious

@@ -134,7 +134,7 @@ The wall time of each run in run `ludpulse3` of 2026-12-20 (one ngspice thread a
 | sleep | 1 | 44 | 44 | 44 | 4 |
 | ook | 4 | 199 | 448 | 1002 | 30 |
 
-The runs of signoff/ludpulse.toml add up to 164 CPU-minutes, and the run took 25 minutes on 8 cores, with the ring, counter stage and sum block extracted in every run. The whole CI adds the three block configurations. Three clean-clone runs of the whole CI on 2026-12-20 took 28.4, 29.5 and 31.5 minutes (171 to 190 CPU-minutes) on 8 cores, about the plan's 30 minutes, and the wake and energy runs are longer than the plan's 8 minutes a run (pending as ci_time). Each limit is at least three times the longest run of this run and of run `ludpulse2` (wake 884 s, energy 591 s, ook 529 s).
+The runs of signoff/ludpulse.toml add up to 164 CPU-minutes, and the run took 25 minutes on 8 cores, with the ring, counter stage and sum block extracted in every run. The whole CI adds the three block configurations. Four clean-clone runs of the whole CI on 2026-12-20 took 28.4, 29.5, 31.5 and 35.3 minutes (171 to 207 CPU-minutes) on 8 cores, about the plan's 30 minutes and over it twice, and the wake and energy runs are longer than the plan's 8 minutes a run (pending as ci_time). Each limit is at least three times the longest run of this run and of run `ludpulse2` (wake 884 s, energy 591 s, ook 529 s).
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C 1.62 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
