@@ -56,11 +56,20 @@ xrunb_p2 run_b run_pre vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 nf=4 ad=2.3
 xrst_n rst run vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ resets about sixteen flops
 xrst_p rst run vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* PREBIAS HOLD
+* oe follows prebias up at once but lets go only some nanoseconds after prebias falls, so a trig
+* that arrives as prebias ends finds oe still high when run rises.
+xhold_n hold_b prebias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clears the hold at once
+xhold_p hold_b prebias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long channel, oe holds 1.5 ns at ff_m20C_1v98 to 3.9 ns at ss_85C_1v62
+xhold_c vdd hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gate capacitance, on while hold_b is low
+xhold_in hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_ip hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * OUTPUT ENABLE
 xoe_n1 oe_b run vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ NOR2 drives the pair's pfet switch
-xoe_n2 oe_b prebias vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoe_n2 oe_b hold vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoe_p1 oe_m run vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ cuts the pair off soon after run, its rest current is about 1.2 mA
-xoe_p2 oe_b prebias oe_m vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xoe_p2 oe_b hold oe_m vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xoe_n3 oe oe_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ drives the pair's nfet switch
 xoe_p3 oe oe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
