@@ -51,3 +51,19 @@ pictures: layout
 
 clean:
 	rm -rf build
+
+# SEQUENCER FLOW
+.PHONY: seq_synth seq_flow
+
+FLOW_HOME ?= /opt/orfs/flow
+SEQ_ORFS := build/seq/orfs
+
+seq_synth: build/seq/ludpulse_seq_synth.v
+
+build/seq/ludpulse_seq_synth.v: rtl/ludpulse_seq.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(SEQ_ORFS)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(SEQ_ORFS) NUM_CORES=2 synth
+	cp $(SEQ_ORFS)/results/sky130hd/ludpulse_seq/base/1_2_yosys.v $@
+
+seq_flow:
+	flow/seq_flow.sh
