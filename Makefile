@@ -3,7 +3,7 @@ PYTHON ?= python3
 TYPICAL := tt_27C_1v80
 SIM := build/signoff/ludpulse.sim
 
-.PHONY: all test pytest typical block pending layout pictures clean
+.PHONY: all test pytest typical block pending layout pictures seq_netlist clean
 
 all:
 	signoff validate $(CONFIG)
@@ -48,6 +48,26 @@ pictures: layout
 	$(PYTHON) layout/picture.py build/gds/ring.gds doc/ring.png
 	$(PYTHON) layout/picture.py build/gds/counter_stage.gds doc/counter_stage.png
 	$(PYTHON) layout/picture.py build/gds/sum_block.gds doc/sum_block.png
+
+# SEQUENCER NETLIST
+# Kit cell instances are written by pin name and compared in netgen with the Verilog netlist, whose supply
+# pins OpenROAD ties from the kit's LEF. netgen exits 0 after a script error, so only the script's own
+# verdict line passes. Every kit cell of the netlist must be listed in $(CONFIG) for the benches.
+KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ := build/seq
+SEQ_PORTS := clk rst_n sleep data pd prebias tx_en ready vdd vss
+
+seq_netlist: seq_synth
+	$(PYTHON) flow/write_spice.py $(SEQ)/ludpulse_seq_synth.v $(KIT)/spice/sky130_fd_sc_hd.spice \
+	  $(SEQ)/ludpulse_seq.sp --ports "$(SEQ_PORTS)"
+	KIT=$(KIT) SEQ=$(SEQ) openroad -no_init -no_splash -exit flow/seq_power.tcl > $(SEQ)/seq_power.log 2>&1 \
+	  || { tail -20 $(SEQ)/seq_power.log; exit 1; }
+	KIT=$(KIT) SEQ=$(SEQ) netgen -batch source flow/seq_lvs.tcl > $(SEQ)/netgen.out 2>&1; \
+	  grep -x "netgen: ludpulse_seq.sp matches the Verilog netlist uniquely" $(SEQ)/netgen.out \
+	  || { tail -20 $(SEQ)/netgen.out; exit 1; }
+	@missing=$$(awk '/^x/ {print $$NF}' $(SEQ)/ludpulse_seq.sp | sort -u \
+	  | while read cell; do grep -qx "name = \"$$cell\"" $(CONFIG) || echo $$cell; done); \
+	  test -z "$$missing" || { echo "kit cells missing from $(CONFIG):" $$missing; exit 1; }
 
 clean:
 	rm -rf build
