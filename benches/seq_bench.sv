@@ -145,7 +145,7 @@ module seq_bench;
   localparam real SETTLE       = 0.1;
 
   localparam int SHORT_IDLE    = 12;
-  localparam int LONG_IDLE     = 4096;    // the RTL's default
+  localparam int PRODUCT_IDLE  = 23;      // the RTL's default, which the product netlist keeps
   localparam int RANDOM_CYCLES = 20000;
   localparam int PRINT_LIMIT   = 40;
 
@@ -156,7 +156,7 @@ module seq_bench;
   logic data     = 1'b0;
   logic trig     = 1'b0;
 
-  // index 0: short idle limit, index 1: long idle limit
+  // index 0: short idle limit, index 1: product idle limit
   wire [1:0] pd, prebias, tx_en, ready;
   wire [1:0] model_pd, model_prebias, model_tx_en, model_ready;
 
@@ -180,7 +180,7 @@ module seq_bench;
     .pd(pd[0]), .prebias(prebias[0]), .tx_en(tx_en[0]), .ready(ready[0])
   );
 
-  ludpulse_seq #(.IDLE_CLOCKS(LONG_IDLE)) long_dut (
+  ludpulse_seq product_dut (
     .clk, .rst_n, .sleep, .data,
     .pd(pd[1]), .prebias(prebias[1]), .tx_en(tx_en[1]), .ready(ready[1])
   );
@@ -190,7 +190,7 @@ module seq_bench;
     .pd(model_pd[0]), .prebias(model_prebias[0]), .tx_en(model_tx_en[0]), .ready(model_ready[0])
   );
 
-  seq_model #(.IDLE_CLOCKS(LONG_IDLE)) long_model (
+  seq_model #(.IDLE_CLOCKS(PRODUCT_IDLE)) product_model (
     .clk, .rst_n, .sleep, .data,
     .pd(model_pd[1]), .prebias(model_prebias[1]), .tx_en(model_tx_en[1]), .ready(model_ready[1])
   );
@@ -208,7 +208,7 @@ module seq_bench;
 
   // CHECKS
   function automatic string device(input int index);
-    return index == 0 ? "short" : "long";
+    return index == 0 ? "short" : "product";
   endfunction
 
   task automatic fail(input string message);
@@ -560,9 +560,9 @@ module seq_bench;
     stop_clock(1'b1);
     edges(8);
 
-    // long READY stretch for the long idle limit, two clocks a symbol
+    // long READY stretch for the product idle limit, two clocks a symbol
     wake();
-    symbols_random(LONG_IDLE / 2 + 100);
+    symbols_random(PRODUCT_IDLE / 2 + 100);
 
     repeat (RANDOM_CYCLES) random_cycle();
     power_down();
@@ -570,7 +570,7 @@ module seq_bench;
     require("arming completed", short_model.arms);
     require("re-arm of the short limit", short_model.rearms);
     require("re-arm on a one", short_model.rearms_on_one);
-    require("re-arm of the long limit", long_model.rearms);
+    require("re-arm of the product limit", product_model.rearms);
     require("sleep during arming", short_model.sleeps_arming);
     require("sleep during re-arm", short_model.sleeps_rearm);
     require("sleep in READY", short_model.sleeps_ready);
@@ -586,8 +586,8 @@ module seq_bench;
     require("wake with the clock stopped", wakes_while_stopped);
     require("pulse", pulses[0]);
 
-    $display("arms %0d, re-arms %0d (%0d on a one), long re-arms %0d",
-             short_model.arms, short_model.rearms, short_model.rearms_on_one, long_model.rearms);
+    $display("arms %0d, re-arms %0d (%0d on a one), product re-arms %0d",
+             short_model.arms, short_model.rearms, short_model.rearms_on_one, product_model.rearms);
     $display("sleep in arming %0d, in re-arm %0d, in READY %0d, in a pulse %0d",
              short_model.sleeps_arming, short_model.sleeps_rearm, short_model.sleeps_ready,
              sleeps_in_pulse);
