@@ -1,12 +1,14 @@
 .control
 * CODE SEARCH ON THE CARRIER PERIOD
-* Set before the include: targets (carrier frequencies in Hz), search_start (the first code, or one
-* each for the slow, typical and fast supply), and optionally search_node (the ring phase probed),
-* search_lead (latest first rise of that node), search_step and search_probes (codes the bench wants
-* measured first). Each probe moves the code pins with alter, which keeps the parsed circuit and its
-* mismatch sample, and takes the carrier period as a third of the ring period between the second and
-* third rise. Codes already measured are reused by later targets. The pair around each target goes
-* to codes and code_periods, the nearer code to nearest and its period error to nearest_misses.
+* Set before the include: targets (carrier frequencies in Hz), search_start (the first code, one each
+* for the slow, typical and fast supply, or one for each locked corner: ss_85C_1v62, ss_m20C_1v62,
+* tt_27C_1v80 and ff_m20C_1v98), and optionally search_node (the ring phase probed), search_lead
+* (latest first rise of that node), search_step, search_probes (codes the bench wants measured first)
+* and search_nearest_only (only the nearest code is wanted). Each probe moves the code pins with alter,
+* which keeps the parsed circuit and its mismatch sample, and takes the carrier period as a third of
+* the ring period between the second and third rise. Codes already measured are reused by later
+* targets. The pair around each target goes to codes and code_periods, the nearer code to nearest and
+* its period error to nearest_misses.
 
 * DEFAULTS
 if $?search_node = 0
@@ -20,6 +22,9 @@ if $?search_step = 0
 end
 if $?search_probes = 0
   set search_probes = ( )
+end
+if $?search_nearest_only = 0
+  set search_nearest_only = 0
 end
 if $?probed_codes = 0
   set probed_codes = ( )
@@ -41,12 +46,23 @@ end
 if supply_level > 1.9
   set fixed_units = 65
 end
-if $#search_start > 2
+if $#search_start = 3
   if supply_level > 1.7
     set search_code = $search_start[2]
   end
   if supply_level > 1.9
     set search_code = $search_start[3]
+  end
+end
+if $#search_start = 4
+  if $temp < 27
+    set search_code = $search_start[2]
+  end
+  if supply_level > 1.7
+    set search_code = $search_start[3]
+  end
+  if supply_level > 1.9
+    set search_code = $search_start[4]
   end
 end
 
@@ -110,6 +126,25 @@ foreach target 0 $targets
       end
       if ($lo = 63) or ($hi = 0)
         break
+      end
+
+* NEAREST CODE FROM ONE PROBE
+* With search_nearest_only set, a first probe that misses by less than a third of the step to the
+* neighbour on the target's side, as the bank units give it, is the nearest code, and the search stops.
+      if ($search_nearest_only > 0) and ($#probed_codes = 1)
+        let miss = $probed_periods[1] * $target - 1
+        let neighbour = $probed_codes[1] + 1 - 2 * (miss gt 0)
+        let neighbour = neighbour + (neighbour lt 0) - (neighbour gt 63)
+        set neighbour = "$&neighbour"
+        let step = abs(const.bank_units[$neighbour] - const.bank_units[$probed_codes[1]])
+        let step = step / (const.bank_units[$probed_codes[1]] + $fixed_units)
+        if abs(miss) < step / 3
+          set lo = $probed_codes[1]
+          set lo_period = $probed_periods[1]
+          set hi = $lo
+          set hi_period = $lo_period
+          break
+        end
       end
     end
 

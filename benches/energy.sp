@@ -4,7 +4,7 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 3.5e9 4.0e9 4.5e9 )
-set search_start = ( 15 41 60 )
+set search_start = ( 15 12 38 60 )
 .endc
 .include benches/code_search.sp
 .control

@@ -12,7 +12,7 @@ vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 
 .control
 set targets = ( 4.0e9 )
-set search_start = ( 8 34 54 )
+set search_start = ( 8 6 33 54 )
 .endc
 .include benches/code_search.sp
 .control

@@ -4,7 +4,7 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 4.0e9 )
-set search_start = ( 8 34 54 )
+set search_start = ( 8 6 33 54 )
 set with_mid = 1
 .endc
 .include benches/code_search.sp

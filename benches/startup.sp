@@ -1,11 +1,11 @@
-* startup: carrier settling from run with Start = 1 and Stop = 12, then a start after a short rest,
+* startup: carrier settling from run with Start = 1 and Stop = 12, then a start after 25 ns of rest,
 * on the 4.0 GHz code of this corner
 .param code=32 start=1 stop=12 t_trig=1.5n
 .include benches/fixture.sp
 
 * STIMULUS
-* The first trig finds the ring after an endless rest (the operating point), the second 40 ns later
-* finds it some 25 ns after the first pulse ended. pd clears the macro for the first 0.5 ns.
+* The first trig finds the ring after an endless rest (the operating point). The run below moves the
+* second trig to 25 ns after the first pulse has ended. pd clears the macro for the first 0.5 ns.
 vtrig trig_src 0 pulse(0 {vdd} {t_trig} 100p 100p 20n 40n)
 vprebias prebias_src 0 pwl(0 {vdd} {t_trig} {vdd} {t_trig+100p} 0)
 vtx_en tx_en_src 0 {vdd}
@@ -13,17 +13,30 @@ vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 
 .control
 set targets = ( 4.0e9 )
-set search_start = ( 8 34 54 )
+set search_start = ( 8 6 33 54 )
+set search_nearest_only = 1
 .endc
 .include benches/code_search.sp
 .control
+
+* TWO STARTS ON THE NEAREST CODE
+* The run ends 1.5 ns after the second trig, once the ring's first edge has come.
 let code = $nearest
 .include benches/code_pins.sp
+let carrier = (1 + $nearest_misses) / $targets
+.include benches/pulse_length.sp
+let level = @vbench[dc]
+let first = trig_source[2]
+let second = pulse_end + 25e-9
+let repeat = second - first
+alter @vtrig[pulse] = [ 0 $&level $&first 100e-12 100e-12 20e-9 $&repeat ]
+let startup_stop = second + 1.5e-9
+set startup_stop = "$&startup_stop"
 delete all
 save v(xdut.run) v(xdut.xsum.la) v(xdut.xsum.lb) v(xdut.xsum.lc) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
 set wr_singlescale
 set wr_vecnames
-tran 10p 46n
+tran 10p $startup_stop
 wrdata startup.txt v(xdut.run) v(xdut.xsum.la) v(xdut.xsum.lb) v(xdut.xsum.lc) v(vdd) v(trig) v(xdut.pa) v(xdut.env0)
 .endc
 .end

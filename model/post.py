@@ -136,7 +136,7 @@ def ook(folder):
 
 def startup_figures(waves):
     """Settling of the first pulse's carrier, the supply step before the first envelope edge, and the
-    shift of the first ring edge after a short rest."""
+    shift of the first ring edge after a short rest, with the rest from run falling to the second trig."""
     time = waves["time"]
     run = waves["v(xdut.run)"]
     level = logic_level(run)
@@ -168,6 +168,7 @@ def startup_figures(waves):
         "carrier_ps": 1e12 * settled,
         "first_edge_ps": 1e12 * delays[0],
         "rest_shift_ps": 1e12 * (delays[1] - delays[0]),
+        "rest_ns": 1e9 * (trig[1] - run_fall),
     }
 
 

@@ -159,6 +159,7 @@ def test_startup_counts_slow_first_periods():
     assert figures["pulse_counts"] == pytest.approx(len(lengths) / 3, abs=0.5)
     assert figures["first_edge_ps"] == pytest.approx(300, abs=2)
     assert figures["rest_shift_ps"] == pytest.approx(20, abs=2)
+    assert figures["rest_ns"] == pytest.approx(10.0, abs=0.05)
 
 
 # ENERGY
