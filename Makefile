@@ -2,8 +2,9 @@ CONFIG := signoff/ludpulse.toml
 PYTHON ?= python3
 TYPICAL := tt_27C_1v80
 SIM := build/signoff/ludpulse.sim
+PACKAGES := build/python-packages.stamp
 
-.PHONY: all test pytest typical block pending layout pictures seq_netlist clean
+.PHONY: all test pytest setup typical block pending layout pictures seq_netlist clean
 
 all:
 	signoff validate $(CONFIG)
@@ -12,22 +13,30 @@ all:
 # Every configuration runs, and the first failure decides the exit status once all have run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest layout
+test: pytest layout seq_netlist
 	status=0; \
 	for config in $(CONFIGS); do \
 	  signoff validate $$config && signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
+
+# SET-UP
+# The Python packages install once a clone, and the layout is drawn.
+setup: $(PACKAGES) layout
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # MAIN JOB AT THE TYPICAL CORNER
-typical:
+typical: setup
 	signoff sim $(CONFIG) pulse40 --corner $(TYPICAL)
 	$(PYTHON) -m model.plot $(SIM).pulse40/spec/pulse40/$(TYPICAL) 4.0 doc/pulse40_typical.png
 

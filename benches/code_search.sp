@@ -1,3 +1,4 @@
+.include benches/code_start.sp
 .control
 * CODE SEARCH ON THE CARRIER PERIOD
 * Set before the include: targets (carrier frequencies in Hz), search_start (the first code, one each
@@ -35,44 +36,6 @@ set code_periods = ( )
 set nearest = ( )
 set nearest_misses = ( )
 set search_first = 0
-
-* START CODE AND FIXED LOAD FOR THIS SUPPLY
-let supply_level = @vbench[dc]
-set search_code = $search_start[1]
-set fixed_units = 40
-if supply_level > 1.7
-  set fixed_units = 53
-end
-if supply_level > 1.9
-  set fixed_units = 65
-end
-if $#search_start = 3
-  if supply_level > 1.7
-    set search_code = $search_start[2]
-  end
-  if supply_level > 1.9
-    set search_code = $search_start[3]
-  end
-end
-if $#search_start = 4
-  if $temp < 27
-    set search_code = $search_start[2]
-  end
-  if supply_level > 1.7
-    set search_code = $search_start[3]
-  end
-  if supply_level > 1.9
-    set search_code = $search_start[4]
-  end
-end
-
-* BANK UNITS OF EACH CODE
-set search_plot = $curplot
-setplot const
-let bank_units = vector(64)
-let segment = floor(bank_units / 16)
-let bank_units = 16 * (segment ge 1) + 16 * (segment ge 2) + 32 * (segment ge 3) + (1 + (segment ge 2) + 2 * (segment ge 3)) * (bank_units - 16 * segment)
-setplot $search_plot
 
 save v($search_node)
 foreach target 0 $targets

@@ -127,9 +127,47 @@ def ook_errors(waves):
     }
 
 
+def prebias_end_step(waves):
+    """Largest move of the load from its level 1 ns before prebias last falls, up to the first envelope
+    edge of the pulse whose trig arrives as prebias ends."""
+    time = waves["time"]
+    prebias = waves["v(prebias)"]
+    falls = measure.crossings(time, prebias, logic_level(prebias), -1)
+    if falls.size == 0:
+        raise MeasureError("prebias never falls")
+    end = falls[-1]
+    trig = waves["v(trig)"]
+    edges = measure.crossings(time, trig, logic_level(trig), +1)
+    if edges.size == 0 or np.min(np.abs(edges - end)) > 1e-9:
+        raise MeasureError("no trig edge within 1 ns of the end of prebias")
+    env0 = waves["v(xdut.env0)"]
+    rises = measure.crossings(time, env0, logic_level(env0), +1)
+    rises = rises[rises > end]
+    if rises.size == 0:
+        raise MeasureError("no pulse after the end of prebias")
+    load = waves["v(load)"]
+    before = end - 1e-9
+    window = (time >= before) & (time <= rises[0])
+    return 1e3 * float(np.max(np.abs(load[window] - np.interp(before, time, load))))
+
+
+# The wake and ook benches run the macro, whose transmitter is xdut.xtx and whose sequencer drives
+# xdut.tx_en and xdut.prebias. Their waves are renamed to the transmitter bench's names.
+MACRO_NAMES = {"v(xdut.xtx.env0)": "v(xdut.env0)", "v(xdut.xtx.env3)": "v(xdut.env3)",
+               "v(xdut.tx_en)": "v(tx_en)", "v(xdut.prebias)": "v(prebias)"}
+
+
+def read_macro(path, vectors):
+    waves = measure.read_wrdata(path, vectors)
+    return {MACRO_NAMES.get(name, name): value for name, value in waves.items()}
+
+
 def ook(folder):
-    vectors = ["v(load)", "v(trig)", "v(tx_en)", "v(xdut.env0)"]
-    return ook_errors(measure.read_wrdata(Path(folder) / "ook.txt", vectors))
+    vectors = ["v(load)", "v(trig)", "v(xdut.tx_en)", "v(xdut.prebias)", "v(xdut.xtx.env0)"]
+    waves = read_macro(Path(folder) / "ook.txt", vectors)
+    figures = ook_errors(waves)
+    figures["prebias_end_step_mv"] = prebias_end_step(waves)
+    return figures
 
 
 # START-UP
@@ -270,8 +308,8 @@ def wake_figures(waves, target_hz):
 
 
 def wake(folder, target_ghz):
-    vectors = ["v(load)", "v(xdut.env0)", "v(xdut.env3)"]
-    return wake_figures(measure.read_wrdata(Path(folder) / "wake.txt", vectors), float(target_ghz) * 1e9)
+    vectors = ["v(load)", "v(xdut.xtx.env0)", "v(xdut.xtx.env3)"]
+    return wake_figures(read_macro(Path(folder) / "wake.txt", vectors), float(target_ghz) * 1e9)
 
 
 BENCHES = {"pulse": pulse, "ook": ook, "startup": startup, "energy": energy, "edges": edges, "wake": wake}

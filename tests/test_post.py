@@ -125,6 +125,45 @@ def test_ook_each_fault_is_one_error(fault):
     assert post.ook_errors(ook_waves(PATTERN, **fault))["symbol_errors"] == 1
 
 
+def prebias_end_waves(step=0.0):
+    """Pattern whose last trig arrives as prebias ends, with a step at the load between the two."""
+    waves = ook_waves(PATTERN)
+    time = waves["time"]
+    end = 10e-9 + 5 * 100e-9
+    waves["v(prebias)"] = np.where((time >= end - 106e-9) & (time < end), VDD, 0.0)
+    waves["v(load)"] = waves["v(load)"] + np.where((time > end + 0.2e-9) & (time < end + 1e-9), step, 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("step_mv", [0.0, 20.0, -35.0])
+def test_prebias_end_step(step_mv):
+    figures = post.prebias_end_step(prebias_end_waves(step_mv / 1e3))
+    assert figures == pytest.approx(abs(step_mv), abs=0.5)
+
+
+def test_prebias_end_without_trig_fails():
+    waves = prebias_end_waves()
+    waves["v(prebias)"] = np.where(waves["time"] < 50e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        post.prebias_end_step(waves)
+
+
+def test_prebias_that_never_falls_fails():
+    waves = prebias_end_waves()
+    waves["v(prebias)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        post.prebias_end_step(waves)
+
+
+def test_ook_folder_reads_the_macro_names(tmp_path):
+    waves = prebias_end_waves(0.02)
+    names = {"v(tx_en)": "v(xdut.tx_en)", "v(prebias)": "v(xdut.prebias)", "v(xdut.env0)": "v(xdut.xtx.env0)"}
+    write_wrdata(tmp_path / "ook.txt", {names.get(name, name): value for name, value in waves.items()})
+    figures = post.ook(tmp_path)
+    assert figures["symbol_errors"] == 0
+    assert figures["prebias_end_step_mv"] == pytest.approx(20, abs=0.5)
+
+
 # START-UP
 
 def test_startup_counts_slow_first_periods():
