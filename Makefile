@@ -13,7 +13,7 @@ all:
 # Every configuration runs, and the first failure decides the exit status once all have run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest layout seq_netlist
+test: pytest layout seq_netlist seq_cosim
 	status=0; \
 	for config in $(CONFIGS); do \
 	  signoff validate $$config && signoff run $$config || status=1; \
@@ -82,7 +82,7 @@ clean:
 	rm -rf build
 
 # SEQUENCER FLOW
-.PHONY: seq_synth seq_flow
+.PHONY: seq_synth seq_flow seq_cosim
 
 FLOW_HOME ?= /opt/orfs/flow
 SEQ_ORFS := build/seq/orfs
@@ -96,3 +96,11 @@ build/seq/ludpulse_seq_synth.v: rtl/ludpulse_seq.sv flow/config.mk flow/constrai
 
 seq_flow:
 	flow/seq_flow.sh
+
+# The wake and ook benches run the same gate-level netlist in Icarus through d_cosim, on the kit's
+# functional cell models.
+seq_cosim: build/seq/ludpulse_seq.vvp
+
+build/seq/ludpulse_seq.vvp: build/seq/ludpulse_seq_synth.v benches/seq_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s seq_cosim -o $@ benches/seq_cosim.v $< \
+	  $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v

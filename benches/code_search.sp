@@ -92,7 +92,7 @@ foreach target 0 $targets
       end
 
 * NEAREST CODE FROM ONE PROBE
-* With search_nearest_only set, a first probe that misses by less than a third of the step to the
+* With search_nearest_only set, a first probe that misses by less than half the step to the
 * neighbour on the target's side, as the bank units give it, is the nearest code, and the search stops.
       if ($search_nearest_only > 0) and ($#probed_codes = 1)
         let miss = $probed_periods[1] * $target - 1
@@ -101,7 +101,7 @@ foreach target 0 $targets
         set neighbour = "$&neighbour"
         let step = abs(const.bank_units[$neighbour] - const.bank_units[$probed_codes[1]])
         let step = step / (const.bank_units[$probed_codes[1]] + $fixed_units)
-        if abs(miss) < step / 3
+        if abs(miss) < step / 2
           set lo = $probed_codes[1]
           set lo_period = $probed_periods[1]
           set hi = $lo

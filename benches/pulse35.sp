@@ -4,9 +4,11 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 3.5e9 )
-set search_start = ( 15 12 38 60 )
+set search_start = ( 13 11 39 58 )
 set with_mid = 0
 .endc
+.include benches/code_start.sp
+.include benches/pulse_pair.sp
 .include benches/code_search.sp
 .include benches/pulse_search.sp
 .end

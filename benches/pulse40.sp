@@ -4,9 +4,11 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 4.0e9 )
-set search_start = ( 8 6 33 54 )
-set with_mid = 1
+set search_start = ( 6 5 33 53 )
+set with_mid = 0
 .endc
+.include benches/code_start.sp
+.include benches/pulse_pair.sp
 .include benches/code_search.sp
 .include benches/pulse_search.sp
 .end

@@ -4,9 +4,11 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 4.5e9 )
-set search_start = ( 1 0 23 50 )
+set search_start = ( 1 0 23 49 )
 set with_mid = 0
 .endc
+.include benches/code_start.sp
+.include benches/pulse_pair.sp
 .include benches/code_search.sp
 .include benches/pulse_search.sp
 .end

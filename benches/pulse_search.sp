@@ -1,45 +1,40 @@
 .control
-delete all
-save v(load) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
-set wr_singlescale
-set wr_vecnames
 
-* PULSES AT THE TWO NEAREST CODES
-* A target beyond the bank's range has one code, and one pulse. Each transient ends 2 ns after the
-* pulse, where the spectrum window closes. The mid code follows when with_mid is set, for the untrimmed
-* figure, with room for a carrier up to 1.6 times slower.
-* Every tran makes a new plot, so the stop times are kept as variables.
-let carrier = 0
-foreach period $code_periods
-  let carrier = carrier + ($period - carrier) * ($period gt carrier)
+* PULSES AT THE BRACKET
+* Every code of the bracket that the first two pulses did not cover is pulsed as well, and the mid
+* code follows when with_mid is set, for the untrimmed figure, with room for a carrier up to 1.6 times
+* slower. Every tran makes a new plot, so the stop times are kept as variables.
+set pulse_codes = ( )
+foreach bracket_code $codes
+  set known = 0
+  foreach pulsed_code $probed_codes
+    if $pulsed_code = $bracket_code
+      set known = 1
+    end
+  end
+  foreach pulsed_code $pulse_codes
+    if $pulsed_code = $bracket_code
+      set known = 1
+    end
+  end
+  if $known = 0
+    set pulse_codes = ( $pulse_codes $bracket_code )
+  end
 end
-set carrier_period = "$&carrier"
-.include benches/pulse_length.sp
-let pulse_stop = pulse_end + 2e-9
-set pulse_stop = "$&pulse_stop"
-set pulse_codes = ( $codes )
-if $codes[1] = $codes[2]
-  set pulse_codes = ( $codes[1] )
-end
-set trimmed = $#pulse_codes
-if $with_mid > 0
-  set pulse_codes = ( $pulse_codes 32 )
-end
-set count = 0
 foreach pulse_code $pulse_codes
-  let count = $count + 1
-  set count = "$&count"
   let code = $pulse_code
 .include benches/code_pins.sp
-  set name = pulse_code$pulse_code
-  if $count > $trimmed
-    set name = pulse_mid
-    let carrier = 1.6 * $carrier_period
-.include benches/pulse_length.sp
-    let pulse_stop = pulse_end + 2e-9
-    set pulse_stop = "$&pulse_stop"
-  end
   tran 10p $pulse_stop
-  wrdata $name v(load) v(xdut.env0) v(xdut.env1) v(xdut.env2) v(xdut.env3)
+  wrdata pulse_code$pulse_code $pulse_vectors
+end
+if $with_mid > 0
+  let code = 32
+.include benches/code_pins.sp
+  let carrier = 1.6 / $targets
+.include benches/pulse_length.sp
+  let mid_stop = pulse_end + 2e-9
+  set mid_stop = "$&mid_stop"
+  tran 10p $mid_stop
+  wrdata pulse_mid $pulse_vectors
 end
 .endc

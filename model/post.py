@@ -151,20 +151,9 @@ def prebias_end_step(waves):
     return 1e3 * float(np.max(np.abs(load[window] - np.interp(before, time, load))))
 
 
-# The wake and ook benches run the macro, whose transmitter is xdut.xtx and whose sequencer drives
-# xdut.tx_en and xdut.prebias. Their waves are renamed to the transmitter bench's names.
-MACRO_NAMES = {"v(xdut.xtx.env0)": "v(xdut.env0)", "v(xdut.xtx.env3)": "v(xdut.env3)",
-               "v(xdut.tx_en)": "v(tx_en)", "v(xdut.prebias)": "v(prebias)"}
-
-
-def read_macro(path, vectors):
-    waves = measure.read_wrdata(path, vectors)
-    return {MACRO_NAMES.get(name, name): value for name, value in waves.items()}
-
-
 def ook(folder):
-    vectors = ["v(load)", "v(trig)", "v(xdut.tx_en)", "v(xdut.prebias)", "v(xdut.xtx.env0)"]
-    waves = read_macro(Path(folder) / "ook.txt", vectors)
+    vectors = ["v(load)", "v(trig)", "v(tx_en)", "v(prebias)", "v(xdut.env0)"]
+    waves = measure.read_wrdata(Path(folder) / "ook.txt", vectors)
     figures = ook_errors(waves)
     figures["prebias_end_step_mv"] = prebias_end_step(waves)
     return figures
@@ -308,8 +297,8 @@ def wake_figures(waves, target_hz):
 
 
 def wake(folder, target_ghz):
-    vectors = ["v(load)", "v(xdut.xtx.env0)", "v(xdut.xtx.env3)"]
-    return wake_figures(read_macro(Path(folder) / "wake.txt", vectors), float(target_ghz) * 1e9)
+    vectors = ["v(load)", "v(xdut.env0)", "v(xdut.env3)"]
+    return wake_figures(measure.read_wrdata(Path(folder) / "wake.txt", vectors), float(target_ghz) * 1e9)
 
 
 BENCHES = {"pulse": pulse, "ook": ook, "startup": startup, "energy": energy, "edges": edges, "wake": wake}

@@ -155,10 +155,8 @@ def test_prebias_that_never_falls_fails():
         post.prebias_end_step(waves)
 
 
-def test_ook_folder_reads_the_macro_names(tmp_path):
-    waves = prebias_end_waves(0.02)
-    names = {"v(tx_en)": "v(xdut.tx_en)", "v(prebias)": "v(xdut.prebias)", "v(xdut.env0)": "v(xdut.xtx.env0)"}
-    write_wrdata(tmp_path / "ook.txt", {names.get(name, name): value for name, value in waves.items()})
+def test_ook_folder(tmp_path):
+    write_wrdata(tmp_path / "ook.txt", prebias_end_waves(0.02))
     figures = post.ook(tmp_path)
     assert figures["symbol_errors"] == 0
     assert figures["prebias_end_step_mv"] == pytest.approx(20, abs=0.5)
