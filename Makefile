@@ -4,7 +4,7 @@ TYPICAL := tt_27C_1v80
 SIM := build/signoff/ludpulse.sim
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all test pytest setup typical block pending layout pictures seq_netlist clean
+.PHONY: all test pytest setup typical start10 block pending layout pictures seq_netlist clean
 
 all:
 	signoff validate $(CONFIG)
@@ -39,6 +39,11 @@ pending:
 typical: setup
 	signoff sim $(CONFIG) pulse40 --corner $(TYPICAL)
 	$(PYTHON) -m model.plot $(SIM).pulse40/spec/pulse40/$(TYPICAL) 4.0 doc/pulse40_typical.png
+
+# LATEST PULSE
+# The product range's latest pulse, Start = 10 and Stop = 12, on the 4.5 GHz code at tt, outside CI.
+start10: setup
+	signoff sim $(CONFIG) pulse45 --corner $(TYPICAL) --at start=10 --at stop=12 --out build/signoff/start10
 
 # BLOCK BENCHES
 BENCH ?= ring_osc

@@ -5,7 +5,9 @@ The plan was reviewed before design work by hand calculation against the kit's m
 sky130_fd_sc_hd Liberty tables. Nothing was simulated in the review itself. A second reading of the
 plan and the specification added DR11 to DR14. The first landed circuit was then reviewed by reading
 its netlists and by a whole-transmitter run with inner nodes saved (DR15 to DR18), and the changed plan
-was read once more (DR19 to DR27). Every finding below names the bench or row that covers it and says
+was read once more (DR19 to DR27). The landing with the ring, counter stage and sum block drawn was
+reviewed by reading and by measuring the kit's gates at the four corners, and its changed plan was read
+by one more reviewer (DR28 to DR40). Every finding below names the bench or row that covers it and says
 plainly where no run covers it yet. Figures quoted here name their run and whether they come from the
 schematic or the extracted layout.
 
@@ -120,7 +122,10 @@ schematic or the extracted layout.
      - moderate
      - The sequencer repeats ``prebias`` after a maximum idle time in READY set from the 85 C leakage
        of ``out``. DR19 changed the re-arm so that it leaves ``tx_en`` and ``ready`` alone.
-     - Not covered: the sequencer is not built. The rule is kept on the pending list.
+     - The sequencer re-arms after 23 idle clocks in READY, half the time that leakage of 11.9
+       mV/us (out_leak on the crossed corners, ff_85C_1v98, schematic sum block) takes to move
+       ``out`` by 15 mV. The sequencer bench checks every re-arm against its reference model with a
+       short limit and with the product's 23 clocks.
 
    * - DR15
      - At ss_85C_1v62 on the 4.5 GHz code the pull-down and pull-up of the majority node overlapped by
@@ -167,7 +172,9 @@ schematic or the extracted layout.
      - A re-arm that drops ``tx_en`` for four clocks blanks at least one 100 ns symbol.
      - serious
      - The re-arm raises ``prebias`` only.
-     - Not covered: the sequencer is not built (pending).
+     - Row sequencer_bench: 0 failures in run ``ludpulse5``, with re-arms landing on a 1 and
+       ``tx_en`` and ``ready`` compared at every clock edge and input change. The wake and ook benches
+       run through a re-arm on the gate-level netlist.
    * - DR20
      - Each slice latch closed on the same ``lo_b`` edge that started its driver, so a late envelope
        edge shortened the first half-cycle.
@@ -187,13 +194,19 @@ schematic or the extracted layout.
      - A gate-level sequencer in the wake and ook benches would about double their cost.
      - serious
      - Time one wake run with the netlist first, and allow d_cosim behind kit buffers.
-     - Not covered: the sequencer is not built (pending).
+     - One wake run each way at a fixed code, each beside three other runs (2026-12-21): 493 s at tt
+       with the transistor netlist and 323 s through d_cosim with ``xtrtol=7``, and 854 s against
+       593 s at ff_m20C_1v98. The
+       wake and ook benches run d_cosim, and the sleep bench the transistor netlist. The CPU table in
+       the README gives each bench's time.
    * - DR22
      - Yosys write_spice writes pins in Liberty's order without supplies, which wires the kit's cells
        wrong.
      - serious
      - Instances written by pin name from the kit's subcircuit lines, compared in netgen.
-     - Not covered: the sequencer is not built (pending).
+     - ``make seq_netlist`` (``flow/write_spice.py`` with its tests, and netgen against the Verilog
+       netlist with supplies from the kit's LEF), which ``make test`` runs before sign-off. Row
+       powerdown runs the transistor netlist.
    * - DR23
      - A missing via in an array on ``vr`` changes nothing that LVS or a capacitance extraction
        sees.
@@ -225,6 +238,91 @@ schematic or the extracted layout.
      - moderate
      - Duty 50 +/- 8% at every corner as a project row, aim 50 +/- 3%.
      - Project rows carrier_duty_3g5, _4g0 and _4g5. The pulse benches print harmonic2_dbc.
+   * - DR28
+     - At ss_85C_1v62 the 4.0 and 4.5 GHz carriers leave ``out`` near 35% duty and the spectrum
+       peaks near 0.24 GHz. At ss_m20C_1v62 the 4.5 GHz swing is 212 mV. The windows are NAND3 gates
+       fed through a 340 to 370 ps line path.
+     - serious
+     - The carrier path rules of the plan (one carrier-rate gate, equal paths, lines loaded by the
+       gating gates only). The sum block is to be rebuilt under them.
+     - Rows centre, bandwidth, swing and wake at both ss corners and the project rows carrier_duty
+       and carrier_half_cycle. Not met: RUNFIG_DR28 (pending).
+   * - DR29
+     - Energy is 143.7 pJ at tt, 103 pJ of it in the sum block, which switches 11.5 pJ a ring period
+       with every slice off.
+     - serious
+     - A disabled slice switches nothing at the ring or carrier rate.
+     - Row energy: RUNFIG_ENERGY (pending). The slice rebuild has not started.
+   * - DR30
+     - The whole CI took 208 CPU-minutes on 8 cores.
+     - serious
+     - CI within 130 CPU-minutes and no run over 10 minutes. Searches start from each corner's code
+       and take the first pulse as their first probe, decks stop 2 ns after the last pulse that they
+       measure, and wake and ook run the sequencer through d_cosim.
+     - The CPU table in the README, from the final clean-clone run.
+   * - DR31
+     - ``make typical`` on a fresh clone stopped for the missing layout and then for matplotlib.
+     - serious
+     - ``make typical`` and ``make test`` install the Python packages from requirements.txt and draw
+       the layout before they run.
+     - ``make typical`` on a fresh clone with an empty HOME, in the closing note of the work.
+   * - DR32
+     - A fixed 12 ns transient gives no figure for a pulse with Start = 10.
+     - moderate
+     - Every bench that takes Start sizes its transient from Stop and the measured carrier
+       (``benches/pulse_length.sp``).
+     - RUNFIG_START10
+   * - DR33
+     - ``oe`` dropped for about 0.35 ns between ``prebias`` falling and ``run`` rising.
+     - moderate
+     - ``pulse_ctl`` releases ``oe`` only a long-channel delay after ``prebias`` falls: 1.5 ns at
+       ff_m20C_1v98 to 3.9 ns at ss_85C_1v62, against 0.35 to 0.5 ns from trig to ``run``.
+     - The oe_hold block bench (``make block BENCH=oe_hold``) sweeps trig from 0.3 ns before to
+       0.5 ns after the end of ``prebias`` with no dip of ``oe`` at the four corners. The ook bench
+       sends its last trig as a re-arm ends and prints prebias_end_step_mv: RUNFIG_STEP.
+   * - DR34
+     - The start-up row misses (44 periods) from unequal coupling between the lines, and the supply
+       steps 13.5 to 28 mV at ``run``.
+     - moderate
+     - Short lines that couple equally, with the sum block redrawn.
+     - Row startup and its supply_step_mv: RUNFIG_STARTUP (pending).
+   * - DR35
+     - The review table gave the start-up row as met and said that no row limits the duty or the
+       shortest half-cycle.
+     - moderate
+     - Each row names the run that covers it now.
+     - This table, read against run ``ludpulse5``.
+   * - DR36
+     - At ss_m20C_1v62 the 4.5 GHz pulse is found only at code 0, so D(0) is about 111 ps against
+       106 ps.
+     - serious
+     - No ring node carries more than now, and the code-0 margin is to be restored to 5%.
+     - The pulse45 code at both ss corners: RUNFIG_CODE0 (not restored, pending with the carrier path).
+   * - DR37
+     - A ring-to-line-to-gate path takes at least 280 ps at ss_m20C_1v62, so 150 ps cannot be met.
+     - serious
+     - Paths of equal depth and load, at most 300 ps at ss_m20C_1v62, rise-to-fall difference
+       printed.
+     - Not covered yet: the sum block bench prints no path figures until the slice is rebuilt
+       (pending as carrier_path).
+   * - DR38
+     - No NAND2 window orientation gives 0.8 to 1.2 D at both ss corners.
+     - moderate
+     - A window gate stays only where the sum block bench shows it within 0.8 to 1.2 D at all four
+       corners.
+     - Not covered yet: the slices still use NAND3 windows (pending as carrier_path).
+   * - DR39
+     - At the benches' lowest times the rows and faults came to about 190 CPU-minutes.
+     - serious
+     - CI within 130 CPU-minutes as measured here, itemised by bench with faults and drawn cells.
+     - The CPU table in the README, from the final clean-clone run.
+   * - DR40
+     - When the ring stops, every line rests high, which opens all three nfet windows of a slice that
+       is still enabled.
+     - moderate
+     - Every slice is disabled before the ring stops.
+     - Not covered yet: the pulse benches do not print the swing and baseline after ``done``
+       (pending with the slice rebuild).
 
 One finding of the third reading was wrong for the design as built: a DC path through the rest-state
 holds (vdd, the ``pb`` hold, cell B, ``vr``, cell A, the ``pa`` hold). The ring rests with all three

@@ -97,6 +97,17 @@ Ring-rate paths:
 - **Labels read as numbers.** A `foreach` over `4g5 4g0 3g5` gave 4E+09, because ngspice reads 4g5 as 4 giga. The loop runs over whole figure names.
 - **Dots end no variable name.** In sum_swing, `v(xsum.xslice$k.gate_$w)` read a variable named `k.gate_`, and every window measure failed. The bench loops over the whole node names.
 
+## Sequencer and the benches around it
+
+- **Icarus runs one transient a process.** Through d_cosim, the wake bench's code search ran, and its wake run then stopped with "This VVP simulation has already run and can not be reused", because Icarus' simulation library cannot start again in the same ngspice process. The wake and ook benches now have one transient each: the code comes from the corner's table in search_start, and `benches/code_check.sp` checks it on the run's first pulse and fails the run if the carrier lies more than a code step from the target.
+- **XSPICE devices tighten the step control of the whole circuit.** ngspice cut trtol to 1 as soon as the d_cosim bridges were in the deck, so the transmitter took more timepoints than in any other bench, and the first d_cosim wake run at tt took 456 s against 414 s with the sequencer's transistor netlist (fixed code, 2026-12-21). With `.option xtrtol=7` the step control matches the other benches, and the d_cosim wake took 323 s at tt and 593 s at ff_m20C_1v98, against 493 s and 854 s with the transistor netlist, each run beside three others.
+- **Clock edges in the transistor netlist.** With the sequencer as kit cells, every edge of the 37.8 MHz bench clock took about 30 timepoints of the whole macro, about half the points of the ook run. The ook bench took 400 s at tt that way and 189 s through d_cosim.
+- **Verilator through d_cosim.** A sequencer built with `ngspice vlnggen` did not reset, and its outputs did not follow the sequence, in a short test of both the gate-level netlist and the RTL. Icarus was kept, and the cause was not traced.
+- **Stop times lost to a new plot.** The pulse benches computed their stop time as a vector before the first pulse, and the second `tran` stopped with "TSTOP is invalid", because each `tran` makes a new plot and the vector stayed in the old one. Stop times are kept as variables.
+- **Edge window cut off at ss.** The first edges run sized from Stop ended before the clock edge that closes the window of ENV3's fall at ss_85C_1v62, where trig reaches `run` about 0.5 ns later than at tt, and one edge was counted as misplaced. The transient now ends 1 ns plus Stop + 4 counts after trig.
+- **Kit cells of the flow's synthesis.** The flow's synthesis chose 18 kit cells (nor2_8 and o21ai_4 among them) where a synthesis with Yosys alone had chosen 29 others, and the set changed again when the idle limit changed. `make seq_netlist` names every kit cell that signoff/ludpulse.toml does not list, and fails.
+- **First pulse after prebias costs more.** In the energy bench the first pulse took 4.5 pJ more than the second and third at tt (run `ludpulse4`, by reading the three pulses of each centre), because `oe` now holds the output pair on for about 2.4 ns after `prebias` falls. The energy row reads the third pulse, so this does not enter it.
+
 ## Crossed corners
 
 We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow, from `benches/crossed.toml` (2026-12-20): ff_85C_1v62, ss_m20C_1v98, ss_85C_1v62 with res and cap low, and ff_m20C_1v98 with res and cap high. The drawn ring and counter stage ran extracted, the rest on its schematic.
