@@ -42,9 +42,10 @@ schematic or the extracted layout.
      - serious
      - 240 pF of nfet gate decoupling in ``ludpulse_tx``, 180 pF of it behind 2 ohms of kit poly,
        for a resonance near 0.36 GHz with Q near 1 (calculated).
-     - Row startup at every corner, met. The startup bench prints supply_step_mv: 7.7 mV at
-       ss_m20C_1v62 and 8.7 mV at ss_85C_1v62 in run ``ludpulse``, so the 8 mV budget is missed at
-       85 C.
+     - Row startup at every corner: 44 periods at tt and both ss corners in run ``ludpulse5``, from
+       the line coupling of DR34 (pending). The startup bench prints supply_step_mv: 13.7 mV at
+       ss_m20C_1v62 and 14.3 mV at ss_85C_1v62 in the same run, over the 8 mV budget (pending as
+       supply_step).
    * - DR4
      - The first CPU budget came to about 248 CPU-minutes, over what a 2-core CI finishes in
        120 minutes.
@@ -62,23 +63,24 @@ schematic or the extracted layout.
        ss corners, so 50 +/- 5% cannot hold.
      - moderate
      - Budget 50 +/- 8% at ``out``, with the delay cell balanced between the ss corners.
-     - The pulse benches print duty_pct: 55 to 61% at tt in run ``ludpulse``, over the 58% edge of
-       the budget at 4.5 GHz. No row limits it; the model will take the duty from it.
+     - Project rows carrier_duty_3g5, _4g0 and _4g5 (42 to 58%): 34.4 to 51.7% over the corners in
+       run ``ludpulse5``, missed at both ss corners (pending). The model will take the duty from the
+       same benches.
    * - DR7
      - The envelope path is longer than the LO path by an amount that scales 2.6 times over the
        corners, so envelope steps make runt half-cycles somewhere.
      - moderate
      - Each slice latches its PMOS enable while its PMOS driver is idle and its NMOS enable while its
        NMOS driver is idle.
-     - The pulse benches print min_half_ps: 83 to 103 ps at tt in run ``ludpulse`` against
-       half-cycles of 111 to 143 ps, so some shortening at the envelope steps remains. No row limits
-       it.
+     - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D): 0.82 to 0.93 D at tt
+       and ff_m20C_1v98 but 0.799 D at 4.5 GHz at tt, and down to 0.026 D at ss_85C_1v62, in run
+       ``ludpulse5`` (pending).
    * - DR8
      - A decode of q = 15 glitches at 7 to 8, 11 to 12 and 13 to 14 and clears ``run`` mid-pulse.
      - moderate
      - ``done`` comes from a falling-edge flop that samples the end of ENV3 or q = 15.
-     - The startup bench (Start = 1, Stop = 12) prints pulse_counts at every corner: 14.5 to 15.3
-       counts in run ``ludpulse``, so no pulse was cut at 7 to 8.
+     - The startup bench (Start = 1, Stop = 12) prints pulse_counts at every corner: 14.6 to 15.6
+       counts in run ``ludpulse5``, so no pulse was cut at 7 to 8.
    * - DR9
      - Stop = Start + 1 misses the swing and a spacing of four narrows the pulse below 0.5 GHz.
      - moderate
@@ -97,7 +99,8 @@ schematic or the extracted layout.
        ff_m20C_1v98, so a first pulse more than 2% off at 4.5 GHz could pass.
      - moderate
      - The wake bench searches the 4.5 GHz code of each corner and runs Start = 1.
-     - Row wake at every corner. The 3.5 GHz wake sweep is not built yet.
+     - Row wake at every corner: met at tt, ss_m20C_1v62 and ff_m20C_1v98 and 8.7% at ss_85C_1v62 in
+       run ``ludpulse5`` (pending, DR28). The 3.5 GHz wake sweep is not built yet.
    * - DR12
      - At rest only ``pa`` was driven. ``pb`` and ``pc`` decayed with ``vr``, so the first countable
        edge depended on the rest time.
@@ -106,7 +109,7 @@ schematic or the extracted layout.
        pull-downs release with the head switch and the ``pa`` precharge releases after a short
        delay, so ``pb`` is high and ``pc`` low when ``pa`` rises first.
      - The startup bench prints first_edge_ps and rest_shift_ps (a start after 25 ns of rest against
-       one from the operating point): 0.9 to 3.0 ps at the four corners in run ``ludpulse``. The
+       one from the operating point): 0.65 to 3.4 ps at the four corners in run ``ludpulse5``. The
        project row ring_rest_start holds it within 5 ps at every corner.
    * - DR13
      - The node budget had no wire. Some 250 um of bank wiring per phase closes the tuning range
@@ -114,8 +117,9 @@ schematic or the extracted layout.
      - moderate
      - A 10 fF estimated wire load on each phase node in the schematic. The bank is to be redrawn
        with larger unit groups once the layout gives the real wiring.
-     - Rows centre_3g5 and centre_4g5 at the ff and ss corners with the estimate. The extracted
-       check waits for the layout, which is on the pending list.
+     - The drawn ring is extracted in every row bench. Row ring_tuning of signoff/ring.toml, and the
+       centre rows at every corner in run ``ludpulse5``: 3.5 GHz met everywhere, 4.0 and 4.5 GHz
+       missed at ss_85C_1v62 only (DR28).
    * - DR14
      - In READY with no pulse, ``out`` floats on the coupling capacitor and leaks towards a rail, so
        the next pulse carries a baseline step. ``prebias`` ran only on leaving SLEEP.
@@ -185,11 +189,12 @@ schematic or the extracted layout.
        because a pass gate straight onto the NAND3 charged it over several windows in the whole
        transmitter, which the block bench with buffered envelopes did not show.
      - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D). The slice block bench
-       sweeps the envelope's arrival over one carrier period in six steps. In run ``ludpulse3`` the
-       rows are met at tt and ff_m20C_1v98 at 3.5 and 4.0 GHz and missed at the ss corners and at
-       4.5 GHz at tt (0.799 D) and ff_m20C_1v98 (0.14 D). At ff a latch that shuts as an envelope
-       edge arrives is left part-way, but restoring it by hand did not remove the runt, so its cause
-       is not fully traced (pending).
+       sweeps the envelope's arrival over one carrier period in six steps. In run ``ludpulse5`` the
+       rows are met at tt and ff_m20C_1v98 except 4.5 GHz at tt (0.799 D), and missed at the ss
+       corners. Run ``ludpulse3`` had found 0.14 D at 4.5 GHz at ff_m20C_1v98 on code 48, where run
+       ``ludpulse5`` chose code 49. At ff a latch that shuts as an envelope edge arrives is left
+       part-way, but restoring it by hand did not remove the runt, so its cause is not fully traced
+       (pending).
    * - DR21
      - A gate-level sequencer in the wake and ook benches would about double their cost.
      - serious
@@ -246,13 +251,14 @@ schematic or the extracted layout.
      - The carrier path rules of the plan (one carrier-rate gate, equal paths, lines loaded by the
        gating gates only). The sum block is to be rebuilt under them.
      - Rows centre, bandwidth, swing and wake at both ss corners and the project rows carrier_duty
-       and carrier_half_cycle. Not met: RUNFIG_DR28 (pending).
+       and carrier_half_cycle. Not met: centre_4g0 and centre_4g5 at -94% and the duty at 34.4% at ss_85C_1v62, swing_4g5 at 212 mV at
+       ss_m20C_1v62, and half-cycles down to 0.026 D, in run ``ludpulse5`` (pending).
    * - DR29
      - Energy is 143.7 pJ at tt, 103 pJ of it in the sum block, which switches 11.5 pJ a ring period
        with every slice off.
      - serious
      - A disabled slice switches nothing at the ring or carrier rate.
-     - Row energy: RUNFIG_ENERGY (pending). The slice rebuild has not started.
+     - Row energy: 143.6 pJ at tt in run ``ludpulse5`` (pending). The slice rebuild has not started.
    * - DR30
      - The whole CI took 208 CPU-minutes on 8 cores.
      - serious
@@ -271,7 +277,9 @@ schematic or the extracted layout.
      - moderate
      - Every bench that takes Start sizes its transient from Stop and the measured carrier
        (``benches/pulse_length.sp``).
-     - RUNFIG_START10
+     - ``make start10``, one pulse45 run at Start = 10 and Stop = 12 at tt (2026-12-21): -0.49%,
+       0.90 GHz and 595 mV from a 15.7 ns transient, against -0.33%, 0.90 GHz and 601 mV at
+       Start = 1 in run ``ludpulse5``.
    * - DR33
      - ``oe`` dropped for about 0.35 ns between ``prebias`` falling and ``run`` rising.
      - moderate
@@ -279,13 +287,16 @@ schematic or the extracted layout.
        ff_m20C_1v98 to 3.9 ns at ss_85C_1v62, against 0.35 to 0.5 ns from trig to ``run``.
      - The oe_hold block bench (``make block BENCH=oe_hold``) sweeps trig from 0.3 ns before to
        0.5 ns after the end of ``prebias`` with no dip of ``oe`` at the four corners. The ook bench
-       sends its last trig as a re-arm ends and prints prebias_end_step_mv: RUNFIG_STEP.
+       sends its last trig as a re-arm ends and prints prebias_end_step_mv: 10.5 to 13.2 mV over the four corners in
+       run ``ludpulse5``, with no symbol error. No run with the earlier ``pulse_ctl`` was made for
+       comparison.
    * - DR34
      - The start-up row misses (44 periods) from unequal coupling between the lines, and the supply
        steps 13.5 to 28 mV at ``run``.
      - moderate
      - Short lines that couple equally, with the sum block redrawn.
-     - Row startup and its supply_step_mv: RUNFIG_STARTUP (pending).
+     - Row startup and its supply_step_mv: 44 periods at tt and both ss corners and a supply step of 13.7 to
+       24.6 mV in run ``ludpulse5`` (pending).
    * - DR35
      - The review table gave the start-up row as met and said that no row limits the duty or the
        shortest half-cycle.
@@ -297,7 +308,8 @@ schematic or the extracted layout.
        106 ps.
      - serious
      - No ring node carries more than now, and the code-0 margin is to be restored to 5%.
-     - The pulse45 code at both ss corners: RUNFIG_CODE0 (not restored, pending with the carrier path).
+     - The pulse45 code at both ss corners: code 0 at ss_m20C_1v62 and code 1 at
+       ss_85C_1v62 in run ``ludpulse5`` (not restored, pending with the carrier path).
    * - DR37
      - A ring-to-line-to-gate path takes at least 280 ps at ss_m20C_1v62, so 150 ps cannot be met.
      - serious

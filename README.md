@@ -1,6 +1,6 @@
 # ludpulse
 
-ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It sends one shaped pulse centred on 3.5, 4.0 or 4.5 GHz for each rising edge of `trig` into an AC-coupled 50 ohm load, and draws only leakage between pulses. A gated three-stage ring with a switched MIM bank sets the carrier, a TSPC counter and delay line build four staggered envelopes, and four push-pull slices combine the ring's edges into the carrier and sum the envelopes into a staircase-shaped pulse on `out`. Every block is hand-written SPICE on the kit's 1.8 V devices.
+ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It sends one shaped pulse centred on 3.5, 4.0 or 4.5 GHz for each rising edge of `trig` into an AC-coupled 50 ohm load, and draws only leakage between pulses. A gated three-stage ring with a switched MIM bank sets the carrier, a TSPC counter and delay line build four staggered envelopes, and four push-pull slices combine the ring's edges into the carrier and sum the envelopes into a staircase-shaped pulse on `out`. A power sequencer in SystemVerilog, on the 37.8 MHz bench clock, handles deep power-down, arming, OOK gating and re-arming. Every analog block is hand-written SPICE on the kit's 1.8 V devices, and the sequencer goes through sky130_fd_sc_hd and the stock OpenROAD flow.
 
 ```
  trig, tx_en, pd, prebias          code[5:0]                       start[3:0], stop[3:0]
@@ -14,74 +14,104 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
         +-------------->| sum_block: phase lines, 4 edge-combining       |<---+
                         | slices, diode-connected output pair            |----> out (pad)
                         +------------------------------------------------+
+  ludpulse_seq (SystemVerilog, 37.8 MHz): clk, rst_n, sleep, data -> pd, prebias, tx_en, ready
 ```
 
 ## Results
 
-The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse3`, 2026-12-20, 8 cores). Every figure comes from the whole transmitter with the drawn ring, counter stage and sum block extracted (capacitance only) and every other block on its schematic, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" because the envelope logic, clock buffer and pulse control are not drawn. The verdict of that run was SIGNOFF FAIL, because signoff/pending still listed the function and swing_4g0 rows, which the run met. signoff/pending was then brought up to date with the figures below.
+The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse5`, 2026-12-21, 8 cores). Every transistor figure comes from the whole transmitter with the drawn ring, counter stage and sum block extracted (capacitance only) and every other block on its schematic, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" because the envelope logic, clock buffer and pulse control are not drawn. The sequencer rows come from its own benches and the routed flow. The verdict of that run was SIGNOFF FAIL, because signoff/pending still listed the five sequencer rows, which the run met. signoff/pending was then brought up to date with the figures below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -0.65937 | % | ss_m20C_1v62 | -0.65937 | 0.56692 | met on the schematic |
-| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -94.038 | % | ss_85C_1v62 | -94.038 | 0.99774 | missed on the schematic |
-| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -94.013 | % | ss_85C_1v62 | -94.013 | 0.35673 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.63062 | GHz | ff_m20C_1v98 | 0.63062 | 0.7689 | met on the schematic |
-| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 0.32132 | GHz | ss_85C_1v62 | 0.32132 | 0.86711 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.37157 | GHz | ss_85C_1v62 | 0.37157 | 1.0399 | missed on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 389.93 | mV | ss_85C_1v62 | 389.93 | 809.8 | met on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 378.76 | mV | ss_85C_1v62 | 378.76 | 792.32 | met on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 211.84 | mV | ss_m20C_1v62 | 211.84 | 780.93 | missed on the schematic |
-| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 18.295 | % | ss_85C_1v62 | 0.043831 | 18.295 | missed on the schematic |
+| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -0.66195 | % | ss_m20C_1v62 | -0.66195 | 0.56164 | met on the schematic |
+| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -94.022 | % | ss_85C_1v62 | -94.022 | 1.0025 | missed on the schematic |
+| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -94.003 | % | ss_85C_1v62 | -94.003 | 0.36166 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.63081 | GHz | ff_m20C_1v98 | 0.63081 | 0.76976 | met on the schematic |
+| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 0.32213 | GHz | ss_85C_1v62 | 0.32213 | 0.86779 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.37231 | GHz | ss_85C_1v62 | 0.37231 | 1.0383 | missed on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 389.91 | mV | ss_85C_1v62 | 389.91 | 809.81 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 378.84 | mV | ss_85C_1v62 | 378.84 | 792.28 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 211.88 | mV | ss_m20C_1v62 | 211.88 | 780.87 | missed on the schematic |
+| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 8.7172 | % | ss_85C_1v62 | -0.41616 | 8.7172 | missed on the schematic |
 | oscillation and envelope edges on their half-counts, 15 samples each at -20 and 85 C, 4.5 GHz code (transistors) | at most 0 | 0 | edges | ss_m20C_1v62 sample 1 | 0 | 0 | met on the schematic |
-| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 143.66 | pJ | tt_27C_1v80 | 143.66 | 143.66 | missed on the schematic |
-| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.090636 | uA | tt_27C_1v80 | 0.090636 | 0.090636 | met on the schematic |
+| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 143.61 | pJ | tt_27C_1v80 | 143.61 | 143.61 | missed on the schematic |
+| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.091715 | uA | tt_27C_1v80 | 0.091715 | 0.091715 | met on the schematic |
 | OOK pattern sent by the whole circuit: symbols whose pulse is missing, extra or malformed (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 44 | periods | tt_27C_1v80 | 1 | 44 | missed on the schematic |
 | model against transistors on pulse centre frequency, worst of the three centres | at least -3, at most 3 |  | % |  |  |  | not measured |
 | largest side lobe of the shaped pulse below that of a rectangular envelope of equal length (model) | at least 8 |  | dB |  |  |  | not measured (stretch) |
-| self-checking bench of the power sequencer against its model | at most 0 |  | failures |  |  |  | not measured |
-| sequencer outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the sequencer after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 3.6076 | ps | ss_85C_1v62 | 1.2548 | 3.6076 | met on the schematic |
-| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 38.582 | % | ss_m20C_1v62 | 38.582 | 51.699 | missed on the schematic |
-| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 34.513 | % | ss_85C_1v62 | 34.513 | 51.333 | missed on the schematic |
-| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 35.867 | % | ss_85C_1v62 | 35.867 | 50.802 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.026463 | D | ss_85C_1v62 | 0.026463 | 0.88956 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.036073 | D | ss_85C_1v62 | 0.036073 | 0.88814 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.025527 | D | ss_85C_1v62 | 0.025527 | 0.79926 | missed on the schematic |
+| self-checking bench of the power sequencer against its model | at most 0 | 0 | failures | tt_27C_1v80 | 0 | 0 | met |
+| sequencer outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt_27C_1v80 | 0 | 0 | met |
+| worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 8.9086 | ns | tt_27C_1v80 | 8.9086 | 8.9086 | met |
+| worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 0.2328 | ns | tt_27C_1v80 | 0.2328 | 0.2328 | met |
+| routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 | violations | tt_27C_1v80 | 0 | 0 | met |
+| shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 3.4273 | ps | ss_85C_1v62 | 0.65178 | 3.4273 | met on the schematic |
+| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 38.581 | % | ss_m20C_1v62 | 38.581 | 51.687 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 34.434 | % | ss_85C_1v62 | 34.434 | 51.317 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 35.779 | % | ss_85C_1v62 | 35.779 | 50.915 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.032692 | D | ss_85C_1v62 | 0.032692 | 0.89002 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.036143 | D | ss_85C_1v62 | 0.036143 | 0.88856 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.025536 | D | ss_85C_1v62 | 0.025536 | 0.92678 | missed on the schematic |
 
-The centre, bandwidth and swing rows at 3.5 GHz, the swing at 4.0 GHz, the mismatch edges, power-down, the rest-state row and the OOK pattern at every corner are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, and at ss_m20C_1v62 all but the 4.5 GHz swing (212 mV). At ss_85C_1v62 the 4.0 and 4.5 GHz carriers have a duty of 34.5 and 35.9% at `out`, and the baseline's shift during the pulse puts the spectrum's peak near 0.24 GHz. In the sum block's own bench the slices' shortest driver windows are 0.26 and 0.42 D at the two ss corners (doc/attempts/sum_carrier_ss.md). Energy is 143.7 pJ at tt. The best figure, 139.8 pJ, came from a single energy run at tt before the slices' enable latches were buffered (doc/attempts/energy.md). The start-up row misses at tt and both ss corners because the settled carrier periods repeat a pattern of 1 to 2% over each ring period and shorten by up to 2.2% at the end of the pulse (doc/attempts/startup.md). The 4.5 GHz half-cycle at ff_m20C_1v98 (0.14 D) appeared when the slices' enable latches were buffered, and its cause is not fully traced (doc/failures.md).
+All five sequencer rows are met: the self-checking bench and the Icarus reset test find nothing, and the routed sequencer has 8.9 ns of setup slack, 0.23 ns of hold slack and no violation. The 3.5 GHz rows, the 4.0 GHz swing, the mismatch edges (0 of 30 misplaced), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the OOK pattern at every corner are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, and at ss_m20C_1v62 all but the 4.5 GHz swing (212 mV). At ss_85C_1v62 the 4.0 and 4.5 GHz carriers have a duty of 34 to 36% at `out`, the baseline's shift during the pulse puts the spectrum's peak near 0.24 GHz, and the wake row follows (8.7%). Energy is 143.6 pJ at tt, and start-up misses at tt and both ss corners (44 periods). Most figures repeat those of run `ludpulse3` (2026-12-20) to three digits. The changes are the wake row (8.7% at ss_85C_1v62 against 18.3%), carrier_half_cycle_4g5 at ff_m20C_1v98 (0.93 D on code 49, where `ludpulse3` found 0.14 D on code 48) and the rest-state row (3.43 ps at ss_85C_1v62 against 3.61 ps, because the second trig now comes 26.3 to 27.3 ns after the first pulse ends). The pulse benches also print the second harmonic against the peak (harmonic2_dbc): -25, -23 and -24 dB at tt for the 3.5, 4.0 and 4.5 GHz codes.
 
-The pulse benches also print the second harmonic against the peak (harmonic2_dbc). In the same run it was -25, -23 and -24 dB at tt for the 3.5, 4.0 and 4.5 GHz codes, and -21 dB at ff_m20C_1v98.
+`make start10` runs one pulse45 at Start = 10 and Stop = 12 at tt, outside CI, with its transient sized from Stop. On 2026-12-21 it gave -0.49%, 0.90 GHz, 595 mV, 45.1% duty and 0.795 D on code 23 (schematic with the three drawn cells extracted), against -0.33%, 0.90 GHz and 601 mV at Start = 1 in run `ludpulse5`.
 
 ## Getting started
 
-A fresh machine needs the tools below. Two commands then cover the work:
+A fresh machine needs the tools below. Two commands then cover the work, and each installs the Python packages of requirements.txt and draws the layout before it runs:
 
 ```
 make typical    # one pulse at tt_27C_1v80 on the 4.0 GHz code: centre, bandwidth and swing, spectrum in doc/pulse40_typical.png
-make test       # the measurement tests, the layout, then `signoff run` on every configuration in signoff/, then signoff/pending
+make test       # the measurement tests, the layout, the sequencer netlist, then `signoff run` on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs the packages and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py). The committed one comes from that command on 2026-12-20, with the drawn ring, counter stage and sum block extracted: code 32, centre 4.040 GHz, -10 dB width 0.790 GHz, 652 mV peak to peak, the same figures as run `ludpulse3` at tt.
+`.ci/run` installs the apt packages that it uses, checks the tools and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py). The committed one comes from that command on 2026-12-20, with the drawn ring, counter stage and sum block extracted: code 32, centre 4.040 GHz, -10 dB width 0.790 GHz, 652 mV peak to peak, the same figures as run `ludpulse5` at tt.
 
-The tools are ngspice (45 or newer), Python 3 with the packages in requirements.txt (klayout among them), KLayout, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row and part not yet met or built, with its reason.
+The tools are ngspice (45 or newer, with d_cosim and Icarus' libvvp), Python 3 with the packages in requirements.txt (klayout among them), KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row and part not yet met or built, with its reason.
 
 ## Ports
+
+The macro is `ludpulse` (spice/ludpulse.sp): the sequencer's gate-level netlist and the transmitter `ludpulse_tx`.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | out | output | pulse output, to the pad and the AC-coupled 50 ohm load |
-| trig | input | a rising edge starts one pulse when `tx_en` is high |
-| tx_en | input | OOK data, registered 10 ns or more before the `trig` edge that it gates |
-| pd | input | deep power-down, clears a pulse in flight |
-| prebias | input | holds `out` at mid-rail through the output pair while high |
+| clk | input | 37.8 MHz bench clock, may stop in SLEEP |
+| rst_n | input | asynchronous reset to SLEEP, active low |
+| sleep | input | deep power-down request |
+| data | input | OOK data, registered at least 10 ns before the `trig` edge that it gates |
+| trig | input | a rising edge starts one pulse when the registered `data` is 1, at any time against `clk` |
+| ready | output | high in READY |
 | code0..code5 | input | MIM bank code, 0 fastest |
 | start0..start3, stop0..stop3 | input | envelope Start and Stop counts, Stop = Start + 2 and 1 <= Start <= 10 in product use |
+
+Inside the macro the sequencer drives `pd` (deep power-down, clears a pulse in flight), `prebias` (holds `out` at mid-rail through the output pair) and `tx_en` (the registered `data`) of `ludpulse_tx`.
+
+## Sequencer
+
+rtl/ludpulse_seq.sv is a four-state machine with one counter.
+
+| State | pd | prebias | tx_en | ready | Leaves when |
+|---|---|---|---|---|---|
+| SLEEP | 1 | 0 | 0 | 0 | a clock edge sees `sleep` low |
+| ARM | 0 | 1 | 0 | 0 | four clocks (106 ns) have passed, or `sleep` rises |
+| READY | 0 | 0, 1 in a re-arm | registered `data` | 1 | `sleep` rises |
+| DRAIN | 0 | 0 | 0 | 0 | the next clock edge, into SLEEP |
+
+`tx_en` falls as soon as `sleep` rises, and `pd` rises one whole clock after the edge that saw it, so a pulse in flight (at most 13 ns) is never cut. In READY the sequencer raises `prebias` again for four clocks after 23 clocks without one and leaves `tx_en` and `ready` alone, so no OOK symbol is blanked. The idle limit comes from the leakage of `out` between pulses, 1.19 uA or 11.9 mV/us at ff_85C_1v98 (`signoff sim benches/crossed.toml out_leak`, schematic sum block, 2026-12-21): a drift of 15 mV, 5% of the least swing, takes 1.27 us, and half of it is 24 clocks. `pulse_ctl` keeps `oe` high for 1.5 ns (ff_m20C_1v98) to 3.9 ns (ss_85C_1v62) after `prebias` falls, so a `trig` that arrives as `prebias` ends finds the output pair still on when `run` rises (oe_hold block bench, schematic).
+
+The flow (flow/config.mk, flow/constraint.sdc, flow/seq_flow.sh) takes the RTL through the stock OpenROAD flow on sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a 5% derate and the port delays counted from the registers' mean clock arrival. `make seq_netlist` writes the flow's synthesised netlist (89 kit cells) as kit cell instances by pin name from the kit's .subckt lines with the supplies tied (flow/write_spice.py), compares it in Netgen with the Verilog netlist, and checks that signoff/ludpulse.toml lists every kit cell that it uses.
+
+| Bench | What it runs | Figure in run `ludpulse5` |
+|---|---|---|
+| seq_bench | benches/seq_bench.sv: the RTL with a short idle limit and with the product's, each against a reference model of the states written apart from the RTL, over every mode change and 20,000 random cycles with seed 1 | 0 failures |
+| seq_reset | benches/seq_reset.sv in Icarus: reset from unknown inputs with the clock running, stopped or unknown | 0 unknown outputs |
+| seq_flow | the whole stock flow, then OpenSTA on the routed database at both corners | 8.91 ns setup, 0.23 ns hold, 0 violations |
+
+The sleep bench runs the macro with the sequencer's transistor netlist and the clock stopped. The wake and ook benches run the transmitter with the same gate-level netlist in Icarus through d_cosim, behind kit buffers (benches/fixture_cosim.sp), on the 37.8 MHz bench clock through a kit buffer. One wake run was timed each way at a fixed code, each beside three other runs on 8 cores (2026-12-21): 493 s at tt and 854 s at ff_m20C_1v98 with the transistor netlist, and 323 s and 593 s through d_cosim. Icarus cannot start a second transient in one ngspice process, so these two benches take the code from the corner's table and check it on the run's own first pulse (benches/code_check.sp). ngspice would cut trtol to 1 for the whole circuit once XSPICE devices are present, and the cosimulated benches set `xtrtol=7` to keep the step control of the other benches.
 
 ## Blocks
 
@@ -99,8 +129,10 @@ The tools are ngspice (45 or newer), Python 3 with the packages in requirements.
 | counter_stage, counter | spice/counter_stage.sp, spice/counter.sp | 4-bit synchronous counter with look-ahead enables as NOR gates (bit 0 drawn) |
 | count_decode | spice/count_decode.sp | static Start - 2 and Stop - 2 decode of the pins |
 | envelope | spice/envelope.sp | matches registered two counts ahead in bit flops, ENV0 set and cleared inside its own flop, three-latch delay line, `done` from flops |
-| pulse_ctl | spice/pulse_ctl.sp | `trig` samples `tx_en` into `run`, cleared by `done` or `pd` |
-| ludpulse_tx | spice/ludpulse_tx.sp | top level with 240 pF of decoupling, 180 pF of it damped |
+| pulse_ctl | spice/pulse_ctl.sp | `trig` samples `tx_en` into `run`, cleared by `done` or `pd`; `oe` holds a few nanoseconds after `prebias` |
+| ludpulse_tx | spice/ludpulse_tx.sp | the transmitter, with 240 pF of decoupling, 180 pF of it damped |
+| ludpulse_seq | rtl/ludpulse_seq.sv | the sequencer; build/seq/ludpulse_seq.sp is its transistor netlist from `make seq_netlist` |
+| ludpulse | spice/ludpulse.sp | the macro: sequencer and transmitter |
 
 The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on the always-on supply.
 
@@ -118,25 +150,11 @@ The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/coun
 
 ## Benches
 
-Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample. The measurement code is in `model/` and is tested by `tests/`.
+Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every chip input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The sleep, wake and ook benches add the sequencer as above. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample, start from each corner's code in the bench's search_start and take the first pulse as their first probe where they can. Every transient ends 2 ns after the last pulse that it measures, with its length taken from Stop and the measured carrier (benches/pulse_length.sp). The pulse benches step at most 10 ps: at 20 ps the 4.5 GHz swing at tt fell by 3.6% and the centre moved by 0.18% (hand runs of the pulse45 deck, 2026-12-21). The measurement code is in `model/` and is tested by `tests/`.
 
-The wall time of each run in run `ludpulse3` of 2026-12-20 (one ngspice thread a run, eight runs at a time on 8 cores, with up to four more ngspice runs by hand beside them for part of the time), taken from the file times in the run folders:
+CPU_TABLE
 
-| Bench | Runs | Wall at tt (s) | Longest run (s) | All runs (s) | Limit (min) |
-|---|---|---|---|---|---|
-| pulse35 | 4 | 215 | 282 | 921 | 25 |
-| pulse40 | 4 | 271 | 362 | 1163 | 25 |
-| pulse45 | 4 | 178 | 264 | 776 | 25 |
-| startup | 4 | 298 | 406 | 1290 | 30 |
-| wake | 4 | 331 | 693 | 1614 | 45 |
-| edges | 30 | | 98 | 2507 | 8 |
-| energy | 1 | 504 | 504 | 504 | 30 |
-| sleep | 1 | 44 | 44 | 44 | 4 |
-| ook | 4 | 199 | 448 | 1002 | 30 |
-
-The runs of signoff/ludpulse.toml add up to 164 CPU-minutes, and the run took 25 minutes on 8 cores, with the ring, counter stage and sum block extracted in every run. The whole CI adds the three block configurations. Four clean-clone runs of the whole CI on 2026-12-20 took 28.4, 29.5, 31.5 and 35.3 minutes (171 to 207 CPU-minutes) on 8 cores, about the plan's 30 minutes and over it twice, and the wake and energy runs are longer than the plan's 8 minutes a run (pending as ci_time). Each limit is at least three times the longest run of this run and of run `ludpulse2` (wake 884 s, energy 591 s, ook 529 s).
-
-The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C 1.62 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
+The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C at 1.62 and 1.98 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
 ## Documents
 
