@@ -265,13 +265,15 @@ schematic or the extracted layout.
      - CI within 130 CPU-minutes and no run over 10 minutes. Searches start from each corner's code
        and take the first pulse as their first probe, decks stop 2 ns after the last pulse that they
        measure, and wake and ook run the sequencer through d_cosim.
-     - The CPU table in the README, from the final clean-clone run.
+     - The CPU table in the README: 103.6 CPU-minutes and 17.5 minutes on 8 cores in the final
+       clean-clone run of 2026-12-21, the longest run 513 s.
    * - DR31
      - ``make typical`` on a fresh clone stopped for the missing layout and then for matplotlib.
      - serious
      - ``make typical`` and ``make test`` install the Python packages from requirements.txt and draw
        the layout before they run.
-     - ``make typical`` on a fresh clone with an empty HOME, in the closing note of the work.
+     - ``make typical`` on a fresh clone with an empty HOME (2026-12-21): exit 0 in 135 s, code 32,
+       +1.0%, 0.79 GHz and 652 mV, as in run ``ludpulse5``.
    * - DR32
      - A fixed 12 ns transient gives no figure for a pulse with Start = 10.
      - moderate
@@ -327,7 +329,8 @@ schematic or the extracted layout.
      - At the benches' lowest times the rows and faults came to about 190 CPU-minutes.
      - serious
      - CI within 130 CPU-minutes as measured here, itemised by bench with faults and drawn cells.
-     - The CPU table in the README, from the final clean-clone run.
+     - The CPU table in the README, itemised by bench and fault: 103.6 CPU-minutes in the final
+       clean-clone run of 2026-12-21, within the budget and over the aim of 100.
    * - DR40
      - When the ring stops, every line rests high, which opens all three nfet windows of a slice that
        is still enabled.
