@@ -14,6 +14,7 @@ let pulse_stop = pulse_end + 2e-9
 set pulse_stop = "$&pulse_stop"
 set probed_codes = ( )
 set probed_periods = ( )
+set pulsed_codes = ( )
 set pulse_code = $search_code
 set count = 0
 while $count < 2
@@ -27,6 +28,7 @@ while $count < 2
   let period = (search_three - search_two) / 3
   set probed_codes = ( $probed_codes $pulse_code )
   set probed_periods = ( $probed_periods "$&period" )
+  set pulsed_codes = ( $pulsed_codes $pulse_code )
   echo "pulse code $pulse_code: carrier period $&period s"
   let next = $pulse_code + 1 - 2 * (period * $targets gt 1)
   let next = next + (next lt 0) - (next gt 63)
