@@ -265,8 +265,8 @@ schematic or the extracted layout.
      - CI within 130 CPU-minutes and no run over 10 minutes. Searches start from each corner's code
        and take the first pulse as their first probe, decks stop 2 ns after the last pulse that they
        measure, and wake and ook run the sequencer through d_cosim.
-     - The CPU table in the README: 103.6 CPU-minutes and 17.5 minutes on 8 cores in the final
-       clean-clone run of 2026-12-21, the longest run 513 s.
+     - The CPU table in the README: 90.6 CPU-minutes and 15.6 minutes on 8 cores in the final
+       clean-clone run of 2026-12-21 (103.6 and 17.5 in the run before), the longest run 415 s.
    * - DR31
      - ``make typical`` on a fresh clone stopped for the missing layout and then for matplotlib.
      - serious
@@ -329,8 +329,9 @@ schematic or the extracted layout.
      - At the benches' lowest times the rows and faults came to about 190 CPU-minutes.
      - serious
      - CI within 130 CPU-minutes as measured here, itemised by bench with faults and drawn cells.
-     - The CPU table in the README, itemised by bench and fault: 103.6 CPU-minutes in the final
-       clean-clone run of 2026-12-21, within the budget and over the aim of 100.
+     - The CPU table in the README, itemised by bench and fault: 90.6 CPU-minutes in the final
+       clean-clone run of 2026-12-21 and 103.6 in the run before it, within the budget and about the
+       aim of 100.
    * - DR40
      - When the ring stops, every line rests high, which opens all three nfet windows of a slice that
        is still enabled.

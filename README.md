@@ -152,29 +152,29 @@ The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/coun
 
 Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every chip input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The sleep, wake and ook benches add the sequencer as above. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample, start from each corner's code in the bench's search_start and take the first pulse as their first probe where they can. Every transient ends 2 ns after the last pulse that it measures, with its length taken from Stop and the measured carrier (benches/pulse_length.sp). The pulse benches step at most 10 ps: at 20 ps the 4.5 GHz swing at tt fell by 3.6% and the centre moved by 0.18% (hand runs of the pulse45 deck, 2026-12-21). The measurement code is in `model/` and is tested by `tests/`.
 
-The CPU time below comes from the final clean-clone run of `.ci/run` on 2026-12-21 at commit 69aec58 (`git clone` with ../shared beside it, an empty HOME, 8 cores), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
+The CPU time below comes from the final clean-clone run of `.ci/run` on 2026-12-21 at commit c492b3d (`git clone` with ../shared beside it, an empty HOME, 8 cores), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) | Limit (min) |
 |---|---|---|---|---|---|
-| ludpulse | wake | 4 | 513 | 1271 | 45 |
-| ludpulse | edges | 30 | 66 | 1001 | 8 |
-| ludpulse | ook | 4 | 273 | 725 | 30 |
-| ludpulse | startup | 4 | 162 | 585 | 30 |
-| ludpulse | pulse35 | 4 | 120 | 416 | 25 |
-| ludpulse | pulse40 | 4 | 121 | 402 | 25 |
-| ludpulse | pulse45 | 4 | 111 | 334 | 25 |
-| ludpulse | energy | 1 | 325 | 325 | 30 |
-| ludpulse | seq_flow | 1 | 76 | 76 | 10 |
-| ludpulse | sleep | 1 | 61 | 61 | 4 |
-| ludpulse | seq_bench, seq_reset | 2 | 2 | 2 | 2, 1 |
-| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 54 | |
-| sum_block | sum_swing | 4 | 169 | 615 | 18 |
-| counter_stage | stage_toggle | 4 | 47 | 147 | 20 |
-| ring | ring_tuning | 4 | 31 | 110 | 12 |
+| ludpulse | wake | 4 | 415 | 1091 | 45 |
+| ludpulse | edges | 30 | 55 | 835 | 8 |
+| ludpulse | ook | 4 | 241 | 576 | 30 |
+| ludpulse | startup | 4 | 147 | 518 | 30 |
+| ludpulse | pulse35 | 4 | 118 | 418 | 25 |
+| ludpulse | pulse40 | 4 | 127 | 411 | 25 |
+| ludpulse | pulse45 | 4 | 96 | 307 | 25 |
+| ludpulse | energy | 1 | 289 | 289 | 30 |
+| ludpulse | seq_flow | 1 | 79 | 79 | 10 |
+| ludpulse | sleep | 1 | 43 | 43 | 4 |
+| ludpulse | seq_bench, seq_reset | 2 | 1 | 1 | 2, 1 |
+| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 57 | |
+| sum_block | sum_swing | 4 | 132 | 471 | 18 |
+| counter_stage | stage_toggle | 4 | 50 | 163 | 20 |
+| ring | ring_tuning | 4 | 28 | 94 | 12 |
 | ring | fault: switch gate contact removed (lvs) | 1 | | 3 | |
-| all three drawn cells | DRC, LVS and extraction | | | 43 | |
+| all three drawn cells | DRC, LVS and extraction | | | 37 | |
 
-The bench runs add up to 101 CPU-minutes, and the whole `.ci/run` took 103.6 CPU-minutes (6088 s user, 127 s system) and 17.5 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is within the plan's 130 CPU-minutes and 30 minutes but over its aim of 100. The longest run, wake at ff_m20C_1v98 (513 s), is under 10 minutes, and every limit is at least three times its bench's longest run. Before this work the whole CI took 171 to 208 CPU-minutes. The cut came from searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
+The bench runs add up to 88 CPU-minutes, and the whole `.ci/run` took 90.6 CPU-minutes (5316 s user, 123 s system) and 15.6 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is within the plan's 130 CPU-minutes and 30 minutes and under its aim of 100. A clean-clone run of the commit before (69aec58, which differs only in the pulse benches' handling of a code that the search probed and did not pulse) took 103.6 CPU-minutes and 17.5 minutes with the same figures, so runs on this machine vary by about a seventh. The longest run, wake at ff_m20C_1v98 (415 s, 513 s in the run before), is under 10 minutes, and every limit is at least three times its bench's longest run. Before this work the whole CI took 171 to 208 CPU-minutes. The cut came from searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C at 1.62 and 1.98 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
