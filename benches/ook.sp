@@ -25,7 +25,7 @@ set search_start = ( 6 5 33 53 )
 * PATTERN ON THE CORNER'S CODE
 * Icarus cannot start a second transient in one process, so the code comes from search_start and the
 * run checks it afterwards. The run ends 2 ns after the last pulse.
-save v(load) v(trig) v(tx_en) v(prebias) v(xdut.env0) v(xdut.pa)
+save v(load) v(trig) v(tx_en) v(prebias) v(xdut.env0) v(xdut.env3) v(xdut.pa)
 set wr_singlescale
 set wr_vecnames
 let code = $search_code
@@ -35,7 +35,7 @@ let carrier = 1.05 / $targets
 let ook_stop = pulse_end + 500e-9 + 2e-9
 set ook_stop = "$&ook_stop"
 tran 5n $ook_stop
-wrdata ook.txt v(load) v(trig) v(tx_en) v(prebias) v(xdut.env0)
+wrdata ook.txt v(load) v(trig) v(tx_en) v(prebias) v(xdut.env0) v(xdut.env3)
 .endc
 .include benches/code_check.sp
 .end

@@ -6,6 +6,8 @@ import numpy as np
 GRID_S = 1e-12           # linearisation step
 RESOLUTION_HZ = 5e6      # zero-padded spectral resolution
 MINUS_10DB = 10 ** (-10 / 20)
+BASELINE_S = 200e-12     # span of the rest level taken before a window
+LOW_FREQUENCY_HZ = 1e9   # the low-frequency lobe is reported below this
 
 
 class MeasureError(ValueError):
@@ -72,10 +74,18 @@ def linearise(time, value, start, stop, step=GRID_S):
     return grid, np.interp(grid, time, value)
 
 
-def spectrum(time, value, start, stop, step=GRID_S, resolution=RESOLUTION_HZ):
-    """Magnitude spectrum of the window, zero-padded to the given resolution."""
+def level_before(time, value, start, span=BASELINE_S):
+    """Mean of value over the span that ends at start, the rest level that a pulse departs from."""
+    _, samples = linearise(time, value, start - span, start)
+    return float(samples.mean())
+
+
+def spectrum(time, value, start, stop, baseline, step=GRID_S, resolution=RESOLUTION_HZ):
+    """Magnitude spectrum of the window against the baseline, zero-padded to the given resolution."""
     grid, samples = linearise(time, value, start, stop, step)
-    samples = samples - samples.mean()
+    if not math.isfinite(baseline):
+        raise MeasureError("non-finite baseline")
+    samples = samples - baseline
     points = int(round(1.0 / (resolution * step)))
     if points < samples.size:
         raise MeasureError("window longer than the resolution allows")
@@ -84,36 +94,54 @@ def spectrum(time, value, start, stop, step=GRID_S, resolution=RESOLUTION_HZ):
     return frequency, magnitude
 
 
-def minus_10db_points(frequency, magnitude):
-    """Interpolated -10 dB frequencies on each side of the spectral peak."""
+def _check_spectrum(frequency, magnitude):
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.asarray(magnitude, dtype=float)
-    if frequency.size < 3 or frequency.shape != magnitude.shape:
+    if frequency.ndim != 1 or frequency.size < 3 or frequency.shape != magnitude.shape:
         raise MeasureError("spectrum too short")
-    peak = int(np.argmax(magnitude))
-    level = magnitude[peak] * MINUS_10DB
-    if magnitude[peak] <= 0:
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise MeasureError("non-finite spectrum")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] < 0:
+        raise MeasureError("spectrum frequencies must rise from zero or above")
+    if magnitude.max() <= 0:
         raise MeasureError("spectrum is empty")
+    return frequency, magnitude
 
-    low = peak
-    while low > 0 and magnitude[low] >= level:
-        low -= 1
-    high = peak
-    while high < magnitude.size - 1 and magnitude[high] >= level:
-        high += 1
-    if magnitude[low] >= level or magnitude[high] >= level:
-        raise MeasureError("the -10 dB points lie outside the spectrum")
+
+def minus_10db_band(frequency, magnitude):
+    """Lowest and highest frequency at which the spectrum lies within 10 dB of its peak.
+
+    Every lobe above that level belongs to the band, however far from the peak. A band that reaches the
+    first bin starts at its frequency.
+    """
+    frequency, magnitude = _check_spectrum(frequency, magnitude)
+    level = magnitude.max() * MINUS_10DB
+    above = np.nonzero(magnitude >= level)[0]
+    low, high = int(above[0]), int(above[-1])
+    if high == magnitude.size - 1:
+        raise MeasureError("the upper -10 dB point lies outside the spectrum")
 
     def crossing(outside, inside):
         share = (level - magnitude[outside]) / (magnitude[inside] - magnitude[outside])
         return frequency[outside] + share * (frequency[inside] - frequency[outside])
 
-    return crossing(low, low + 1), crossing(high, high - 1)
+    lowest = frequency[0] if low == 0 else crossing(low - 1, low)
+    return float(lowest), float(crossing(high + 1, high))
+
+
+def low_frequency_dbc(frequency, magnitude, below=LOW_FREQUENCY_HZ):
+    """Largest level under the given frequency against the spectral peak."""
+    frequency, magnitude = _check_spectrum(frequency, magnitude)
+    under = frequency < below
+    if under.sum() < 2:
+        raise MeasureError(f"fewer than two bins under {below:.3g} Hz")
+    return 20.0 * math.log10(float(magnitude[under].max()) / float(magnitude.max()))
 
 
 def centre_and_bandwidth(time, value, start, stop):
-    frequency, magnitude = spectrum(time, value, start, stop)
-    low, high = minus_10db_points(frequency, magnitude)
+    """Centre and width of the -10 dB band of the window, against the level just before it."""
+    baseline = level_before(time, value, start)
+    low, high = minus_10db_band(*spectrum(time, value, start, stop, baseline))
     return 0.5 * (low + high), high - low
 
 

@@ -15,9 +15,7 @@ def plot_pulse(folder, target_ghz, png):
     path = Path(folder) / f"pulse_code{figures['code']}"
     waves = measure.read_wrdata(path, post.PULSE_VECTORS)
     time = waves["time"]
-    first, last = post.pulse_edges(waves)
-    start, stop = first - post.WINDOW_BEFORE_S, last + post.WINDOW_AFTER_S
-    frequency, magnitude = measure.spectrum(time, waves["v(load)"], start, stop)
+    start, stop, frequency, magnitude = post.pulse_spectrum(waves)
     decibels = 20 * np.log10(np.maximum(magnitude / magnitude.max(), 1e-6))
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=80)
@@ -27,7 +25,7 @@ def plot_pulse(folder, target_ghz, png):
     upper.set_ylabel("v(load) (mV)")
     upper.set_title(f"code {figures['code']}: centre {figures['centre_hz'] / 1e9:.3f} GHz, "
                     f"-10 dB width {figures['bw_ghz']:.3f} GHz, {figures['swing_mv']:.0f} mV p-p", fontsize=9)
-    band = (frequency > 1e9) & (frequency < 8e9)
+    band = frequency < 8e9
     lower.plot(frequency[band] / 1e9, decibels[band], linewidth=0.8)
     lower.axhline(-10, color="grey", linestyle=":", linewidth=0.8)
     lower.set_xlabel("frequency (GHz)")

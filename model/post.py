@@ -12,6 +12,8 @@ WINDOW_BEFORE_S = 1e-9   # spectrum window before the first envelope edge
 WINDOW_AFTER_S = 2e-9    # and after the last
 SWING_PRESENT_V = 0.15   # a pulse is present above half the 300 mV swing
 SWING_GOOD_V = 0.30
+CENTRE_TOLERANCE_PCT = 3.0   # a pulse off its centre or band is malformed
+BAND_HZ = (0.5e9, 1.5e9)
 
 
 def logic_level(value):
@@ -34,18 +36,28 @@ def pulse_edges(waves):
     return first, last
 
 
+def pulse_spectrum(waves):
+    """Window of one pulse and its spectrum, taken against the load's level just before the window."""
+    time = waves["time"]
+    load = waves["v(load)"]
+    first, last = pulse_edges(waves)
+    start, stop = first - WINDOW_BEFORE_S, last + WINDOW_AFTER_S
+    baseline = measure.level_before(time, load, start)
+    return (start, stop) + measure.spectrum(time, load, start, stop, baseline)
+
+
 def pulse_figures(waves, target_hz):
     """Centre error, bandwidth, swing, duty and shortest half-cycle of one pulse across the load."""
     time = waves["time"]
     load = waves["v(load)"]
     level = logic_level(waves["v(xdut.env0)"])
     first, last = pulse_edges(waves)
-    three_start, _ = measure.envelope_edges(time, waves["v(xdut.env2)"], level)
-    start, stop = first - WINDOW_BEFORE_S, last + WINDOW_AFTER_S
-    frequency, magnitude = measure.spectrum(time, load, start, stop)
-    low, high = measure.minus_10db_points(frequency, magnitude)
+    start, stop, frequency, magnitude = pulse_spectrum(waves)
+    low, high = measure.minus_10db_band(frequency, magnitude)
     centre, width = 0.5 * (low + high), high - low
-    # duty is taken where three or more slices drive, around the pulse's own baseline
+
+    # duty is taken where three or more slices drive, around the window's mean
+    three_start, _ = measure.envelope_edges(time, waves["v(xdut.env2)"], level)
     _, three_end = measure.envelope_edges(time, waves["v(xdut.env1)"], level)
     inside = (time >= start) & (time <= stop)
     baseline = float(np.mean(load[inside]))
@@ -54,6 +66,9 @@ def pulse_figures(waves, target_hz):
         "centre_hz": centre,
         "centre_error_pct": 100.0 * (centre / target_hz - 1.0),
         "bw_ghz": width / 1e9,
+        "band_low_ghz": low / 1e9,
+        "band_high_ghz": high / 1e9,
+        "low_frequency_dbc": measure.low_frequency_dbc(frequency, magnitude),
         "swing_mv": 1e3 * measure.swing(time, load, first, last + WINDOW_AFTER_S),
         "duty_pct": 100.0 * measure.duty(time, load, baseline, three_start, three_end),
         "min_half_ps": 1e12 * shortest,
@@ -97,10 +112,12 @@ def pulse(folder, target_ghz):
 
 # OOK PATTERN
 
-def ook_errors(waves):
-    """Symbols whose pulse is missing, extra or below the swing, slot by slot from the trig edges."""
+def ook_errors(waves, target_hz):
+    """Symbols whose pulse is missing, extra, below the swing or off its centre and band, slot by slot
+    from the trig edges."""
     time = waves["time"]
     trig = waves["v(trig)"]
+    load = waves["v(load)"]
     level = logic_level(trig)
     edges = measure.crossings(time, trig, level, +1)
     if edges.size == 0:
@@ -108,23 +125,41 @@ def ook_errors(waves):
     bounds = list(edges) + [time[-1]]
     tx_en = np.interp(edges, time, waves["v(tx_en)"]) > level
     env_rises = measure.crossings(time, waves["v(xdut.env0)"], level, +1)
+    env_falls = measure.crossings(time, waves["v(xdut.env3)"], level, -1)
     errors = 0
+    malformed = 0
     swings = []
+    centre_errors = []
     for index, sent in enumerate(tx_en):
         start, stop = bounds[index], bounds[index + 1]
-        pulses = int(np.sum((env_rises >= start) & (env_rises < stop)))
-        height = measure.swing(time, waves["v(load)"], start, stop)
-        if sent:
-            swings.append(height)
-            errors += int(pulses != 1 or height < SWING_GOOD_V)
-        else:
-            errors += int(pulses != 0 or height >= SWING_PRESENT_V)
-    return {
+        rises = env_rises[(env_rises >= start) & (env_rises < stop)]
+        height = measure.swing(time, load, start, stop)
+        if not sent:
+            errors += int(rises.size != 0 or height >= SWING_PRESENT_V)
+            continue
+        swings.append(height)
+        if rises.size != 1 or height < SWING_GOOD_V:
+            errors += 1
+            continue
+        falls = env_falls[env_falls > rises[0]]
+        if falls.size == 0:
+            raise MeasureError(f"symbol {index}: the last envelope never falls")
+        centre, width = measure.centre_and_bandwidth(
+            time, load, rises[0] - WINDOW_BEFORE_S, falls[0] + WINDOW_AFTER_S)
+        centre_errors.append(100.0 * (centre / target_hz - 1.0))
+        off = abs(centre_errors[-1]) > CENTRE_TOLERANCE_PCT or not BAND_HZ[0] <= width <= BAND_HZ[1]
+        malformed += int(off)
+        errors += int(off)
+    figures = {
         "symbol_errors": errors,
         "symbols": len(tx_en),
         "ones": int(np.sum(tx_en)),
+        "malformed": malformed,
         "min_swing_mv": 1e3 * min(swings) if swings else 0.0,
     }
+    if centre_errors:
+        figures["worst_centre_error_pct"] = max(centre_errors, key=abs)
+    return figures
 
 
 def prebias_end_step(waves):
@@ -151,10 +186,10 @@ def prebias_end_step(waves):
     return 1e3 * float(np.max(np.abs(load[window] - np.interp(before, time, load))))
 
 
-def ook(folder):
-    vectors = ["v(load)", "v(trig)", "v(tx_en)", "v(prebias)", "v(xdut.env0)"]
+def ook(folder, target_ghz):
+    vectors = ["v(load)", "v(trig)", "v(tx_en)", "v(prebias)", "v(xdut.env0)", "v(xdut.env3)"]
     waves = measure.read_wrdata(Path(folder) / "ook.txt", vectors)
-    figures = ook_errors(waves)
+    figures = ook_errors(waves, float(target_ghz) * 1e9)
     figures["prebias_end_step_mv"] = prebias_end_step(waves)
     return figures
 

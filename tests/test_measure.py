@@ -27,7 +27,7 @@ def test_gaussian_burst_centre_and_width():
     # |V(f)|^2 falls by 10 dB where (2 pi df sigma)^2 = ln 10, so the width is 2 df
     sigma = 0.5e-9
     time, value = gaussian_burst(4.0e9, sigma)
-    centre, width = measure.centre_and_bandwidth(time, value, time[0], time[-1])
+    centre, width = measure.centre_and_bandwidth(time, value, time[0] + 0.5e-9, time[-1])
     expected = 2 * math.sqrt(math.log(10)) / (2 * math.pi * sigma)
     assert centre == pytest.approx(4.0e9, abs=5e6)
     assert width == pytest.approx(expected, rel=0.01)
@@ -35,7 +35,7 @@ def test_gaussian_burst_centre_and_width():
 
 def test_narrower_burst_is_wider_in_frequency():
     time, value = gaussian_burst(3.5e9, 0.25e-9)
-    centre, width = measure.centre_and_bandwidth(time, value, time[0], time[-1])
+    centre, width = measure.centre_and_bandwidth(time, value, time[0] + 0.5e-9, time[-1])
     assert centre == pytest.approx(3.5e9, abs=5e6)
     assert width == pytest.approx(2 * math.sqrt(math.log(10)) / (2 * math.pi * 0.25e-9), rel=0.01)
 
@@ -44,7 +44,7 @@ def test_second_harmonic_of_a_tenth_is_minus_20_db():
     time, value = gaussian_burst(4.0e9, 0.5e-9)
     envelope = np.exp(-time**2 / (2 * 0.5e-9**2))
     value = value + 0.1 * envelope * np.cos(2 * math.pi * 8.0e9 * time)
-    level = measure.harmonic_dbc(*measure.spectrum(time, value, time[0], time[-1]), 4.0e9, 0.8e9)
+    level = measure.harmonic_dbc(*measure.spectrum(time, value, time[0], time[-1], 0.0), 4.0e9, 0.8e9)
     assert level == pytest.approx(-20.0, abs=0.3)
 
 
@@ -52,7 +52,7 @@ def test_third_harmonic_is_not_taken_for_the_second():
     time, value = gaussian_burst(4.0e9, 0.5e-9)
     envelope = np.exp(-time**2 / (2 * 0.5e-9**2))
     value = value + 0.3 * envelope * np.cos(2 * math.pi * 12.0e9 * time)
-    spectrum = measure.spectrum(time, value, time[0], time[-1])
+    spectrum = measure.spectrum(time, value, time[0], time[-1], 0.0)
     assert measure.harmonic_dbc(*spectrum, 4.0e9, 0.8e9) < -60
     assert measure.harmonic_dbc(*spectrum, 4.0e9, 0.8e9, order=3) == pytest.approx(
         20 * math.log10(0.3), abs=0.3)
@@ -62,25 +62,145 @@ def test_third_harmonic_is_not_taken_for_the_second():
 def test_harmonic_without_a_band_fails(centre, width):
     time, value = gaussian_burst(4.0e9, 0.5e-9)
     with pytest.raises(MeasureError):
-        measure.harmonic_dbc(*measure.spectrum(time, value, time[0], time[-1]), centre, width)
+        measure.harmonic_dbc(*measure.spectrum(time, value, time[0], time[-1], 0.0), centre, width)
 
 
 def test_spectrum_resolution_is_5_mhz():
     time, value = gaussian_burst(4.0e9, 0.5e-9)
-    frequency, _ = measure.spectrum(time, value, time[0], time[-1])
+    frequency, _ = measure.spectrum(time, value, time[0], time[-1], 0.0)
     assert frequency[1] - frequency[0] == pytest.approx(5e6)
 
 
 def test_window_outside_waveform_fails():
     time, value = gaussian_burst(4.0e9, 0.5e-9)
     with pytest.raises(MeasureError):
-        measure.spectrum(time, value, time[0] - 1e-9, time[-1])
+        measure.spectrum(time, value, time[0] - 1e-9, time[-1], 0.0)
 
 
-def test_flat_spectrum_has_no_points():
+def test_flat_spectrum_has_no_band():
     frequency = np.linspace(0, 10e9, 101)
     with pytest.raises(MeasureError):
-        measure.minus_10db_points(frequency, np.ones_like(frequency))
+        measure.minus_10db_band(frequency, np.ones_like(frequency))
+
+
+@pytest.mark.parametrize("frequency, magnitude", [
+    (np.linspace(0, 10e9, 101), np.full(101, np.nan)),
+    (np.linspace(0, 10e9, 101), np.zeros(101)),
+    (np.linspace(0, 10e9, 101), np.ones(100)),
+    (np.linspace(10e9, 0, 101), np.exp(-np.linspace(0, 5, 101))),
+])
+def test_garbled_spectrum_fails(frequency, magnitude):
+    with pytest.raises(MeasureError):
+        measure.minus_10db_band(frequency, magnitude)
+    with pytest.raises(MeasureError):
+        measure.low_frequency_dbc(frequency, magnitude)
+
+
+# TWO LOBES
+# A carrier burst of sigma 0.5 ns at 4 GHz beside a baseband Gaussian, each scaled so that its own
+# spectral peak stands a given number of decibels from the other's.
+
+SIGMA = 0.5e-9
+
+
+def gaussian_offset(decibels):
+    """Half-width from the peak of a Gaussian spectrum at the given number of decibels down."""
+    return math.sqrt(decibels / 10 * math.log(10)) / (2 * math.pi * SIGMA)
+
+
+def two_lobes(low_lobe_db, sigma_low=1.0e-9):
+    time, value = gaussian_burst(4.0e9, SIGMA)
+    # the burst's spectral peak is sqrt(2 pi) sigma / 2, a baseband Gaussian's is sqrt(2 pi) sigma
+    height = 0.5 * SIGMA / sigma_low * 10 ** (low_lobe_db / 20)
+    return time, value + height * np.exp(-time**2 / (2 * sigma_low**2))
+
+
+def band(time, value):
+    return measure.minus_10db_band(*measure.spectrum(time, value, time[0], time[-1], 0.0))
+
+
+def test_lobe_5_db_down_takes_the_band_to_dc():
+    low, high = band(*two_lobes(-5.0))
+    assert low == 0.0
+    assert high == pytest.approx(4.0e9 + gaussian_offset(10), rel=0.005)
+
+
+def test_lobe_15_db_down_leaves_the_band_alone():
+    low, high = band(*two_lobes(-15.0))
+    assert low == pytest.approx(4.0e9 - gaussian_offset(10), rel=0.005)
+    assert high == pytest.approx(4.0e9 + gaussian_offset(10), rel=0.005)
+
+
+def test_carrier_5_db_under_the_low_lobe_still_belongs_to_the_band():
+    # the peak is now the low lobe, so the carrier's upper point lies 5 dB down its own slope
+    low, high = band(*two_lobes(+5.0))
+    assert low == 0.0
+    assert high == pytest.approx(4.0e9 + gaussian_offset(5), rel=0.005)
+
+
+def test_carrier_15_db_under_the_low_lobe_is_left_out():
+    low, high = band(*two_lobes(+15.0, sigma_low=1.0e-9))
+    assert low == 0.0
+    assert high < 1.0e9
+
+
+def test_upper_lobe_widens_the_band_upwards():
+    time, value = gaussian_burst(4.0e9, SIGMA)
+    envelope = np.exp(-time**2 / (2 * SIGMA**2))
+    value = value + 10 ** (-5 / 20) * envelope * np.cos(2 * math.pi * 8.0e9 * time)
+    low, high = band(time, value)
+    assert low == pytest.approx(4.0e9 - gaussian_offset(10), rel=0.005)
+    assert high == pytest.approx(8.0e9 + gaussian_offset(5), rel=0.005)
+
+
+@pytest.mark.parametrize("low_lobe_db", [-5.0, -15.0])
+def test_low_frequency_level(low_lobe_db):
+    time, value = two_lobes(low_lobe_db)
+    level = measure.low_frequency_dbc(*measure.spectrum(time, value, time[0], time[-1], 0.0))
+    assert level == pytest.approx(low_lobe_db, abs=0.3)
+
+
+def test_low_frequency_level_of_a_lobe_over_the_carrier_is_zero():
+    time, value = two_lobes(+5.0)
+    assert measure.low_frequency_dbc(*measure.spectrum(time, value, time[0], time[-1], 0.0)) == 0.0
+
+
+def test_low_frequency_level_needs_bins_under_the_limit():
+    frequency = np.linspace(0, 10e9, 101)
+    with pytest.raises(MeasureError):
+        measure.low_frequency_dbc(frequency, np.ones_like(frequency), below=50e6)
+
+
+# BASELINE
+
+def test_burst_is_taken_against_the_level_before_it():
+    time, value = gaussian_burst(4.0e9, SIGMA)
+    start = -3e-9
+    centre, width = measure.centre_and_bandwidth(time, value + 0.4, start, time[-1])
+    assert centre == pytest.approx(4.0e9, abs=5e6)
+    assert width == pytest.approx(2 * gaussian_offset(10), rel=0.01)
+
+
+@pytest.mark.parametrize("shift", [-0.15, 0.15])
+def test_mean_moved_through_the_burst_takes_the_band_to_dc(shift):
+    time, value = gaussian_burst(4.0e9, SIGMA)
+    value = value + shift * (np.abs(time) < 1.2e-9)
+    centre, width = measure.centre_and_bandwidth(time, value, -3e-9, time[-1])
+    assert centre - width / 2 == 0.0
+    assert centre == pytest.approx(0.5 * (4.0e9 + gaussian_offset(10)), rel=0.01)
+
+
+def test_level_before_the_waveform_fails():
+    time, value = gaussian_burst(4.0e9, SIGMA)
+    with pytest.raises(MeasureError):
+        measure.centre_and_bandwidth(time, value, time[0] + 50e-12, time[-1])
+
+
+def test_level_before_is_the_mean_of_its_span():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.where(time < 0.5e-9, 0.2, 0.6)
+    assert measure.level_before(time, value, 0.45e-9) == pytest.approx(0.2, abs=1e-3)
+    assert measure.level_before(time, value, 0.9e-9) == pytest.approx(0.6, abs=1e-3)
 
 
 # EDGES AND LEVELS

@@ -16,6 +16,24 @@ def envelope_lines(time, first, half):
             for i in range(4)}
 
 
+# An ideal square carrier has its third harmonic 9.5 dB down, inside the -10 dB band, so square
+# carriers pass a first-order low-pass as the output node does.
+SQUARE_CORNER_HZ = 6e9
+
+
+def lowpass(value, corner_hz):
+    share = STEP * 2 * math.pi * corner_hz
+    out = np.empty_like(value)
+    out[0] = value[0]
+    for index in range(1, value.size):
+        out[index] = out[index - 1] + share * (value[index] - out[index - 1])
+    return out
+
+
+def gain(frequency_hz):
+    return 1 / math.sqrt(1 + (frequency_hz / SQUARE_CORNER_HZ) ** 2)
+
+
 def triangle_pulse(centre_hz, periods=10.5, first=5e-9, amplitude=0.3, high_share=None):
     time = np.arange(0, first + 12e-9, STEP)
     length = periods / centre_hz
@@ -23,7 +41,7 @@ def triangle_pulse(centre_hz, periods=10.5, first=5e-9, amplitude=0.3, high_shar
     carrier = np.sin(2 * math.pi * centre_hz * (time - first))
     if high_share is not None:
         phase = (centre_hz * (time - first)) % 1.0
-        carrier = np.where(phase < high_share, 1.0, -1.0)
+        carrier = lowpass(np.where(phase < high_share, 1.0, -1.0), SQUARE_CORNER_HZ)
     waves = {"time": time, "v(load)": amplitude * shape * carrier}
     waves.update(envelope_lines(time, first, length / 7))
     return waves, length
@@ -67,7 +85,8 @@ def test_square_carrier_duty_and_second_harmonic():
     # a square wave of duty d has its second harmonic at |sin(2 pi d)| / (2 sin(pi d)) of the first
     balanced = post.pulse_figures(triangle_pulse(4.0e9, high_share=0.5)[0], 4.0e9)
     skewed = post.pulse_figures(triangle_pulse(4.0e9, high_share=0.57)[0], 4.0e9)
-    expected = 20 * math.log10(abs(math.sin(2 * math.pi * 0.57)) / (2 * math.sin(math.pi * 0.57)))
+    expected = 20 * math.log10(abs(math.sin(2 * math.pi * 0.57)) / (2 * math.sin(math.pi * 0.57))
+                               * gain(8.0e9) / gain(4.0e9))
     assert balanced["duty_pct"] == pytest.approx(50, abs=1)
     assert skewed["duty_pct"] == pytest.approx(57, abs=1)
     assert balanced["harmonic2_dbc"] < -35
@@ -89,40 +108,72 @@ def test_best_code_of_nothing_fails():
 
 # OOK
 
-def ook_waves(pattern, drop=None, extra=None, small=None):
+def ook_waves(pattern, drop=None, extra=None, small=None, carrier_hz=None, shift=None):
+    """Triangle bursts 3 ns long at 4 GHz in the slots of the pattern, one of them optionally dropped,
+    extra, small, at another carrier, or with its mean moved by a step as long as the burst."""
     period = 100e-9
     time = np.arange(0, period * len(pattern) + 20e-9, 5e-12)
     trig = np.zeros_like(time)
     tx_en = np.zeros_like(time)
     load = np.zeros_like(time)
     env0 = np.zeros_like(time)
+    env3 = np.zeros_like(time)
     for index, bit in enumerate(pattern):
         edge = 10e-9 + index * period
         trig += np.where((time >= edge) & (time < edge + period / 2), VDD, 0.0)
         tx_en += np.where((time >= edge - 50e-9) & (time < edge + 50e-9), VDD * bit, 0.0)
         fire = (bit and index != drop) or index == extra
         if fire:
-            burst = (time >= edge + 2e-9) & (time < edge + 5e-9)
+            begin = edge + 2e-9
+            burst = (time >= begin) & (time < begin + 3e-9)
+            shape = np.clip(1 - np.abs((time - begin - 1.5e-9) / 1.5e-9), 0, None)
             height = 0.1 if index == small else 0.25
-            load += np.where(burst, height * np.sin(2 * math.pi * 4e9 * time), 0.0)
-            env0 += np.where(burst, VDD, 0.0)
-    return {"time": time, "v(trig)": trig, "v(tx_en)": tx_en, "v(load)": load, "v(xdut.env0)": env0}
+            frequency = carrier_hz if carrier_hz is not None and index == 2 else 4e9
+            load += height * shape * np.sin(2 * math.pi * frequency * (time - begin))
+            if shift is not None and index == 2:
+                load += np.where(burst, shift, 0.0)
+            env0 += np.where((time >= begin) & (time < begin + 2e-9), VDD, 0.0)
+            env3 += np.where((time >= begin + 1e-9) & (time < begin + 3e-9), VDD, 0.0)
+    return {"time": time, "v(trig)": trig, "v(tx_en)": tx_en, "v(load)": load, "v(xdut.env0)": env0,
+            "v(xdut.env3)": env3}
 
 
 PATTERN = [1, 0, 1, 1, 0, 1]
 
 
 def test_ook_clean_pattern():
-    figures = post.ook_errors(ook_waves(PATTERN))
+    figures = post.ook_errors(ook_waves(PATTERN), 4.0e9)
     assert figures["symbol_errors"] == 0
+    assert figures["malformed"] == 0
     assert figures["symbols"] == 6
     assert figures["ones"] == 4
-    assert figures["min_swing_mv"] == pytest.approx(500, rel=0.02)
+    # the carrier's peaks nearest the apex lie a quarter period, 62.5 ps, to each side of it
+    assert figures["min_swing_mv"] == pytest.approx(500 * (1 - 62.5 / 1500), rel=0.005)
+    assert abs(figures["worst_centre_error_pct"]) < 0.5
 
 
 @pytest.mark.parametrize("fault", [{"drop": 2}, {"extra": 1}, {"small": 5}])
 def test_ook_each_fault_is_one_error(fault):
-    assert post.ook_errors(ook_waves(PATTERN, **fault))["symbol_errors"] == 1
+    assert post.ook_errors(ook_waves(PATTERN, **fault), 4.0e9)["symbol_errors"] == 1
+
+
+@pytest.mark.parametrize("fault, error_pct", [({"carrier_hz": 3.8e9}, -5.0), ({"carrier_hz": 4.2e9}, 5.0),
+                                              ({"shift": -0.06}, None)])
+def test_ook_pulse_off_its_centre_or_band_is_malformed(fault, error_pct):
+    figures = post.ook_errors(ook_waves(PATTERN, **fault), 4.0e9)
+    assert figures["symbol_errors"] == 1
+    assert figures["malformed"] == 1
+    if error_pct is not None:
+        assert figures["worst_centre_error_pct"] == pytest.approx(error_pct, abs=0.3)
+    else:
+        assert figures["worst_centre_error_pct"] < -20
+
+
+def test_ook_pulse_whose_envelope_never_falls_fails():
+    waves = ook_waves(PATTERN)
+    waves["v(xdut.env3)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        post.ook_errors(waves, 4.0e9)
 
 
 def prebias_end_waves(step=0.0):
@@ -131,7 +182,7 @@ def prebias_end_waves(step=0.0):
     time = waves["time"]
     end = 10e-9 + 5 * 100e-9
     waves["v(prebias)"] = np.where((time >= end - 106e-9) & (time < end), VDD, 0.0)
-    waves["v(load)"] = waves["v(load)"] + np.where((time > end + 0.2e-9) & (time < end + 1e-9), step, 0.0)
+    waves["v(load)"] = waves["v(load)"] + np.where((time > end + 0.2e-9) & (time < end + 0.6e-9), step, 0.0)
     return waves
 
 
@@ -157,7 +208,7 @@ def test_prebias_that_never_falls_fails():
 
 def test_ook_folder(tmp_path):
     write_wrdata(tmp_path / "ook.txt", prebias_end_waves(0.02))
-    figures = post.ook(tmp_path)
+    figures = post.ook(tmp_path, "4.0")
     assert figures["symbol_errors"] == 0
     assert figures["prebias_end_step_mv"] == pytest.approx(20, abs=0.5)
 
