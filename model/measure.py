@@ -179,9 +179,23 @@ def swing(time, value, start, stop):
     return float(value[inside].max() - value[inside].min())
 
 
-def half_cycles(time, value, level, start, stop):
-    """Durations between successive crossings of level inside the window."""
+def half_cycles(time, value, level, start, stop, hysteresis=0.0):
+    """Durations between successive crossings of level inside the window.
+
+    A crossing counts only once value has gone beyond level by the hysteresis on the new side, so ripple
+    smaller than that makes no half-cycle.
+    """
+    time, value = _check(time, value)
+    if not hysteresis >= 0:
+        raise MeasureError("hysteresis must be zero or more")
     edges = crossings(time, value, level)
+    if hysteresis > 0:
+        # the value changes side when it leaves the band, and its half-cycle starts at the last
+        # crossing before that
+        side = np.where(value > level + hysteresis, 1, np.where(value < level - hysteresis, -1, 0))
+        held = side[side != 0]
+        moments = time[side != 0][1:][held[1:] != held[:-1]]
+        edges = edges[np.searchsorted(edges, moments) - 1]
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 2:
         raise MeasureError("fewer than two crossings in the window")

@@ -14,6 +14,7 @@ SWING_PRESENT_V = 0.15   # a pulse is present above half the 300 mV swing
 SWING_GOOD_V = 0.30
 CENTRE_TOLERANCE_PCT = 3.0   # a pulse off its centre or band is malformed
 BAND_HZ = (0.5e9, 1.5e9)
+RIPPLE_SHARE = 0.05          # a half-cycle must pass this share of the swing beyond the baseline
 
 
 def logic_level(value):
@@ -61,7 +62,9 @@ def pulse_figures(waves, target_hz):
     _, three_end = measure.envelope_edges(time, waves["v(xdut.env1)"], level)
     inside = (time >= start) & (time <= stop)
     baseline = float(np.mean(load[inside]))
-    shortest = float(measure.half_cycles(time, load, baseline, first, last).min())
+    height = measure.swing(time, load, first, last + WINDOW_AFTER_S)
+    halves = measure.half_cycles(time, load, baseline, first, last, hysteresis=RIPPLE_SHARE * height)
+    shortest = float(halves.min())
     return {
         "centre_hz": centre,
         "centre_error_pct": 100.0 * (centre / target_hz - 1.0),
@@ -69,7 +72,7 @@ def pulse_figures(waves, target_hz):
         "band_low_ghz": low / 1e9,
         "band_high_ghz": high / 1e9,
         "low_frequency_dbc": measure.low_frequency_dbc(frequency, magnitude),
-        "swing_mv": 1e3 * measure.swing(time, load, first, last + WINDOW_AFTER_S),
+        "swing_mv": 1e3 * height,
         "duty_pct": 100.0 * measure.duty(time, load, baseline, three_start, three_end),
         "min_half_ps": 1e12 * shortest,
         # a half-cycle of the carrier is one cell delay D

@@ -231,6 +231,31 @@ def test_half_cycles_find_the_runt():
     assert halves.min() == pytest.approx(30e-12, abs=2e-12)
 
 
+def test_ripple_inside_the_hysteresis_makes_no_half_cycle():
+    time = np.arange(0, 2e-9, 1e-12)
+    value = 0.3 * np.sin(2 * math.pi * 4e9 * time) * (time > 1e-9)
+    value = value + 0.01 * np.sin(2 * math.pi * 20e9 * time) * (time < 1e-9)
+    assert measure.half_cycles(time, value, 0.0, 0, 2e-9).min() < 30e-12
+    halves = measure.half_cycles(time, value, 0.0, 0, 2e-9, hysteresis=0.03)
+    assert halves.min() == pytest.approx(125e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("middle", [1.0625e-9, 1.1875e-9])
+def test_runt_beyond_the_hysteresis_is_seen(middle):
+    # the carrier flips for 20 ps in the middle of a positive and of a negative half-cycle
+    time = np.arange(0, 3e-9, 1e-12)
+    value = 0.3 * np.sign(np.sin(2 * math.pi * 4e9 * time + 1e-3))
+    value = np.where(np.abs(time - middle) < 10e-12, -value, value)
+    halves = measure.half_cycles(time, value, 0.0, 0.2e-9, 2.8e-9, hysteresis=0.03)
+    assert halves.min() == pytest.approx(20e-12, abs=2e-12)
+
+
+def test_negative_hysteresis_fails():
+    time = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.half_cycles(time, np.sin(2 * math.pi * 4e9 * time), 0.0, 0, 2e-9, hysteresis=-0.1)
+
+
 def test_periods_and_settling():
     period_list = [1.10, 1.05, 1.021, 1.0, 1.0, 1.005, 1.0, 0.999, 1.0]
     assert measure.settle_count(period_list) == 3

@@ -71,7 +71,8 @@ def test_runt_half_cycle_is_seen():
     waves, _ = triangle_pulse(4.0e9)
     clean = post.pulse_figures(waves, 4.0e9)["min_half_ps"]
     time = waves["time"]
-    spike = (time > 6.0e-9) & (time < 6.02e-9)
+    # a dip for 20 ps in the middle of a positive half-cycle
+    spike = (time > 6.0525e-9) & (time < 6.0725e-9)
     waves["v(load)"] = np.where(spike, -0.2, waves["v(load)"])
     assert post.pulse_figures(waves, 4.0e9)["min_half_ps"] < 0.5 * clean
 
