@@ -78,14 +78,14 @@ The macro is `ludpulse` (spice/ludpulse.sp): the sequencer's gate-level netlist 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| out | output | pulse output, to the pad and the AC-coupled 50 ohm load |
+| out | output | pulse output, to the pad (200 fF) and a 50 ohm load through 100 pF; the arming time and the re-arm interval are sized for 100 pF |
 | clk | input | 37.8 MHz bench clock, may stop in SLEEP |
 | rst_n | input | asynchronous reset to SLEEP, active low |
 | sleep | input | deep power-down request |
 | data | input | OOK data, registered at least 10 ns before the `trig` edge that it gates |
 | trig | input | a rising edge starts one pulse when the registered `data` is 1, at any time against `clk` |
 | ready | output | high in READY |
-| code0..code5 | input | MIM bank code, 0 fastest |
+| code0..code5 | input | MIM bank code, 0 fastest, chosen for the supply and temperature in use from the programming table |
 | start0..start3, stop0..stop3 | input | envelope Start and Stop counts, Stop = Start + 2 and 1 <= Start <= 10 in product use |
 
 Inside the macro the sequencer drives `pd` (deep power-down, clears a pulse in flight), `prebias` (holds `out` at mid-rail through the output pair) and `tx_en` (the registered `data`) of `ludpulse_tx`.
@@ -150,7 +150,7 @@ The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/coun
 
 ## Benches
 
-Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every chip input through a kit buffer, and the 200 fF and AC-coupled 50 ohm load. The sleep, wake and ook benches add the sequencer as above. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample, start from each corner's code in the bench's search_start and take the first pulse as their first probe where they can. Every transient ends 2 ns after the last pulse that it measures, with its length taken from Stop and the measured carrier (benches/pulse_length.sp). The pulse benches step at most 10 ps: at 20 ps the 4.5 GHz swing at tt fell by 3.6% and the centre moved by 0.18% (hand runs of the pulse45 deck, 2026-12-21). The measurement code is in `model/` and is tested by `tests/`.
+Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every chip input through a kit buffer, and 200 fF at `out` and 100 pF in series with 50 ohm. The sleep, wake and ook benches add the sequencer as above. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample, start from each corner's code in the bench's search_start and take the first pulse as their first probe where they can. Every transient ends 2 ns after the last pulse that it measures, with its length taken from Stop and the measured carrier (benches/pulse_length.sp). The pulse benches step at most 10 ps: at 20 ps the 4.5 GHz swing at tt fell by 3.6% and the centre moved by 0.18% (hand runs of the pulse45 deck, 2026-12-21). The measurement code is in `model/` and is tested by `tests/`.
 
 The CPU time below comes from the final clean-clone run of `.ci/run` on 2026-12-21 at commit c492b3d (`git clone` with ../shared beside it, an empty HOME, 8 cores), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
 
