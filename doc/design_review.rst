@@ -339,6 +339,12 @@ schematic or the extracted layout.
      - Every slice is disabled before the ring stops.
      - Not covered yet: the pulse benches do not print the swing and baseline after ``done``
        (pending with the slice rebuild).
+   * - DR41
+     - The load's mean fell 27 to 42 mV in the pulse; its lobe, 2 dB under the carrier at ss,
+       was left out of the band.
+     - serious
+     - Whole band against the prior level; wider pfet drivers.
+     - low_frequency_dbc; band rows.
 
 One finding of the third reading was wrong for the design as built: a DC path through the rest-state
 holds (vdd, the ``pb`` hold, cell B, ``vr``, cell A, the ``pa`` hold). The ring rests with all three

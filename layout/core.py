@@ -726,9 +726,9 @@ SUM_SIZES = {
     "hold_n": (0.84, 1), "hold_p": (0.84, 1), "clock_n": (0.42, 1), "clock_p": (0.84, 1),
     "latch_n": (0.84, 1), "latch_p": (0.84, 1), "store_n": (0.42, 1), "store_p": (0.84, 1),
     "enable_n": (1.5, 1), "enable_p": (3.5, 1),
-    "nand_pn": (14.0, 2), "shut_pp": (10.0, 2), "open_pp": (1.0, 1), "nand_nn": (8.0, 1), "shut_np": (5.0, 1),
+    "nand_pn": (16.0, 2), "shut_pp": (10.0, 2), "open_pp": (1.0, 1), "nand_nn": (8.0, 1), "shut_np": (5.0, 1),
     "open_np": (1.0, 1), "idle_p": (0.6, 1),
-    "gate_n": (5.0, 1), "gate_p": (10.0, 2), "driver_p": (20.0, 4), "driver_n": (8.0, 1),
+    "gate_n": (5.0, 1), "gate_p": (10.0, 2), "driver_p": (28.0, 7), "driver_n": (8.0, 1),
     "diode_p": (216.0, 24), "diode_n": (36.0, 4), "switch_p": (72.0, 12), "switch_n": (18.0, 2),
 }
 

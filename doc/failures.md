@@ -64,6 +64,11 @@ Drawn sum block:
 - **Full-length tracks and an equal-branch tree.** The first drawing ran every line and true phase on met1 along the whole slice in two channels and joined the slices through an equal-branch met3 and met4 tree. The lines carried 180 fF of wiring each, a quarter to a half of it coupling to the neighbouring lines, and the branch lengths bought nothing because a met3 line of 300 um has a few ohms. Each line and true phase now has a met3 track of its own, and met1 only across the group that uses it (125 fF a line, attempt 15 in doc/attempts/sum_carrier_ss.md).
 - **Output pair set the slices' height.** Its 13.5 um diode fingers fixed the distance between the slices' rows at 28.9 um, and every switched vertical crossed it. The pair is now drawn in 9 and 6 um fingers of the same widths.
 
+Load's mean through the pulse:
+
+- **A low-frequency lobe was left out of the band.** The pulse benches took the spectrum against the window's mean and walked from the peak to the first -10 dB crossing on each side, so a second lobe above -10 dB counted only once it overtook the carrier. The nfet drivers take more charge in their windows than the pfet drivers give in theirs, most at the cold slow corner, and the load's mean fell by 27 to 42 mV for the length of the envelope. Against the load's level before the pulse, that baseband pulse came within 1.6 to 1.8 dB of the carrier at both ss corners and to -11.5 dB at tt on the 3.5 GHz code. The benches now take the whole band against that level and print the level below 1 GHz. The pfet drivers, their window stacks and the nfet windows' shut pfets were widened, which holds the level at least 15.9 dB down at tt and ff_m20C_1v98. Both ss corners still miss (doc/attempts/load_mean.md).
+- **Ripple counted as half-cycles.** Once the load's mean held at tt, ripple of about 10 mV before the first carrier cycle crossed the window's mean and gave half-cycles of 26 to 46 ps (hand runs of the pulse35 decks). A half-cycle now counts only once the load passes 5% of the swing beyond the baseline.
+
 ## Counter and envelope
 
 - **Duplicate instance names.** Two devices in `counter_stage` and two in `envelope` shared a name and ngspice stopped with "device already exists". They were renamed.

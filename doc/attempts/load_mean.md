@@ -1,0 +1,98 @@
+# Load's mean through the pulse (centre and bandwidth on the whole -10 dB band)
+
+Once the centre and bandwidth are taken on every frequency within 10 dB of the spectral peak, against
+the load's level just before the pulse, the 3.5 GHz pulse misses at both ss corners and sits on the
+limit at tt. The load's mean falls by 27 to 42 mV for the length of the envelope, and that baseband
+pulse rises to within 2 dB of the carrier at the ss corners.
+
+Unless a line names a signoff run, the figures below come from ngspice run by hand on copies of the
+pulse35 decks that `signoff sim signoff/ludpulse.toml pulse35` wrote on 2026-12-21 (ring, counter stage
+and sum block extracted), with device widths scaled in the extracted sum block. Each row is the pulse
+on the corner's code: 11 at ss_m20C_1v62, 12 at ss_85C_1v62, 39 at tt_27C_1v80 and 58 at
+ff_m20C_1v98. "Mean" is the load's mean from the first to the last envelope edge against its level
+before the pulse, "low" is the largest level below 1 GHz against the peak, and "second" the largest
+level within 0.5 GHz of twice the carrier.
+
+| design | ss_m20C mean, low, second | ss_85C mean, low | tt mean, low | ff mean, low | swing ss_m20C / tt (mV) |
+|---|---|---|---|---|---|
+| as drawn before | -42.4 mV, -1.6 dB, -19.4 dB | -35.9 mV, -1.8 dB | -27.1 mV, -9.9 dB | -10.8 mV, -17.8 dB | 463 / 673 |
+
+## What it is not
+
+- Supply droop. The macro's supply stays within 10 mV of its level before the pulse at ss_m20C_1v62
+  while `out` falls by 90 mV.
+- The output pair. With the pair replaced by a linear 228 ohm to its own rest level (a diagnosis
+  only), ss_m20C_1v62 gives the same -43 mV, so the pair's rectification plays no part.
+
+The cause is the drivers. At tt the load swings +280 / -380 mV and at ss_m20C_1v62 +180 / -280 mV
+around its rest level, so the nfet drivers take more charge in their windows than the pfet drivers
+give in theirs. At ss_m20C_1v62 the nfet windows are also 191 ps wide at mid-rail against 158 ps for
+the pfet windows (170 and 172 ps at tt).
+
+## Attempts
+
+1. **Series capacitor between the slices and `out`.** The slices drive their own node, which reaches
+   `out` through an ideal 4 or 8 pF and is tied to `out` through a switch while every envelope is
+   low. The node was meant to settle where the two drivers' charges match. It does not settle within
+   the pulse, because the drivers act as current sources over a few hundred millivolts.
+
+   | capacitor | ss_m20C mean, low, swing | tt mean, low, swing |
+   |---|---|---|
+   | 4 pF | -22.5 mV, -6.3 dB, 365 mV | -12.7 mV, -15.1 dB, 584 mV |
+   | 8 pF | -31.5 mV, -3.8 dB, 419 mV | -18.3 mV, -12.7 dB, 628 mV |
+
+   It halves the shift at 4 pF and costs 13 to 21% of the swing and a capacitor of about 2000 um2.
+   Not built.
+2. **Wider pfet drivers.** The pfet driver's gate comes straight from its NAND3, so a wider driver
+   slows its own gate, and that matters most at the ss corners.
+
+   | pfet driver | ss_m20C mean, low | ss_85C mean, low | tt mean, low | ff mean, low |
+   |---|---|---|---|---|
+   | 1.3 times | not run | not run | -9.7 mV, -18.3 dB | +15.6 mV, -19.1 dB |
+   | 1.5 times | -32.2 mV, -5.1 dB | -28.5 mV, -4.7 dB | +0.9 mV, -21.8 dB | +31.7 mV, -14.9 dB |
+   | 2 times | -27.1 mV, -7.3 dB | -26.5 mV, -5.4 dB | +24.8 mV, -14.5 dB | not run |
+
+   tt balances at 1.5 times, but ff overshoots and the ss corners hardly move. Adding 1.5 and 2 times
+   the pfet windows' NAND3 stacks to the 1.5-times driver gave -26.6 and -28.6 mV at ss_m20C_1v62.
+3. **Shorter nfet windows.** Wider shut pfets in the nfet windows' NAND3s (1.6 to 3.3 times) and a
+   weaker pull-up in the nfet gate inverter end the nfet windows earlier, most at the cold corner.
+   They pull the ss corners in, but beyond about 2 times they leave both drivers off for part of each
+   low half-cycle, and the second harmonic rises into the band.
+
+   | variant | ss_m20C mean, low, second | ss_85C mean, low | tt mean, low | ff mean, low |
+   |---|---|---|---|---|
+   | shut pfets 2 times | -20.2 mV, -7.5 dB, -12.0 dB | not run | not run | not run |
+   | pfet driver 1.3, shut pfets 1.6 | -19.6 mV, -8.9 dB, -14.6 dB | not run | +4.3 mV, -22.4 dB | not run |
+   | pfet driver 1.3, shut pfets 2.5 | -7.6 mV, -16.5 dB, -9.9 dB | not run | +14.7 mV, -16.3 dB | +35.8 mV, -12.2 dB |
+   | pfet driver 0.8, shut pfets 3.3 | -11.1 mV, -10.8 dB, -8.2 dB | -14.3 mV, -8.0 dB | -9.1 mV, -18.0 dB | -4.3 mV, -20.2 dB |
+
+   The last two take the band to the second harmonic at ss (to 7.0 and 7.2 GHz).
+4. **The drawn block with wider pfet drivers and window stacks.** Seven sets of sizes were drawn
+   (DRC and LVS clean) and run through `signoff sim signoff/ludpulse.toml pulse35` and `pulse45`
+   with the block extracted, on 2026-12-21. Each cell gives the centre error and the level below
+   1 GHz; the last columns give the 4.5 GHz swing at ss_m20C_1v62 in the transmitter and the
+   sum_swing row of the block's own bench there (`signoff sim signoff/sum_block.toml sum_swing`).
+
+   | pfet driver, pfet NAND3 stack, nfet shut pfet (um) | 3.5 GHz tt | 3.5 GHz ff_m20C | 3.5 GHz ss_m20C | 4.5 GHz tt | 4.5 GHz ff_m20C | 4.5 GHz swing, sum_swing at ss_m20C |
+   |---|---|---|---|---|---|---|
+   | 20, 14, 5 (before) | -3.6% on code 40, -11.5 dB | -0.59%, -17.8 dB | -44.9%, -1.6 dB | -45.2%, -6.6 dB | -1.6%, -16.8 dB | 212 mV, 336 mV |
+   | 25, 21, 8 | -0.75%, -22.8 dB | -0.76%, -13.2 dB | -3.0%, -10.2 dB | +0.51%, -18.2 dB | -44.5%, -8.3 dB | 134 mV, not run |
+   | 20, 21, 8 | -0.64%, -19.6 dB | -0.66%, -18.7 dB | -45.0%, -6.4 dB | -0.61%, -12.4 dB | +1.59%, -15.8 dB | 137 mV, not run |
+   | 22.5, 16, 8 | -0.55%, -22.3 dB | -0.60%, -19.2 dB | -44.9%, -6.9 dB | -0.37%, -15.9 dB | +1.67%, -17.2 dB | 120 mV, 197 mV |
+   | 25, 14, 5 | -0.65%, -15.8 dB | -0.68%, -19.0 dB | not run | -0.50%, -10.5 dB | +1.57%, -26.0 dB | 197 mV, not run |
+   | 25, 16, 5 | -0.68%, -17.5 dB | -0.71%, -18.8 dB | -45.0%, -3.7 dB | -0.54%, -11.2 dB | +1.52%, -20.5 dB | 201 mV, 333 mV |
+   | 30, 16, 5 | -0.77%, -21.8 dB | -0.79%, -13.7 dB | -45.0%, -5.5 dB | -0.66%, -16.8 dB | +1.38%, -11.9 dB | 187 mV, 319 mV |
+
+   The drawn block's wider devices carry their own wiring, so the drawn figures sit below the hand
+   runs. The 8 um shut pfets close one nfet window entirely at ss_m20C_1v62 in the block's own bench,
+   where the row held before, so they stay at 5 um. Without them a wider pfet driver trades tt
+   against ff_m20C_1v98, and 28 um (built, figures in the README) lies between the last two rows.
+   Both ss corners still miss.
+
+## Why it stops there
+
+The shift spreads over 7% of the swing from ss to ff (-9% at both ss corners, -4% at tt, -1.4% at
+ff before the change), and every size that moves it moves ff at least as far as ss, except the nfet
+windows' shut pfets, which move ss about three times as far as ff but cost the second harmonic. A
+balance that holds at every corner needs a driver pair whose charges follow each other over the
+corners, for example pfet drivers whose gates are restored by an inverter as the nfet drivers' are.
