@@ -19,25 +19,27 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
 
 ## Results
 
-The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse5`, 2026-12-21, 8 cores). Every transistor figure comes from the whole transmitter with the drawn ring, counter stage and sum block extracted (capacitance only) and every other block on its schematic, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" because the envelope logic, clock buffer and pulse control are not drawn. The sequencer rows come from its own benches and the routed flow. The verdict of that run was SIGNOFF FAIL, because signoff/pending still listed the five sequencer rows, which the run met. signoff/pending was then brought up to date with the figures below.
+Centre and bandwidth are taken on the pulse's -10 dB band, from the lowest to the highest frequency at which the energy spectrum of the voltage across the 50 ohm lies within 10 dB of its peak. The spectrum is that of the load against its mean over the 200 ps before the window, which runs from 1 ns before the first envelope edge to 2 ns after the last, on a 1 ps grid with 5 MHz bins. A separate lobe above -10 dB belongs to the band, so a low-frequency lobe within 10 dB of the carrier takes the band down to 0 Hz. The pulse benches also print the largest level below 1 GHz against the peak (low_frequency_dbc), and the ook bench counts a pulse whose centre or band misses as malformed.
+
+The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse6`, 2026-12-21, 8 cores). Every transistor figure comes from the whole transmitter with the drawn ring, counter stage and sum block extracted (capacitance only) and every other block on its schematic, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" because the envelope logic, clock buffer and pulse control are not drawn. The sequencer rows come from its own benches and the routed flow. The verdict of that run was SIGNOFF FAIL, because signoff/pending did not yet list centre_3g5, bandwidth_3g5 and function, which miss at both ss corners once the band is taken whole. signoff/pending was then brought up to date with the figures below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -0.66195 | % | ss_m20C_1v62 | -0.66195 | 0.56164 | met on the schematic |
-| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -94.022 | % | ss_85C_1v62 | -94.022 | 1.0025 | missed on the schematic |
-| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -94.003 | % | ss_85C_1v62 | -94.003 | 0.36166 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.63081 | GHz | ff_m20C_1v98 | 0.63081 | 0.76976 | met on the schematic |
-| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 0.32213 | GHz | ss_85C_1v62 | 0.32213 | 0.86779 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 0.37231 | GHz | ss_85C_1v62 | 0.37231 | 1.0383 | missed on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 389.91 | mV | ss_85C_1v62 | 389.91 | 809.81 | met on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 378.84 | mV | ss_85C_1v62 | 378.84 | 792.28 | met on the schematic |
-| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 211.88 | mV | ss_m20C_1v62 | 211.88 | 780.87 | missed on the schematic |
-| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 8.7172 | % | ss_85C_1v62 | -0.41616 | 8.7172 | missed on the schematic |
+| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -44.972 | % | ss_m20C_1v62 | -44.972 | -0.73011 | missed on the schematic |
+| pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -45.351 | % | ss_85C_1v62 | -45.351 | 0.86354 | missed on the schematic |
+| pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -46.248 | % | ss_85C_1v62 | -46.248 | 1.4499 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 3.8928 | GHz | ss_85C_1v62 | 0.62913 | 3.8928 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 4.4644 | GHz | ss_m20C_1v62 | 0.7482 | 4.4644 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 5.247 | GHz | ss_m20C_1v62 | 0.86482 | 5.247 | missed on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 425.71 | mV | ss_85C_1v62 | 425.71 | 903.5 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 388.8 | mV | ss_85C_1v62 | 388.8 | 881.23 | met on the schematic |
+| peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 211.09 | mV | ss_m20C_1v62 | 211.09 | 854.65 | missed on the schematic |
+| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 6.1836 | % | ss_85C_1v62 | -0.49311 | 6.1836 | missed on the schematic |
 | oscillation and envelope edges on their half-counts, 15 samples each at -20 and 85 C, 4.5 GHz code (transistors) | at most 0 | 0 | edges | ss_m20C_1v62 sample 1 | 0 | 0 | met on the schematic |
-| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 143.61 | pJ | tt_27C_1v80 | 143.61 | 143.61 | missed on the schematic |
+| supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 148.81 | pJ | tt_27C_1v80 | 148.81 | 148.81 | missed on the schematic |
 | supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.091715 | uA | tt_27C_1v80 | 0.091715 | 0.091715 | met on the schematic |
 | OOK pattern sent by the whole circuit: symbols whose pulse is missing, extra or malformed (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 4 | symbols | ss_85C_1v62 | 0 | 4 | missed on the schematic |
 | LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 44 | periods | tt_27C_1v80 | 1 | 44 | missed on the schematic |
 | model against transistors on pulse centre frequency, worst of the three centres | at least -3, at most 3 |  | % |  |  |  | not measured |
 | largest side lobe of the shaped pulse below that of a rectangular envelope of equal length (model) | at least 8 |  | dB |  |  |  | not measured (stretch) |
@@ -46,15 +48,15 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 | worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 8.9086 | ns | tt_27C_1v80 | 8.9086 | 8.9086 | met |
 | worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 0.2328 | ns | tt_27C_1v80 | 0.2328 | 0.2328 | met |
 | routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 | violations | tt_27C_1v80 | 0 | 0 | met |
-| shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 3.4273 | ps | ss_85C_1v62 | 0.65178 | 3.4273 | met on the schematic |
-| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 38.581 | % | ss_m20C_1v62 | 38.581 | 51.687 | missed on the schematic |
-| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 34.434 | % | ss_85C_1v62 | 34.434 | 51.317 | missed on the schematic |
-| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 35.779 | % | ss_85C_1v62 | 35.779 | 50.915 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.032692 | D | ss_85C_1v62 | 0.032692 | 0.89002 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.036143 | D | ss_85C_1v62 | 0.036143 | 0.88856 | missed on the schematic |
-| shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.025536 | D | ss_85C_1v62 | 0.025536 | 0.92678 | missed on the schematic |
+| shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 3.3892 | ps | ss_85C_1v62 | 0.58307 | 3.3892 | met on the schematic |
+| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 39.417 | % | ss_85C_1v62 | 39.417 | 54.097 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 32.687 | % | ss_m20C_1v62 | 32.687 | 53.809 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 39.053 | % | ss_85C_1v62 | 39.053 | 53.296 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.42061 | D | ss_85C_1v62 | 0.42061 | 0.92667 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.33495 | D | ss_85C_1v62 | 0.33495 | 0.8887 | missed on the schematic |
+| shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.21389 | D | ss_85C_1v62 | 0.21389 | 0.8701 | missed on the schematic |
 
-All five sequencer rows are met: the self-checking bench and the Icarus reset test find nothing, and the routed sequencer has 8.9 ns of setup slack, 0.23 ns of hold slack and no violation. The 3.5 GHz rows, the 4.0 GHz swing, the mismatch edges (0 of 30 misplaced), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the OOK pattern at every corner are met. At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, and at ss_m20C_1v62 all but the 4.5 GHz swing (212 mV). At ss_85C_1v62 the 4.0 and 4.5 GHz carriers have a duty of 34 to 36% at `out`, the baseline's shift during the pulse puts the spectrum's peak near 0.24 GHz, and the wake row follows (8.7%). Energy is 143.6 pJ at tt, and start-up misses at tt and both ss corners (44 periods). Most figures repeat those of run `ludpulse3` (2026-12-20) to three digits. The changes are the wake row (8.7% at ss_85C_1v62 against 18.3%), carrier_half_cycle_4g5 at ff_m20C_1v98 (0.93 D on code 49, where `ludpulse3` found 0.14 D on code 48) and the rest-state row (3.43 ps at ss_85C_1v62 against 3.61 ps, because the second trig now comes 26.3 to 27.3 ns after the first pulse ends). The pulse benches also print the second harmonic against the peak (harmonic2_dbc): -25, -23 and -24 dB at tt for the 3.5, 4.0 and 4.5 GHz codes.
+At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At both ss corners the load's mean still falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed, and the wake row misses at ss_85C_1v62 (6.2%). Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and ff_m20C_1v98 and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, 5.2 pJ more than before the pfet drivers were widened, and start-up misses at tt and both ss corners (44 periods).
 
 `make start10` runs one pulse45 at Start = 10 and Stop = 12 at tt, outside CI, with its transient sized from Stop. On 2026-12-21 it gave -0.49%, 0.90 GHz, 595 mV, 45.1% duty and 0.795 D on code 23 (schematic with the three drawn cells extracted), against -0.33%, 0.90 GHz and 601 mV at Start = 1 in run `ludpulse5`.
 
@@ -120,7 +122,7 @@ The sleep bench runs the macro with the sequencer's transistor netlist and the c
 | delay_cell | spice/delay_cell.sp | 5.2/20 um inverter on `vr`, 124-unit segmented MIM bank decoded on vdd, switches 0.225 um a unit |
 | ring | spice/ring.sp | three delay cells, head pfet, one rest hold a phase, delayed `pa` release (drawn) |
 | combiner | spice/combiner.sp | each phase squared and buffered to a line (`la`, `lb`, `lc`) at the ring rate |
-| pp_slice | spice/pp_slice.sp | one pfet driver for each carrier-high state of the ring and one nfet driver for each low state, each gated by a NAND3 of two phases and its enable, whose latch is shut through its window and the state before and stores on a small inverter |
+| pp_slice | spice/pp_slice.sp | one pfet driver for each carrier-high state of the ring and one nfet driver for each low state, each gated by a NAND3 of two phases and its enable, whose latch is shut through its window and the state before and stores on a small inverter; the pfet drivers are 28 um against 8 um, so that the two drivers' charges in a carrier period match at tt and ff |
 | output_pair | spice/output_pair.sp | diode-connected pfet and nfet with switches, 57 ohms at tt (output_pair block bench, schematic, 2026-12-20) |
 | sum_block | spice/sum_block.sp | combiner, four slices and the output pair |
 | clock_buffer | spice/clock_buffer.sp | `pa` to `ck` and `ck_b` |
@@ -144,9 +146,9 @@ The delay cell has a `vdd` port beside `vr`, because its bank code is decoded on
 |---|---|---|---|
 | ring | 16628 | 1926 | ring_tuning: worst centre error -1.16% (ff_m20C_1v98), codes 3/9/16 for 4.5/4.0/3.5 GHz at ss_85C_1v62 and 50/54/60 at ff_m20C_1v98 |
 | counter_stage | 349.5 | 56.5 | stage_toggle: 0 missed toggles at 1.5 GHz at every corner |
-| sum_block | 13661 | 2435 | sum_swing: 336 mV at worst (ss_m20C_1v62), 359 mV at ss_85C_1v62, 656 mV at tt, 809 mV at ff_m20C_1v98 |
+| sum_block | 14226 | 2473 | sum_swing: 342 mV at worst (ss_m20C_1v62), 346 mV at ss_85C_1v62, 704 mV at tt, 875 mV at ff_m20C_1v98 |
 
-The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/counter_stage.toml` and `signoff run signoff/sum_block.toml` (runs `ring`, `counter_stage` and `sum_block`, 2026-12-20; the ring and sum block runs on the present drawing), extracted layout. DRC, LVS and extraction pass for all three, and all three configurations ended SIGNOFF PASS. The ring's planted fault (one switch gate's contact removed) is caught by LVS. The ring's phase nets carry about 73 fF of wiring each, so the bank switches were narrowed to 0.225 um a unit and the inverter widened to reach 4.5 GHz at ss (doc/attempts/ring_tuning.md). The sum block's lines carry 137 fF of wiring each against the 15 fF its schematic had assumed. At both ss corners its shortest window is 0.26 to 0.42 D and its shortest half-cycle at `out` 0.76 to 0.79 D, so the carrier rows of the whole transmitter are thin there (doc/attempts/sum_carrier_ss.md, attempts 14 to 16).
+The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/counter_stage.toml` and `signoff run signoff/sum_block.toml` in the `make test` of 2026-12-21 that made run `ludpulse6`, extracted layout. DRC, LVS and extraction pass for all three, and all three configurations ended SIGNOFF PASS. The ring's planted fault (one switch gate's contact removed) is caught by LVS. The ring's phase nets carry about 73 fF of wiring each, so the bank switches were narrowed to 0.225 um a unit and the inverter widened to reach 4.5 GHz at ss (doc/attempts/ring_tuning.md). The sum block's lines carry 137 fF of wiring each against the 15 fF its schematic had assumed. At both ss corners its shortest window is 0.27 to 0.47 D and its shortest half-cycle at `out` 0.61 to 0.76 D, so the carrier rows of the whole transmitter are thin there (doc/attempts/sum_carrier_ss.md, attempts 14 to 16).
 
 ## Benches
 

@@ -66,7 +66,7 @@ Drawn sum block:
 
 Load's mean through the pulse:
 
-- **A low-frequency lobe was left out of the band.** The pulse benches took the spectrum against the window's mean and walked from the peak to the first -10 dB crossing on each side, so a second lobe above -10 dB counted only once it overtook the carrier. The nfet drivers take more charge in their windows than the pfet drivers give in theirs, most at the cold slow corner, and the load's mean fell by 27 to 42 mV for the length of the envelope. Against the load's level before the pulse, that baseband pulse came within 1.6 to 1.8 dB of the carrier at both ss corners and to -11.5 dB at tt on the 3.5 GHz code. The benches now take the whole band against that level and print the level below 1 GHz. The pfet drivers, their window stacks and the nfet windows' shut pfets were widened, which holds the level at least 15.9 dB down at tt and ff_m20C_1v98. Both ss corners still miss (doc/attempts/load_mean.md).
+- **A low-frequency lobe was left out of the band.** The pulse benches took the spectrum against the window's mean and walked from the peak to the first -10 dB crossing on each side, so a second lobe above -10 dB counted only once it overtook the carrier. The nfet drivers take more charge in their windows than the pfet drivers give in theirs, most at the cold slow corner, and the load's mean fell by 27 to 42 mV for the length of the envelope. Against the load's level before the pulse, that baseband pulse came within 1.6 to 1.8 dB of the carrier at both ss corners and to -11.5 dB at tt on the 3.5 GHz code. The benches now take the whole band against that level and print the level below 1 GHz. The pfet drivers went from 20 to 28 um and their window stacks from 14 to 16 um, which holds the level at least 14.7 dB down at tt and ff_m20C_1v98 on the three centres (`signoff sim` runs of the drawn block, 2026-12-21). Both ss corners still miss (doc/attempts/load_mean.md).
 - **Ripple counted as half-cycles.** Once the load's mean held at tt, ripple of about 10 mV before the first carrier cycle crossed the window's mean and gave half-cycles of 26 to 46 ps (hand runs of the pulse35 decks). A half-cycle now counts only once the load passes 5% of the swing beyond the baseline.
 
 ## Counter and envelope
