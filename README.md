@@ -58,7 +58,7 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 
 At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At both ss corners the load's mean still falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed, and the wake row misses at ss_85C_1v62 (6.2%). Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and ff_m20C_1v98 and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, 5.2 pJ more than before the pfet drivers were widened, and start-up misses at tt and both ss corners (44 periods).
 
-`make start10` runs one pulse45 at Start = 10 and Stop = 12 at tt, outside CI, with its transient sized from Stop. On 2026-12-21 it gave -0.49%, 0.90 GHz, 595 mV, 45.1% duty and 0.795 D on code 23 (schematic with the three drawn cells extracted), against -0.33%, 0.90 GHz and 601 mV at Start = 1 in run `ludpulse5`.
+`make start10` runs one pulse45 at Start = 10 and Stop = 12 at tt, outside CI, with its transient sized from Stop. On 2026-12-21 it gave -0.72%, 0.90 GHz, 643 mV, 44.8% duty, 0.87 D and a low-frequency level 13.7 dB under the carrier on code 23 (schematic with the three drawn cells extracted), against -0.57%, 0.90 GHz, 651 mV and 14.7 dB at Start = 1 in run `ludpulse6`.
 
 ## Getting started
 
@@ -69,7 +69,7 @@ make typical    # one pulse at tt_27C_1v80 on the 4.0 GHz code: centre, bandwidt
 make test       # the measurement tests, the layout, the sequencer netlist, then `signoff run` on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs the apt packages that it uses, checks the tools and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py). The committed one comes from that command on 2026-12-20, with the drawn ring, counter stage and sum block extracted: code 32, centre 4.040 GHz, -10 dB width 0.790 GHz, 652 mV peak to peak, the same figures as run `ludpulse5` at tt.
+`.ci/run` installs the apt packages that it uses, checks the tools and runs `make test`. The plot doc/pulse40_typical.png is written by `make typical` (model/plot.py). The committed one comes from that command on a fresh clone with an empty HOME on 2026-12-21 (exit 0 in 180 s, set-up included), with the drawn ring, counter stage and sum block extracted: code 32, centre 4.035 GHz, -10 dB width 0.781 GHz, 716 mV peak to peak and the level below 1 GHz 19.3 dB down, the same figures as run `ludpulse6` at tt.
 
 The tools are ngspice (45 or newer, with d_cosim and Icarus' libvvp), Python 3 with the packages in requirements.txt (klayout among them), KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row and part not yet met or built, with its reason.
 
@@ -154,29 +154,29 @@ The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/coun
 
 Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every chip input through a kit buffer, and 200 fF at `out` and 100 pF in series with 50 ohm. The sleep, wake and ook benches add the sequencer as above. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample, start from each corner's code in the bench's search_start and take the first pulse as their first probe where they can. Every transient ends 2 ns after the last pulse that it measures, with its length taken from Stop and the measured carrier (benches/pulse_length.sp). The pulse benches step at most 10 ps: at 20 ps the 4.5 GHz swing at tt fell by 3.6% and the centre moved by 0.18% (hand runs of the pulse45 deck, 2026-12-21). The measurement code is in `model/` and is tested by `tests/`.
 
-The CPU time below comes from the final clean-clone run of `.ci/run` on 2026-12-21 at commit c492b3d (`git clone` with ../shared beside it, an empty HOME, 8 cores), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
+The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit e33739c (`git clone` with ../shared beside it, an empty HOME, 8 cores), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) | Limit (min) |
 |---|---|---|---|---|---|
-| ludpulse | wake | 4 | 415 | 1091 | 45 |
-| ludpulse | edges | 30 | 55 | 835 | 8 |
-| ludpulse | ook | 4 | 241 | 576 | 30 |
-| ludpulse | startup | 4 | 147 | 518 | 30 |
-| ludpulse | pulse35 | 4 | 118 | 418 | 25 |
-| ludpulse | pulse40 | 4 | 127 | 411 | 25 |
-| ludpulse | pulse45 | 4 | 96 | 307 | 25 |
-| ludpulse | energy | 1 | 289 | 289 | 30 |
-| ludpulse | seq_flow | 1 | 79 | 79 | 10 |
-| ludpulse | sleep | 1 | 43 | 43 | 4 |
-| ludpulse | seq_bench, seq_reset | 2 | 1 | 1 | 2, 1 |
-| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 57 | |
-| sum_block | sum_swing | 4 | 132 | 471 | 18 |
-| counter_stage | stage_toggle | 4 | 50 | 163 | 20 |
-| ring | ring_tuning | 4 | 28 | 94 | 12 |
-| ring | fault: switch gate contact removed (lvs) | 1 | | 3 | |
-| all three drawn cells | DRC, LVS and extraction | | | 37 | |
+| ludpulse | wake | 4 | 812 | 1914 | 45 |
+| ludpulse | edges | 30 | 93 | 1503 | 8 |
+| ludpulse | ook | 4 | 416 | 1074 | 30 |
+| ludpulse | startup | 4 | 258 | 989 | 30 |
+| ludpulse | pulse35 | 4 | 181 | 640 | 25 |
+| ludpulse | pulse40 | 4 | 175 | 616 | 25 |
+| ludpulse | pulse45 | 4 | 180 | 546 | 25 |
+| ludpulse | energy | 1 | 498 | 498 | 30 |
+| ludpulse | seq_flow | 1 | 143 | 143 | 10 |
+| ludpulse | sleep | 1 | 88 | 88 | 5 |
+| ludpulse | seq_bench, seq_reset | 2 | 4 | 4 | 2, 1 |
+| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 109 | |
+| sum_block | sum_swing | 4 | 290 | 1032 | 18 |
+| counter_stage | stage_toggle | 4 | 112 | 391 | 20 |
+| ring | ring_tuning | 4 | 99 | 303 | 12 |
+| ring | fault: switch gate contact removed (lvs) | 1 | | 5 | |
+| all three drawn cells | DRC, LVS and extraction | | | 55 | |
 
-The bench runs add up to 88 CPU-minutes, and the whole `.ci/run` took 90.6 CPU-minutes (5316 s user, 123 s system) and 15.6 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is within the plan's 130 CPU-minutes and 30 minutes and under its aim of 100. A clean-clone run of the commit before (69aec58, which differs only in the pulse benches' handling of a code that the search probed and did not pulse) took 103.6 CPU-minutes and 17.5 minutes with the same figures, so runs on this machine vary by about a seventh. The longest run, wake at ff_m20C_1v98 (415 s, 513 s in the run before), is under 10 minutes, and every limit is at least three times its bench's longest run. Before this work the whole CI took 171 to 208 CPU-minutes. The cut came from searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
+The whole `.ci/run` took 166 CPU-minutes (9810 s user, 158 s system) and 29.6 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is over the plan's 130 CPU-minutes, and wake at ff_m20C_1v98 (812 s) is over 10 minutes. The machine ran every bench about twice as slowly as in the last clean-clone run before (commit c492b3d, 90.6 CPU-minutes and 15.6 minutes, wake at ff_m20C_1v98 415 s): the unchanged ring_tuning deck at tt took 52 s alone on it the same afternoon, against 28 s for the longest of its four corners beside seven other runs in that earlier run. Every limit is at least three times its bench's longest run here (the sleep bench's went from 4 to 5 minutes). The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C at 1.62 and 1.98 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
