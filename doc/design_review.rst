@@ -63,8 +63,8 @@ schematic or the extracted layout.
        ss corners, so 50 +/- 5% cannot hold.
      - moderate
      - Budget 50 +/- 8% at ``out``, with the delay cell balanced between the ss corners.
-     - Project rows carrier_duty_3g5, _4g0 and _4g5 (42 to 58%): 34.4 to 51.7% over the corners in
-       run ``ludpulse5``, missed at both ss corners (pending). The model will take the duty from the
+     - Project rows carrier_duty_3g5, _4g0 and _4g5 (42 to 58%): 32.7 to 54.1% over the corners in
+       run ``ludpulse6``, missed at both ss corners (pending). The model will take the duty from the
        same benches.
    * - DR7
      - The envelope path is longer than the LO path by an amount that scales 2.6 times over the
@@ -72,9 +72,8 @@ schematic or the extracted layout.
      - moderate
      - Each slice latches its PMOS enable while its PMOS driver is idle and its NMOS enable while its
        NMOS driver is idle.
-     - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D): 0.82 to 0.93 D at tt
-       and ff_m20C_1v98 but 0.799 D at 4.5 GHz at tt, and down to 0.026 D at ss_85C_1v62, in run
-       ``ludpulse5`` (pending).
+     - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D): 0.86 to 0.93 D at tt
+       and ff_m20C_1v98, and down to 0.21 D at ss_85C_1v62, in run ``ludpulse6`` (pending).
    * - DR8
      - A decode of q = 15 glitches at 7 to 8, 11 to 12 and 13 to 14 and clears ``run`` mid-pulse.
      - moderate
@@ -99,8 +98,8 @@ schematic or the extracted layout.
        ff_m20C_1v98, so a first pulse more than 2% off at 4.5 GHz could pass.
      - moderate
      - The wake bench searches the 4.5 GHz code of each corner and runs Start = 1.
-     - Row wake at every corner: met at tt, ss_m20C_1v62 and ff_m20C_1v98 and 8.7% at ss_85C_1v62 in
-       run ``ludpulse5`` (pending, DR28). The 3.5 GHz wake sweep is not built yet.
+     - Row wake at every corner: met at tt, ss_m20C_1v62 and ff_m20C_1v98 and 6.2% at ss_85C_1v62 in
+       run ``ludpulse6`` (pending, DR28 and DR41). The 3.5 GHz wake sweep is not built yet.
    * - DR12
      - At rest only ``pa`` was driven. ``pb`` and ``pc`` decayed with ``vr``, so the first countable
        edge depended on the rest time.
@@ -118,8 +117,8 @@ schematic or the extracted layout.
      - A 10 fF estimated wire load on each phase node in the schematic. The bank is to be redrawn
        with larger unit groups once the layout gives the real wiring.
      - The drawn ring is extracted in every row bench. Row ring_tuning of signoff/ring.toml, and the
-       centre rows at every corner in run ``ludpulse5``: 3.5 GHz met everywhere, 4.0 and 4.5 GHz
-       missed at ss_85C_1v62 only (DR28).
+       centre rows at every corner in run ``ludpulse6``: met at tt and ff_m20C_1v98 on all three
+       centres, missed at both ss corners (DR28 and DR41).
    * - DR14
      - In READY with no pulse, ``out`` floats on the coupling capacitor and leaks towards a rail, so
        the next pulse carries a baseline step. ``prebias`` ran only on leaving SLEEP.
@@ -189,12 +188,12 @@ schematic or the extracted layout.
        because a pass gate straight onto the NAND3 charged it over several windows in the whole
        transmitter, which the block bench with buffered envelopes did not show.
      - Project rows carrier_half_cycle_3g5, _4g0 and _4g5 (at least 0.8 D). The slice block bench
-       sweeps the envelope's arrival over one carrier period in six steps. In run ``ludpulse5`` the
-       rows are met at tt and ff_m20C_1v98 except 4.5 GHz at tt (0.799 D), and missed at the ss
-       corners. Run ``ludpulse3`` had found 0.14 D at 4.5 GHz at ff_m20C_1v98 on code 48, where run
-       ``ludpulse5`` chose code 49. At ff a latch that shuts as an envelope edge arrives is left
-       part-way, but restoring it by hand did not remove the runt, so its cause is not fully traced
-       (pending).
+       sweeps the envelope's arrival over one carrier period in six steps. In run ``ludpulse6`` the
+       rows are met at tt and ff_m20C_1v98 (0.86 to 0.93 D) and missed at the ss corners. Run
+       ``ludpulse3`` had found 0.14 D at 4.5 GHz at ff_m20C_1v98 on code 48, where runs ``ludpulse5``
+       and ``ludpulse6`` chose code 49 and 48. At ff a latch that shuts as an envelope edge arrives
+       is left part-way, but restoring it by hand did not remove the runt, so its cause is not fully
+       traced (pending).
    * - DR21
      - A gate-level sequencer in the wake and ook benches would about double their cost.
      - serious
@@ -251,37 +250,41 @@ schematic or the extracted layout.
      - The carrier path rules of the plan (one carrier-rate gate, equal paths, lines loaded by the
        gating gates only). The sum block is to be rebuilt under them.
      - Rows centre, bandwidth, swing and wake at both ss corners and the project rows carrier_duty
-       and carrier_half_cycle. Not met: centre_4g0 and centre_4g5 at -94% and the duty at 34.4% at ss_85C_1v62, swing_4g5 at 212 mV at
-       ss_m20C_1v62, and half-cycles down to 0.026 D, in run ``ludpulse5`` (pending).
+       and carrier_half_cycle. Not met: every centre and bandwidth row at both ss corners (DR41), the
+       duty at 32.7 to 40.0% there, swing_4g5 at 211 mV at ss_m20C_1v62, and half-cycles down to
+       0.21 D, in run ``ludpulse6`` (pending).
    * - DR29
      - Energy is 143.7 pJ at tt, 103 pJ of it in the sum block, which switches 11.5 pJ a ring period
        with every slice off.
      - serious
      - A disabled slice switches nothing at the ring or carrier rate.
-     - Row energy: 143.6 pJ at tt in run ``ludpulse5`` (pending). The slice rebuild has not started.
+     - Row energy: 148.8 pJ at tt in run ``ludpulse6``, after the pfet drivers were widened for
+       DR41 (pending). The slice rebuild has not started.
    * - DR30
      - The whole CI took 208 CPU-minutes on 8 cores.
      - serious
      - CI within 130 CPU-minutes and no run over 10 minutes. Searches start from each corner's code
        and take the first pulse as their first probe, decks stop 2 ns after the last pulse that they
        measure, and wake and ook run the sequencer through d_cosim.
-     - The CPU table in the README: 90.6 CPU-minutes and 15.6 minutes on 8 cores in the final
-       clean-clone run of 2026-12-21 (103.6 and 17.5 in the run before), the longest run 415 s.
+     - The CPU table in the README: 90.6 CPU-minutes and 15.6 minutes on 8 cores in the clean-clone
+       run at c492b3d, the longest run 415 s. On the same machine running about twice as slowly, the
+       runs at e33739c and 2d6847d took 166 and 179 CPU-minutes and 29.6 and 32.4 minutes, wake
+       812 and 818 s (pending as ci_time).
    * - DR31
      - ``make typical`` on a fresh clone stopped for the missing layout and then for matplotlib.
      - serious
      - ``make typical`` and ``make test`` install the Python packages from requirements.txt and draw
        the layout before they run.
-     - ``make typical`` on a fresh clone with an empty HOME (2026-12-21): exit 0 in 135 s, code 32,
-       +1.0%, 0.79 GHz and 652 mV, as in run ``ludpulse5``.
+     - ``make typical`` on a fresh clone with an empty HOME (2026-12-21): exit 0 in 180 s, code 32,
+       +0.86%, 0.78 GHz and 716 mV, as in run ``ludpulse6``.
    * - DR32
      - A fixed 12 ns transient gives no figure for a pulse with Start = 10.
      - moderate
      - Every bench that takes Start sizes its transient from Stop and the measured carrier
        (``benches/pulse_length.sp``).
-     - ``make start10``, one pulse45 run at Start = 10 and Stop = 12 at tt (2026-12-21): -0.49%,
-       0.90 GHz and 595 mV from a 15.7 ns transient, against -0.33%, 0.90 GHz and 601 mV at
-       Start = 1 in run ``ludpulse5``.
+     - ``make start10``, one pulse45 run at Start = 10 and Stop = 12 at tt (2026-12-21): -0.72%,
+       0.90 GHz and 643 mV, against -0.57%, 0.90 GHz and 651 mV at Start = 1 in run
+       ``ludpulse6``.
    * - DR33
      - ``oe`` dropped for about 0.35 ns between ``prebias`` falling and ``run`` rising.
      - moderate
@@ -289,29 +292,29 @@ schematic or the extracted layout.
        ff_m20C_1v98 to 3.9 ns at ss_85C_1v62, against 0.35 to 0.5 ns from trig to ``run``.
      - The oe_hold block bench (``make block BENCH=oe_hold``) sweeps trig from 0.3 ns before to
        0.5 ns after the end of ``prebias`` with no dip of ``oe`` at the four corners. The ook bench
-       sends its last trig as a re-arm ends and prints prebias_end_step_mv: 10.5 to 13.2 mV over the four corners in
-       run ``ludpulse5``, with no symbol error. No run with the earlier ``pulse_ctl`` was made for
+       sends its last trig as a re-arm ends and prints prebias_end_step_mv: 10.5 to 12.7 mV over the four
+       corners in run ``ludpulse6``, with no missing or extra pulse. No run with the earlier ``pulse_ctl`` was made for
        comparison.
    * - DR34
      - The start-up row misses (44 periods) from unequal coupling between the lines, and the supply
        steps 13.5 to 28 mV at ``run``.
      - moderate
      - Short lines that couple equally, with the sum block redrawn.
-     - Row startup and its supply_step_mv: 44 periods at tt and both ss corners and a supply step of 13.7 to
-       24.6 mV in run ``ludpulse5`` (pending).
+     - Row startup and its supply_step_mv: 44 periods at tt and both ss corners and a supply step of
+       13.8 to 24.8 mV in run ``ludpulse6`` (pending).
    * - DR35
      - The review table gave the start-up row as met and said that no row limits the duty or the
        shortest half-cycle.
      - moderate
      - Each row names the run that covers it now.
-     - This table, read against run ``ludpulse5``.
+     - This table, read against runs ``ludpulse5`` and ``ludpulse6``.
    * - DR36
      - At ss_m20C_1v62 the 4.5 GHz pulse is found only at code 0, so D(0) is about 111 ps against
        106 ps.
      - serious
      - No ring node carries more than now, and the code-0 margin is to be restored to 5%.
-     - The pulse45 code at both ss corners: code 0 at ss_m20C_1v62 and code 1 at
-       ss_85C_1v62 in run ``ludpulse5`` (not restored, pending with the carrier path).
+     - The pulse45 code at both ss corners: code 0 at both in run ``ludpulse6`` (not restored,
+       pending with the carrier path).
    * - DR37
      - A ring-to-line-to-gate path takes at least 280 ps at ss_m20C_1v62, so 150 ps cannot be met.
      - serious

@@ -107,7 +107,7 @@ rtl/ludpulse_seq.sv is a four-state machine with one counter.
 
 The flow (flow/config.mk, flow/constraint.sdc, flow/seq_flow.sh) takes the RTL through the stock OpenROAD flow on sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a 5% derate and the port delays counted from the registers' mean clock arrival. `make seq_netlist` writes the flow's synthesised netlist (89 kit cells) as kit cell instances by pin name from the kit's .subckt lines with the supplies tied (flow/write_spice.py), compares it in Netgen with the Verilog netlist, and checks that signoff/ludpulse.toml lists every kit cell that it uses.
 
-| Bench | What it runs | Figure in run `ludpulse5` |
+| Bench | What it runs | Figure in run `ludpulse6` |
 |---|---|---|
 | seq_bench | benches/seq_bench.sv: the RTL with a short idle limit and with the product's, each against a reference model of the states written apart from the RTL, over every mode change and 20,000 random cycles with seed 1 | 0 failures |
 | seq_reset | benches/seq_reset.sv in Icarus: reset from unknown inputs with the clock running, stopped or unknown | 0 unknown outputs |
@@ -176,7 +176,7 @@ The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-21 at 
 | ring | fault: switch gate contact removed (lvs) | 1 | | 5 | |
 | all three drawn cells | DRC, LVS and extraction | | | 55 | |
 
-The whole `.ci/run` took 166 CPU-minutes (9810 s user, 158 s system) and 29.6 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is over the plan's 130 CPU-minutes, and wake at ff_m20C_1v98 (812 s) is over 10 minutes. The machine ran every bench about twice as slowly as in the last clean-clone run before (commit c492b3d, 90.6 CPU-minutes and 15.6 minutes, wake at ff_m20C_1v98 415 s): the unchanged ring_tuning deck at tt took 52 s alone on it the same afternoon, against 28 s for the longest of its four corners beside seven other runs in that earlier run. Every limit is at least three times its bench's longest run here (the sleep bench's went from 4 to 5 minutes). The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
+The whole `.ci/run` took 166 CPU-minutes (9810 s user, 158 s system) and 29.6 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is over the plan's 130 CPU-minutes, and wake at ff_m20C_1v98 (812 s) is over 10 minutes. The clean-clone run of the next commit (2d6847d, which changes only signoff/pending) took 179 CPU-minutes and 32.4 minutes, wake 818 s, with the same figures as run `ludpulse6` to the last digit. The machine ran every bench about twice as slowly as in the last clean-clone run before (commit c492b3d, 90.6 CPU-minutes and 15.6 minutes, wake at ff_m20C_1v98 415 s): the unchanged ring_tuning deck at tt took 52 s alone on it the same afternoon, against 28 s for the longest of its four corners beside seven other runs in that earlier run. Every limit is at least three times its bench's longest run here (the sleep bench's went from 4 to 5 minutes). The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C at 1.62 and 1.98 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
