@@ -89,10 +89,25 @@ the pfet windows (170 and 172 ps at tt).
    against ff_m20C_1v98, and 28 um (built, figures in the README) lies between the last two rows.
    Both ss corners still miss.
 
+5. **pfet driver gates from a NOR3 of the lines and an inverter** (hand runs, not built). Each
+   pfet window's NAND3 was left in place, and its driver's gate was taken instead from an inverter
+   after a NOR3 of the window's two lines and the latch's store_b node, the mirror of the nfet
+   path. The added devices were schematic devices without wiring, in the extracted netlist of the
+   built block (pulse35 decks of run ludpulse6).
+
+   | NOR3 pfets, nfets, inverter (um) | ss_m20C mean, low | ss_85C mean, low | tt mean, low | ff mean, low |
+   |---|---|---|---|---|
+   | 16, 3, 10/10 | -49.1 mV, 0 dB, 279 mV swing | -61.5 mV, 0 dB | -36.5 mV, -7.9 dB | 0.0 mV, -21.1 dB |
+   | 40, 3, 10/10 | +9.7 mV, 0 dB, 172 mV swing, duty 11% | not run | not run | +50.9 mV, -6.1 dB |
+
+   A three-pfet stack on the lines is too slow at 16 um and loads the lines past the carrier at
+   40 um, so this form moves the ss corners the wrong way or loses the carrier there.
+
 ## Why it stops there
 
 The shift spreads over 7% of the swing from ss to ff (-9% at both ss corners, -4% at tt, -1.4% at
 ff before the change), and every size that moves it moves ff at least as far as ss, except the nfet
 windows' shut pfets, which move ss about three times as far as ff but cost the second harmonic. A
 balance that holds at every corner needs a driver pair whose charges follow each other over the
-corners, for example pfet drivers whose gates are restored by an inverter as the nfet drivers' are.
+corners. A pfet driver gate restored by an inverter, as the nfet drivers' are, would need its own
+gate on the lines that is no slower than the nfet windows' NAND3, which attempt 5 did not find.
