@@ -138,10 +138,14 @@ def low_frequency_dbc(frequency, magnitude, below=LOW_FREQUENCY_HZ):
     return 20.0 * math.log10(float(magnitude[under].max()) / float(magnitude.max()))
 
 
+def rest_spectrum(time, value, start, stop):
+    """Spectrum of the window against the level just before it."""
+    return spectrum(time, value, start, stop, level_before(time, value, start))
+
+
 def centre_and_bandwidth(time, value, start, stop):
     """Centre and width of the -10 dB band of the window, against the level just before it."""
-    baseline = level_before(time, value, start)
-    low, high = minus_10db_band(*spectrum(time, value, start, stop, baseline))
+    low, high = minus_10db_band(*rest_spectrum(time, value, start, stop))
     return 0.5 * (low + high), high - low
 
 

@@ -37,14 +37,15 @@ def pulse_edges(waves):
     return first, last
 
 
+def pulse_window(first, last):
+    """Spectrum window of a pulse from its first and last envelope edge."""
+    return first - WINDOW_BEFORE_S, last + WINDOW_AFTER_S
+
+
 def pulse_spectrum(waves):
     """Window of one pulse and its spectrum, taken against the load's level just before the window."""
-    time = waves["time"]
-    load = waves["v(load)"]
-    first, last = pulse_edges(waves)
-    start, stop = first - WINDOW_BEFORE_S, last + WINDOW_AFTER_S
-    baseline = measure.level_before(time, load, start)
-    return (start, stop) + measure.spectrum(time, load, start, stop, baseline)
+    start, stop = pulse_window(*pulse_edges(waves))
+    return (start, stop) + measure.rest_spectrum(waves["time"], waves["v(load)"], start, stop)
 
 
 def pulse_figures(waves, target_hz):
@@ -147,8 +148,7 @@ def ook_errors(waves, target_hz):
         falls = env_falls[env_falls > rises[0]]
         if falls.size == 0:
             raise MeasureError(f"symbol {index}: the last envelope never falls")
-        centre, width = measure.centre_and_bandwidth(
-            time, load, rises[0] - WINDOW_BEFORE_S, falls[0] + WINDOW_AFTER_S)
+        centre, width = measure.centre_and_bandwidth(time, load, *pulse_window(rises[0], falls[0]))
         centre_errors.append(100.0 * (centre / target_hz - 1.0))
         off = abs(centre_errors[-1]) > CENTRE_TOLERANCE_PCT or not BAND_HZ[0] <= width <= BAND_HZ[1]
         malformed += int(off)
@@ -325,8 +325,7 @@ def wake_figures(waves, target_hz):
         raise MeasureError(f"{rises.size} pulses, ten expected")
     centres = []
     for index in (0, 9):
-        centre, _ = measure.centre_and_bandwidth(
-            time, waves["v(load)"], rises[index] - WINDOW_BEFORE_S, falls[index] + WINDOW_AFTER_S)
+        centre, _ = measure.centre_and_bandwidth(time, waves["v(load)"], *pulse_window(rises[index], falls[index]))
         centres.append(centre)
     return {
         "first_vs_tenth_pct": 100.0 * (centres[0] / centres[1] - 1.0),
