@@ -158,25 +158,25 @@ The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-21 at 
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) | Limit (min) |
 |---|---|---|---|---|---|
-| ludpulse | wake | 4 | 812 | 1914 | 45 |
+| ludpulse | wake | 4 | 812 | 1914 | 50 |
 | ludpulse | edges | 30 | 93 | 1503 | 8 |
 | ludpulse | ook | 4 | 416 | 1074 | 30 |
 | ludpulse | startup | 4 | 258 | 989 | 30 |
 | ludpulse | pulse35 | 4 | 181 | 640 | 25 |
 | ludpulse | pulse40 | 4 | 175 | 616 | 25 |
 | ludpulse | pulse45 | 4 | 180 | 546 | 25 |
-| ludpulse | energy | 1 | 498 | 498 | 30 |
+| ludpulse | energy | 1 | 498 | 498 | 35 |
 | ludpulse | seq_flow | 1 | 143 | 143 | 10 |
 | ludpulse | sleep | 1 | 88 | 88 | 5 |
 | ludpulse | seq_bench, seq_reset | 2 | 4 | 4 | 2, 1 |
 | ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 109 | |
-| sum_block | sum_swing | 4 | 290 | 1032 | 18 |
+| sum_block | sum_swing | 4 | 290 | 1032 | 20 |
 | counter_stage | stage_toggle | 4 | 112 | 391 | 20 |
 | ring | ring_tuning | 4 | 99 | 303 | 12 |
 | ring | fault: switch gate contact removed (lvs) | 1 | | 5 | |
 | all three drawn cells | DRC, LVS and extraction | | | 55 | |
 
-The whole `.ci/run` took 166 CPU-minutes (9810 s user, 158 s system) and 29.6 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is over the plan's 130 CPU-minutes, and wake at ff_m20C_1v98 (812 s) is over 10 minutes. The clean-clone run of the next commit (2d6847d, which changes only signoff/pending) took 179 CPU-minutes and 32.4 minutes, wake 818 s, with the same figures as run `ludpulse6` to the last digit. The machine ran every bench about twice as slowly as in the last clean-clone run before (commit c492b3d, 90.6 CPU-minutes and 15.6 minutes, wake at ff_m20C_1v98 415 s): the unchanged ring_tuning deck at tt took 52 s alone on it the same afternoon, against 28 s for the longest of its four corners beside seven other runs in that earlier run. Every limit is at least three times its bench's longest run here (the sleep bench's went from 4 to 5 minutes). The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
+The whole `.ci/run` took 166 CPU-minutes (9810 s user, 158 s system) and 29.6 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks. That is over the plan's 130 CPU-minutes, and wake at ff_m20C_1v98 (812 s) is over 10 minutes. The clean-clone run of the next commit (2d6847d, which changes only signoff/pending) took 179 CPU-minutes and 32.4 minutes, wake 818 s, with the same figures as run `ludpulse6` to the last digit. The machine ran every bench about twice as slowly as in the last clean-clone run before (commit c492b3d, 90.6 CPU-minutes and 15.6 minutes, wake at ff_m20C_1v98 415 s): the unchanged ring_tuning deck at tt took 52 s alone on it the same afternoon, against 28 s for the longest of its four corners beside seven other runs in that earlier run. Every limit is at least three times its bench's longest run here (the sleep bench's went from 4 to 5 minutes, and wake, energy and sum_swing went to 50, 35 and 20 minutes after the run at 2d6847d took 818, 540 and 327 s). The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C at 1.62 and 1.98 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
