@@ -17,7 +17,7 @@ if $#search_start = 3
     set search_code = $search_start[3]
   end
 end
-if $#search_start = 4
+if $#search_start > 3
   if $temp < 27
     set search_code = $search_start[2]
   end
@@ -26,6 +26,11 @@ if $#search_start = 4
   end
   if supply_level > 1.9
     set search_code = $search_start[4]
+    if $#search_start = 5
+      if $temp > 27
+        set search_code = $search_start[5]
+      end
+    end
   end
 end
 

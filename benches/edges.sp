@@ -4,7 +4,7 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 4.5e9 )
-set search_start = ( 1 0 23 50 )
+set search_start = ( 1 0 23 50 45 )
 set search_nearest_only = 1
 .endc
 .include benches/code_start.sp

@@ -7,7 +7,7 @@
 * The row is judged at tt alone, so the codes that give the three centres there are probed first.
 .control
 set targets = ( 3.5e9 4.0e9 4.5e9 )
-set search_start = ( 13 11 39 58 )
+set search_start = ( 13 11 39 58 56 )
 set search_probes = ( 39 40 33 32 23 22 )
 .endc
 .include benches/code_search.sp

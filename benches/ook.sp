@@ -1,23 +1,23 @@
 * ook: pattern 1 0 1 1 0 1 at 10 MHz through data and the sequencer, on the 4.0 GHz code of this
-* corner, with the last trig arriving as a re-arm ends
+* corner, with the fifth trig arriving as a re-arm ends
 .param code=32 start=1 stop=3
 .include benches/fixture_cosim.sp
 
 * STIMULUS
-* The first clock edge at 5 ns sees sleep low, READY begins at 110.8 ns, and the re-arm after 23 idle
-* clocks holds prebias from 719.3 to 825.1 ns, where the last trig arrives. trig rises every 100 ns
-* from 325.3 ns, and data changes 50 ns ahead of the trig edge that it gates.
+* The first clock edge at 5 ns sees sleep low, READY begins at 110.8 ns, and the re-arm after 14 idle
+* clocks holds prebias from 481.2 to 587.0 ns, where the fifth trig arrives. trig rises every 100 ns
+* from 187.2 ns, and data changes 50 ns ahead of the trig edge that it gates.
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 13.1275n 26.455n)
 vrst_n rst_n_src 0 pwl(0 0 0.2n 0 0.3n {vdd})
 vsleep sleep_src 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
-vdata data_src 0 pwl(0 {vdd} 375.3n {vdd} 375.4n 0 475.3n 0 475.4n {vdd} 675.3n {vdd} 675.4n 0 775.3n 0
-+ 775.4n {vdd})
-vtrig trig_src 0 pulse(0 {vdd} 325.3n 100p 100p 50n 100n)
+vdata data_src 0 pwl(0 {vdd} 237.2n {vdd} 237.3n 0 337.2n 0 337.3n {vdd} 537.2n {vdd} 537.3n 0 637.2n 0
++ 637.3n {vdd})
+vtrig trig_src 0 pulse(0 {vdd} 187.2n 100p 100p 50n 100n)
 .ic v(out)=0
 
 .control
 set targets = ( 4.0e9 )
-set search_start = ( 6 5 33 53 )
+set search_start = ( 6 5 33 53 51 )
 .endc
 .include benches/code_start.sp
 .control

@@ -4,7 +4,7 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 3.5e9 )
-set search_start = ( 13 11 39 58 )
+set search_start = ( 13 11 39 58 56 )
 set with_mid = 0
 .endc
 .include benches/code_start.sp

@@ -4,7 +4,7 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 4.0e9 )
-set search_start = ( 6 5 33 53 )
+set search_start = ( 6 5 33 53 51 )
 set with_mid = 0
 .endc
 .include benches/code_start.sp

@@ -4,7 +4,7 @@
 .include benches/single_trig.sp
 .control
 set targets = ( 4.5e9 )
-set search_start = ( 1 0 23 49 )
+set search_start = ( 1 0 23 49 45 )
 set with_mid = 0
 .endc
 .include benches/code_start.sp

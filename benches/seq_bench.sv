@@ -145,7 +145,7 @@ module seq_bench;
   localparam real SETTLE       = 0.1;
 
   localparam int SHORT_IDLE    = 12;
-  localparam int PRODUCT_IDLE  = 23;      // the RTL's default, which the product netlist keeps
+  localparam int PRODUCT_IDLE  = 14;      // the RTL's default, which the product netlist keeps
   localparam int RANDOM_CYCLES = 20000;
   localparam int PRINT_LIMIT   = 40;
 

@@ -13,7 +13,7 @@ vpd pd_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 
 .control
 set targets = ( 4.0e9 )
-set search_start = ( 6 5 33 53 )
+set search_start = ( 6 5 33 53 51 )
 set search_nearest_only = 1
 .endc
 .include benches/code_start.sp

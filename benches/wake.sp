@@ -4,8 +4,8 @@
 
 * STIMULUS
 * The first clock edge at 5 ns sees sleep low, prebias is held for four clocks, READY begins at
-* 110.8 ns and trig first rises 10 ns later, then every 100 ns. The re-arm after 23 idle clocks holds
-* prebias from 719.3 to 825.1 ns. The coupling capacitor starts discharged.
+* 110.8 ns and trig first rises 10 ns later, then every 100 ns. The re-arm after 14 idle clocks holds
+* prebias from 481.2 to 587.0 ns. The coupling capacitor starts discharged.
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 13.1275n 26.455n)
 vrst_n rst_n_src 0 pwl(0 0 0.2n 0 0.3n {vdd})
 vsleep sleep_src 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
@@ -15,7 +15,7 @@ vtrig trig_src 0 pulse(0 {vdd} 121n 100p 100p 50n 100n)
 
 .control
 set targets = ( 4.5e9 )
-set search_start = ( 0 0 23 49 )
+set search_start = ( 0 0 23 49 45 )
 .endc
 .include benches/code_start.sp
 .control

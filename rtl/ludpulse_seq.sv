@@ -1,10 +1,10 @@
 // Power sequencer of the ludpulse transmitter: deep power-down, arming, OOK gating and re-arm.
-// Leakage moves out by 11.9 mV/us at ff_85C_1v98 (out_leak bench on the crossed corners, schematic
-// sum block, 2026-12-21). A drift of 15 mV, 5% of the least swing, takes 1.27 us, and half of it is
-// 24 clocks, so READY re-arms after 23 clocks without prebias.
+// Leakage moves out by 17.9 mV/us at ff_85C_1v98 (out_leak bench on the crossed corners, drawn sum
+// block extracted, 2026-12-21). A drift of 15 mV, 5% of the least swing, takes 0.84 us, and half of it
+// is 15 whole clocks, so READY re-arms after 14 clocks without prebias.
 module ludpulse_seq #(
   parameter int ARM_CLOCKS  = 4,  // prebias hold, 106 ns at 37.8 MHz
-  parameter int IDLE_CLOCKS = 23  // longest READY stretch without prebias
+  parameter int IDLE_CLOCKS = 14  // longest READY stretch without prebias
 ) (
   input  logic clk,
   input  logic rst_n,

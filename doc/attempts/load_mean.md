@@ -111,3 +111,87 @@ windows' shut pfets, which move ss about three times as far as ff but cost the s
 balance that holds at every corner needs a driver pair whose charges follow each other over the
 corners. A pfet driver gate restored by an inverter, as the nfet drivers' are, would need its own
 gate on the lines that is no slower than the nfet windows' NAND3, which attempt 5 did not find.
+
+## Fast transistors at 1.98 V and 85 C
+
+With ff_85C_1v98 among the corners (fast transistors at 1.98 V and 85 C, low passives), the built
+block misses there: `signoff sim signoff/ludpulse.toml pulse45 --corner ff_85C_1v98` (2026-12-21,
+ring, counter stage and sum block extracted) gives -45.1% and a band of 0 to 4.95 GHz on code 45,
+with the load's mean 39 mV above its rest level through the pulse and its lobe 7.9 dB under the
+carrier. pulse35 and pulse40 hold there at Start 1, 10.3 and 10.6 dB down.
+
+The cause is the drivers' currents. An operating point of one 8 um nfet driver (Vgs = vdd, Vds =
+vdd/2) against one 28 um pfet driver (Vsg = vdd, Vsd = vdd/2), hand decks on the kit's models:
+
+| corner | nfet driver (mA) | pfet driver (mA) | pfet over nfet, against tt |
+|---|---|---|---|
+| tt_27C_1v80 | 3.61 | 4.27 | 1.00 |
+| ss_85C_1v62 | 2.48 | 3.02 | 1.03 |
+| ss_m20C_1v62 | 2.79 | 2.57 | 0.78 |
+| ff_m20C_1v98 | 5.43 | 5.76 | 0.90 |
+| ff_85C_1v98 | 4.17 | 5.72 | 1.16 |
+
+From -20 to 85 C at ff the nfet driver loses 23% of its current and the pfet driver under 1%. The
+same sweep at gate lengths of 0.16 to 0.3 um gives the nfet a loss of 13 to 21% and the pfet a gain
+of up to 2%, so no
+choice of length or threshold flavour (nfet_01v8_lvt loses 16%, pfet_01v8_hvt gains 3%) makes the
+two follow each other.
+
+Unless a line names a signoff run, the figures below are ngspice runs by hand of single pulses on
+copies of the pulse35 and pulse45 decks of 2026-12-21 (ring, counter stage and sum block extracted),
+with device widths scaled in the extracted sum block and no wiring changed. Each cell gives the load's
+mean against its rest level and the level below 1 GHz against the peak. The 4.5 GHz code is 46 at
+ff_85C_1v98, 48 at ff_m20C_1v98, 23 at tt and 0 at ss_m20C_1v62 (where the swing is given); the 3.5
+GHz code is 12 at ss_85C_1v62 and 11 at ss_m20C_1v62.
+
+6. **One size at a time.** Each lever scaled alone:
+
+   | lever | 4.5 GHz ff_85C | 4.5 GHz ff_m20C | 4.5 GHz tt | 4.5 GHz swing ss_m20C | 3.5 GHz ss_85C | 3.5 GHz ss_m20C |
+   |---|---|---|---|---|---|---|
+   | as built | +39.2 mV, -7.9 dB | +20.7 mV, -14.3 dB | -15.3 mV, -14.7 dB | 209 mV | -29.1 mV, -4.7 dB | -33.3 mV, -4.6 dB |
+   | pfet drivers 1.15 times | +55.8, -5.4 | +39.0, -9.7 | -7.0, -19.8 | 200 | not run | not run |
+   | pfet drivers 0.8 times | +14.4, -15.1 | -6.2, -22.7 | -27.5, -8.5 | 218 | -33.9, -2.8 | -39.3, -2.5 |
+   | nfet drivers at 0.16 um, 1.045 times wider | +37.4, -8.4 | +31.6, -10.6 | -14.4, -15.2 | 204 | -27.8, -5.0 | -33.7, -4.6 |
+   | pfet window stacks 0.6 times | +16.4, -16.4 | +4.3, -25.0 | -26.1, -9.2 | 177 | not run | not run |
+   | pfet windows' shut pfets 0.6 times | +59.8, -3.2 | +38.2, -8.3 | -0.8, -22.4 | 235 | -18.3, -8.9 | -26.1, -7.3 |
+   | pfet windows' shut pfets 1.6 times | +27.3, -11.2 | +10.0, -21.0 | -27.2, -9.3 | 174 | not run | not run |
+   | nfet windows' shut pfets 2 times | +56.3, -4.0 | +42.8, -7.6 | +9.4, -14.6 | 101 | not run | not run |
+   | nfet window stacks 0.7 times | +59.5, -4.0 | +36.2, -9.6 | +8.0, -17.2 | 84 | -11.2, -12.8 | -15.2, -11.6 |
+   | nfet gate pull-up 0.5 times | +60.8, -3.8 | +48.4, -6.9 | +10.0, -15.4 | 139 | not run | not run |
+   | nfet gate pull-down 1.6 times | +47.4, -6.2 | +27.8, -11.9 | -4.0, -21.3 | 91 | -20.5, -7.5 | -25.9, -6.9 |
+   | nfet drivers 0.85 times | +50.8, -5.1 | +35.8, -9.2 | -3.4, -22.2 | 197 | not run | not run |
+   | true-phase nfets 2 times | +8.5, -22.3 | -10.6, -20.8 | -42.2, -4.9 | 117 | not run | not run |
+   | true-phase pfets 1.5 times | +59.4, -4.0 | +41.6, -7.9 | +12.7, -14.1 | 273 | -9.7, -15.9 | -14.3, -13.5 |
+
+   Every lever but the nfet drivers' length moves both fast corners by nearly the same amount, so
+   the 18 mV between ff_m20C_1v98 and ff_85C_1v98 stays. The pfet drivers move the fast corners
+   about twice as far as tt. Only the true-phase pfets, the nfet window stacks and the pfet windows'
+   shut pfets move the ss corners far, and the last two of those lose the 4.5 GHz windows at
+   ss_m20C_1v62.
+7. **Narrower pfet drivers with wider true-phase pfets, drawn.** From combinations of the levers
+   above by hand, the block was drawn with pfet drivers of 18.9 um (from 28), true-phase pfets of
+   16.5 um (from 11) and pfet windows' shut pfets of 9 um (from 10), DRC and LVS clean, and run
+   through `signoff sim` (pulse35, pulse40 and pulse45 at the five corners, sum_block at its four).
+   - ff_85C_1v98 held on all three codes, 18.1, 18.5 and 12.9 dB down, and tt and ff_m20C_1v98
+     kept every pulse row, 14.0 dB down at worst.
+   - At ss_85C_1v62 the 4.5 GHz swing rose from 232 to 345 mV and the carrier duty came within 42
+     to 58% on all three codes. At ss_m20C_1v62 the 4.0 GHz pulse was met (+0.88%, 0.83 GHz).
+   - But the block's own sum_swing row fell from 342 to 232 mV at ss_m20C_1v62, where two of each
+     slice's nfet windows never opened on the 4.5 GHz code, and in the transmitter that code's pulse
+     went from -21.2% to -47.5% there. Not kept.
+8. **Stronger lines as well, drawn.** The lines' last inverters went from 18 and 48 um to 24 and 63
+   um, the true-phase pfets to 22 um and the pfet drivers to 17.5 um, DRC and LVS clean, with the
+   same runs. sum_block was SIGNOFF PASS with sum_swing at 496 mV at worst, the 4.5 GHz swing at
+   ss_m20C_1v62 rose to 436 mV, and ff_85C_1v98 held on all three codes (10.4 dB down at 4.5 GHz).
+   But the shortest half-cycle at ff_m20C_1v98 fell from 0.87 to 0.79 D on the 3.5 and 4.0 GHz codes
+   (carrier_half_cycle rows that held), the slices' driver overlap grew from 13 to 30 ps to 39 to 54
+   ps, and the 4.5 GHz pulse at ss_m20C_1v62 went from -21.2% to -30.7% and its duty from 40.0 to
+   36.0%. Hand runs of smaller steps from there (true-phase pfets 0.9 times, pfet windows' shut
+   pfets 1.11 times) left the half-cycle at 0.79 to 0.80 D. Not kept.
+
+The block stays as built (28 um pfet drivers). ff_85C_1v98 misses centre_4g5, bandwidth_4g5 and
+carrier_half_cycle_4g5 in signoff/pending, with the best figure of attempt 8 beside them. A balance
+that holds from ff_m20C_1v98 to ff_85C_1v98 needs pull-up and pull-down currents that follow each
+other over temperature, which the kit's 1.8 V devices at these gate drives do not give; a mean held
+by feedback at frequencies under the carrier, without loading the 50 ohm match at the carrier, is
+the next thing to try and was not built.
