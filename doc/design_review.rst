@@ -125,10 +125,10 @@ schematic or the extracted layout.
      - moderate
      - The sequencer repeats ``prebias`` after a maximum idle time in READY set from the 85 C leakage
        of ``out``. DR19 changed the re-arm so that it leaves ``tx_en`` and ``ready`` alone.
-     - The sequencer re-arms after 23 idle clocks in READY, half the time that leakage of 11.9
-       mV/us (out_leak on the crossed corners, ff_85C_1v98, schematic sum block) takes to move
-       ``out`` by 15 mV. The sequencer bench checks every re-arm against its reference model with a
-       short limit and with the product's 23 clocks.
+     - The sequencer re-arms after 14 idle clocks in READY, half the time (in whole clocks) that
+       leakage of 17.9 mV/us (out_leak on the crossed corners, ff_85C_1v98, drawn sum block
+       extracted) takes to move ``out`` by 15 mV. The sequencer bench checks every re-arm against
+       its reference model with a short limit and with the product's 14 clocks.
 
    * - DR15
      - At ss_85C_1v62 on the 4.5 GHz code the pull-down and pull-up of the majority node overlapped by
@@ -292,8 +292,8 @@ schematic or the extracted layout.
        ff_m20C_1v98 to 3.9 ns at ss_85C_1v62, against 0.35 to 0.5 ns from trig to ``run``.
      - The oe_hold block bench (``make block BENCH=oe_hold``) sweeps trig from 0.3 ns before to
        0.5 ns after the end of ``prebias`` with no dip of ``oe`` at the four corners. The ook bench
-       sends its last trig as a re-arm ends and prints prebias_end_step_mv: 10.5 to 12.7 mV over the four
-       corners in run ``ludpulse6``, with no missing or extra pulse. No run with the earlier ``pulse_ctl`` was made for
+       sends its fourth trig, a one, as a re-arm ends and prints prebias_end_step_mv: 10.2 to 13.3 mV
+       over the five corners in run ``ludpulse7``, with no missing or extra pulse. No run with the earlier ``pulse_ctl`` was made for
        comparison.
    * - DR34
      - The start-up row misses (44 periods) from unequal coupling between the lines, and the supply
@@ -348,6 +348,12 @@ schematic or the extracted layout.
      - serious
      - Whole band against the prior level; wider pfet drivers.
      - low_frequency_dbc; band rows.
+   * - DR42
+     - No bench ran fast transistors at 85 C, where the load's mean rose 39 mV and the 4.5 GHz band
+       reached 0 Hz.
+     - serious
+     - ff_85C_1v98 is a corner of every row.
+     - Band rows at ff_85C_1v98 (pending).
 
 One finding of the third reading was wrong for the design as built: a DC path through the rest-state
 holds (vdd, the ``pb`` hold, cell B, ``vr``, cell A, the ``pa`` hold). The ring rests with all three

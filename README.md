@@ -103,7 +103,7 @@ rtl/ludpulse_seq.sv is a four-state machine with one counter.
 | READY | 0 | 0, 1 in a re-arm | registered `data` | 1 | `sleep` rises |
 | DRAIN | 0 | 0 | 0 | 0 | the next clock edge, into SLEEP |
 
-`tx_en` falls as soon as `sleep` rises, and `pd` rises one whole clock after the edge that saw it, so a pulse in flight (at most 13 ns) is never cut. In READY the sequencer raises `prebias` again for four clocks after 23 clocks without one and leaves `tx_en` and `ready` alone, so no OOK symbol is blanked. The idle limit comes from the leakage of `out` between pulses, 1.19 uA or 11.9 mV/us at ff_85C_1v98 (`signoff sim benches/crossed.toml out_leak`, schematic sum block, 2026-12-21): a drift of 15 mV, 5% of the least swing, takes 1.27 us, and half of it is 24 clocks. `pulse_ctl` keeps `oe` high for 1.5 ns (ff_m20C_1v98) to 3.9 ns (ss_85C_1v62) after `prebias` falls, so a `trig` that arrives as `prebias` ends finds the output pair still on when `run` rises (oe_hold block bench, schematic).
+`tx_en` falls as soon as `sleep` rises, and `pd` rises one whole clock after the edge that saw it, so a pulse in flight (at most 13 ns) is never cut. In READY the sequencer raises `prebias` again for four clocks after 14 clocks without one and leaves `tx_en` and `ready` alone, so no OOK symbol is blanked. The idle limit comes from the leakage of `out` between pulses, 1.79 uA or 17.9 mV/us at ff_85C_1v98 (`signoff sim benches/crossed.toml out_leak`, drawn sum block extracted, 2026-12-21): a drift of 15 mV, 5% of the least swing, takes 0.84 us, and half of it is 15 whole clocks. `pulse_ctl` keeps `oe` high for 1.5 ns (ff_m20C_1v98) to 3.9 ns (ss_85C_1v62) after `prebias` falls, so a `trig` that arrives as `prebias` ends finds the output pair still on when `run` rises (oe_hold block bench, schematic).
 
 The flow (flow/config.mk, flow/constraint.sdc, flow/seq_flow.sh) takes the RTL through the stock OpenROAD flow on sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a 5% derate and the port delays counted from the registers' mean clock arrival. `make seq_netlist` writes the flow's synthesised netlist (89 kit cells) as kit cell instances by pin name from the kit's .subckt lines with the supplies tied (flow/write_spice.py), compares it in Netgen with the Verilog netlist, and checks that signoff/ludpulse.toml lists every kit cell that it uses.
 
@@ -177,7 +177,7 @@ The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-21 at 
 
 The whole `.ci/run` took 169 CPU-minutes (9963 s user, 174 s system) and 32.7 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks, and its figures equal run `ludpulse6` to the last digit. That is over the plan's 130 CPU-minutes and 30 minutes, and wake at ff_m20C_1v98 (927 s) is over 10 minutes. The machine ran every bench about twice as slowly as in the last clean-clone run before this work (commit c492b3d, 90.6 CPU-minutes and 15.6 minutes, wake at ff_m20C_1v98 415 s): the unchanged ring_tuning deck at tt took 52 s alone on it the same afternoon, against 28 s for the longest of its four corners beside seven other runs in that earlier run. Two earlier clean-clone runs of this work (e33739c and 2d6847d) took 166 and 179 CPU-minutes. Every limit is at least three times its bench's longest run in the run above; the sleep, wake, energy and sum_swing limits were raised for it to 6, 50, 35 and 20 minutes. The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
 
-The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossed corners that the specification's ranges allow (ff 85 C at 1.62 and 1.98 V, ss -20 C 1.98 V, ss with res and cap low, ff with res and cap high), run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`.
+The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossings of supply and temperature that the specification's ranges allow beyond the five corners of signoff/ludpulse.toml (tt at 1.62 and 1.98 V and -20 and 85 C, ss at 1.98 V, ff at 1.62 V, ss with res and cap low, ff with res and cap high, and ff_85C_1v98 for the leakage of `out`), with the drawn blocks extracted and the three pulse benches among its benches, run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`. Their figures are in doc/failures.md, Crossed corners.
 
 ## Documents
 

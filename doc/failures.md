@@ -68,6 +68,7 @@ Load's mean through the pulse:
 
 - **A low-frequency lobe was left out of the band.** The pulse benches took the spectrum against the window's mean and walked from the peak to the first -10 dB crossing on each side, so a second lobe above -10 dB counted only once it overtook the carrier. The nfet drivers take more charge in their windows than the pfet drivers give in theirs, most at the cold slow corner, and the load's mean fell by 27 to 42 mV for the length of the envelope. Against the load's level before the pulse, that baseband pulse came within 1.6 to 1.8 dB of the carrier at both ss corners and to -11.5 dB at tt on the 3.5 GHz code. The benches now take the whole band against that level and print the level below 1 GHz. The pfet drivers went from 20 to 28 um and their window stacks from 14 to 16 um, which holds the level at least 14.7 dB down at tt and ff_m20C_1v98 on the three centres (`signoff sim` runs of the drawn block, 2026-12-21). Both ss corners still miss (doc/attempts/load_mean.md).
 - **Ripple counted as half-cycles.** Once the load's mean held at tt, ripple of about 10 mV before the first carrier cycle crossed the window's mean and gave half-cycles of 26 to 46 ps (hand runs of the pulse35 decks). A half-cycle now counts only once the load passes 5% of the swing beyond the baseline.
+- **No bench ran fast transistors at 85 C.** The configuration's four corners had fast transistors at -20 C only, and the wider pfet drivers were judged there. At 1.98 V and 85 C the nfet drivers lose 23% of their current against -20 C while the pfet drivers keep theirs, so the load's mean rises by about 39 mV through the 4.5 GHz pulse and its lobe comes within 7.9 dB of the carrier: -45.1% and a band of 0 to 4.95 GHz (`signoff sim signoff/ludpulse.toml pulse45 --corner ff_85C_1v98`, 2026-12-21). ff_85C_1v98 is now a corner of signoff/ludpulse.toml, so every row runs there. Three attempts to hold the mean there as well each broke a row that holds now, and the block stays as built (doc/attempts/load_mean.md, attempts 6 to 8). The re-arm interval was sized from 1.19 uA of leakage at `out` on the schematic block; the drawn block leaks 1.79 uA there, and the sequencer now re-arms after 14 idle clocks, not 23.
 
 ## Counter and envelope
 
@@ -141,4 +142,19 @@ We ran each block's shortest bench once, outside CI, at the crossings that the s
 - **Sum block at the crossings.** The sum_swing rows above ran the sum block on its schematic, before it was drawn. They were not repeated on the drawn block, which misses at the locked ss corners already (doc/attempts/sum_carrier_ss.md, attempts 14 and 15).
 - **ring_osc at ff_85C_1v62** ran through with the default method on the drawn ring, so the earlier timestep failure does not recur there.
 - **Code step at ff with high passives.** The largest step near the centres is 4.1%, over the plan's 4% budget, while the nearest code still lands within 1.6%.
+
+Whole transmitter at the crossings (`signoff sim benches/crossed.toml pulse35`, `pulse40` and `pulse45`, 2026-12-21, ring, counter stage and sum block extracted, the block as built with 28 um pfet drivers). Each cell gives the centre error on the code that the bench chose, the -10 dB band and the level below 1 GHz against the peak. At ss_85C_1v98 and ss_m20C_1v98 the code table starts from the fast code for 1.98 V, and the bench's post failed on that first pulse, which is longer than its transient ("window lies outside the waveform"); the cells give the two bracket codes that the search found, posted by hand with `python3 -m model.post pulse` on a folder holding only those two.
+
+| Crossing | 3.5 GHz | 4.0 GHz | 4.5 GHz |
+|---|---|---|---|
+| tt_m20C_1v62 | -0.43%, 3.14 to 3.83 GHz, -11.3 dB | +17.5% on code 6, a probe far off 4.0 GHz; the bracket codes 17 and 18 give -44.9%, 0 to 4.41 GHz, -6.0 dB | -0.83%, 3.97 to 4.95 GHz, -11.3 dB |
+| tt_m20C_1v98 | -0.84%, 3.15 to 3.79 GHz, -17.1 dB | -0.42%, 3.59 to 4.38 GHz, -21.0 dB | +0.81%, 4.10 to 4.97 GHz, -19.0 dB |
+| tt_85C_1v62 | -0.49%, 3.14 to 3.82 GHz, -18.6 dB | -33.6%, 0 to 5.31 GHz, -4.5 dB | -35.3%, 0 to 5.82 GHz, -1.9 dB |
+| tt_85C_1v98 | -0.09%, 3.17 to 3.82 GHz, -16.5 dB | -0.57%, 3.60 to 4.36 GHz, -16.6 dB | -0.24%, 4.05 to 4.92 GHz, -14.8 dB |
+| ss_85C_1v98 | +1.24%, 3.20 to 3.88 GHz, -21.5 dB | +0.10%, 3.61 to 4.40 GHz, -22.7 dB | -1.80%, 3.97 to 4.87 GHz, -11.0 dB |
+| ss_m20C_1v98 | -0.31%, 3.15 to 3.83 GHz, -16.6 dB | +0.02%, 3.61 to 4.39 GHz, -16.0 dB | -2.06%, 3.95 to 4.86 GHz, -11.1 dB |
+| ff_85C_1v62 | +0.42%, 3.17 to 3.86 GHz, -18.8 dB | -1.11%, 3.57 to 4.34 GHz, -14.1 dB | +0.56%, 4.07 to 4.98 GHz, -15.1 dB |
+| ff_m20C_1v62 | -0.91%, 3.13 to 3.81 GHz, -16.7 dB | +0.58%, 3.64 to 4.41 GHz, -17.2 dB | -0.32%, 4.03 to 4.94 GHz, -14.1 dB |
+
+- **Typical transistors at 1.62 V.** At tt_85C_1v62 the 4.0 and 4.5 GHz pulses miss (-33.6% and -35.3%) and at tt_m20C_1v62 the 4.0 GHz pulse misses (-44.9% on its bracket codes), each with a low-frequency lobe within 10 dB of the carrier that takes the band down to 0 Hz, as at the ss corners. Every other crossing meets the centre and bandwidth rows on all three codes. These misses stand in signoff/pending beside the rows.
 
