@@ -98,8 +98,9 @@ schematic or the extracted layout.
        ff_m20C_1v98, so a first pulse more than 2% off at 4.5 GHz could pass.
      - moderate
      - The wake bench searches the 4.5 GHz code of each corner and runs Start = 1.
-     - Row wake at every corner: met at tt, ss_m20C_1v62 and ff_m20C_1v98 and 6.2% at ss_85C_1v62 in
-       run ``ludpulse6`` (pending, DR28 and DR41). The 3.5 GHz wake sweep is not built yet.
+     - Row wake at every corner: met at tt, both ss corners and ff_m20C_1v98 and 3.74% at
+       ff_85C_1v98 in run ``ludpulse7`` (pending, DR41 and DR42). The 3.5 GHz wake sweep is not
+       built yet.
    * - DR12
      - At rest only ``pa`` was driven. ``pb`` and ``pc`` decayed with ``vr``, so the first countable
        edge depended on the rest time.
@@ -117,8 +118,8 @@ schematic or the extracted layout.
      - A 10 fF estimated wire load on each phase node in the schematic. The bank is to be redrawn
        with larger unit groups once the layout gives the real wiring.
      - The drawn ring is extracted in every row bench. Row ring_tuning of signoff/ring.toml, and the
-       centre rows at every corner in run ``ludpulse6``: met at tt and ff_m20C_1v98 on all three
-       centres, missed at both ss corners (DR28 and DR41).
+       centre rows at every corner in run ``ludpulse7``: met at tt and ff_m20C_1v98 on all three
+       centres, missed at both ss corners (DR28 and DR41) and at 4.5 GHz at ff_85C_1v98 (DR42).
    * - DR14
      - In READY with no pulse, ``out`` floats on the coupling capacitor and leaks towards a rail, so
        the next pulse carries a baseline step. ``prebias`` ran only on leaving SLEEP.
@@ -258,7 +259,7 @@ schematic or the extracted layout.
        with every slice off.
      - serious
      - A disabled slice switches nothing at the ring or carrier rate.
-     - Row energy: 148.8 pJ at tt in run ``ludpulse6``, after the pfet drivers were widened for
+     - Row energy: 148.8 pJ at tt in run ``ludpulse7``, after the pfet drivers were widened for
        DR41 (pending). The slice rebuild has not started.
    * - DR30
      - The whole CI took 208 CPU-minutes on 8 cores.
@@ -301,13 +302,14 @@ schematic or the extracted layout.
      - moderate
      - Short lines that couple equally, with the sum block redrawn.
      - Row startup and its supply_step_mv: 44 periods at tt and both ss corners and a supply step of
-       13.8 to 24.8 mV in run ``ludpulse6`` (pending).
+       13.8 to 25.3 mV in run ``ludpulse7`` (pending).
    * - DR35
      - The review table gave the start-up row as met and said that no row limits the duty or the
        shortest half-cycle.
      - moderate
      - Each row names the run that covers it now.
-     - This table, read against runs ``ludpulse5`` and ``ludpulse6``.
+     - This table, read against runs ``ludpulse5`` and ``ludpulse6``, and its rows on wake, the
+       centres, energy, start-up and the re-arm against run ``ludpulse7``.
    * - DR36
      - At ss_m20C_1v62 the 4.5 GHz pulse is found only at code 0, so D(0) is about 111 ps against
        106 ps.

@@ -21,23 +21,23 @@ ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It s
 
 Centre and bandwidth are taken on the pulse's -10 dB band, from the lowest to the highest frequency at which the energy spectrum of the voltage across the 50 ohm lies within 10 dB of its peak. The spectrum is that of the load against its mean over the 200 ps before the window, which runs from 1 ns before the first envelope edge to 2 ns after the last, on a 1 ps grid with 5 MHz bins. A separate lobe above -10 dB belongs to the band, so a low-frequency lobe within 10 dB of the carrier takes the band down to 0 Hz. The pulse benches also print the largest level below 1 GHz against the peak (low_frequency_dbc), and the ook bench counts a pulse whose centre or band misses as malformed.
 
-The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse6`, 2026-12-21, 8 cores). Every transistor figure comes from the whole transmitter with the drawn ring, counter stage and sum block extracted (capacitance only) and every other block on its schematic, at the four corners of the locked limits and, for the edges row, 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" because the envelope logic, clock buffer and pulse control are not drawn. The sequencer rows come from its own benches and the routed flow. The verdict of that run was SIGNOFF FAIL, because signoff/pending did not yet list centre_3g5, bandwidth_3g5 and function, which miss at both ss corners once the band is taken whole. signoff/pending was then brought up to date with the figures below.
+The table below is build/signoff/ludpulse/spec/table.md as written by `signoff run signoff/ludpulse.toml` (run `ludpulse7`, `make test`, 2026-12-21, 8 cores). Every transistor figure comes from the whole transmitter with the drawn ring, counter stage and sum block extracted (capacitance only) and every other block on its schematic, at five corners: the four of the locked limits and ff_85C_1v98 (fast transistors, 1.98 V, 85 C, low passives), which signoff/ludpulse.toml adds. The edges row takes 15 mismatch samples at each ss corner. signoff's status column says "on the schematic" because the envelope logic, clock buffer and pulse control are not drawn. The sequencer rows come from its own benches and the routed flow. The verdict of that run was SIGNOFF OPEN: every row that misses stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -44.972 | % | ss_m20C_1v62 | -44.972 | -0.73011 | missed on the schematic |
+| pulse centre error from 3.5 GHz on the best code (transistors) | at least -3, at most 3 | -44.972 | % | ss_m20C_1v62 | -44.972 | 0.065941 | missed on the schematic |
 | pulse centre error from 4.0 GHz on the best code (transistors) | at least -3, at most 3 | -45.351 | % | ss_85C_1v62 | -45.351 | 0.86354 | missed on the schematic |
 | pulse centre error from 4.5 GHz on the best code (transistors) | at least -3, at most 3 | -46.248 | % | ss_85C_1v62 | -46.248 | 1.4499 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 3.8928 | GHz | ss_85C_1v62 | 0.62913 | 3.8928 | missed on the schematic |
-| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 4.4644 | GHz | ss_m20C_1v62 | 0.7482 | 4.4644 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 3.5 GHz (transistors) | at least 0.5, at most 1.5 | 3.8928 | GHz | ss_85C_1v62 | 0.62306 | 3.8928 | missed on the schematic |
+| -10 dB bandwidth of one pulse at 4.0 GHz (transistors) | at least 0.5, at most 1.5 | 4.4644 | GHz | ss_m20C_1v62 | 0.73194 | 4.4644 | missed on the schematic |
 | -10 dB bandwidth of one pulse at 4.5 GHz (transistors) | at least 0.5, at most 1.5 | 5.247 | GHz | ss_m20C_1v62 | 0.86482 | 5.247 | missed on the schematic |
 | peak-to-peak swing into 50 ohms and 200 fF at 3.5 GHz (transistors) | at least 300 | 425.71 | mV | ss_85C_1v62 | 425.71 | 903.5 | met on the schematic |
 | peak-to-peak swing into 50 ohms and 200 fF at 4.0 GHz (transistors) | at least 300 | 388.8 | mV | ss_85C_1v62 | 388.8 | 881.23 | met on the schematic |
 | peak-to-peak swing into 50 ohms and 200 fF at 4.5 GHz (transistors) | at least 300 | 211.09 | mV | ss_m20C_1v62 | 211.09 | 854.65 | missed on the schematic |
-| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 6.1836 | % | ss_85C_1v62 | -0.49311 | 6.1836 | missed on the schematic |
+| centre of the first pulse after deep power-down against the tenth, 10 MHz repetition (transistors) | at least -2, at most 2 | 3.7429 | % | ff_85C_1v98 | -0.75364 | 3.7429 | missed on the schematic |
 | oscillation and envelope edges on their half-counts, 15 samples each at -20 and 85 C, 4.5 GHz code (transistors) | at most 0 | 0 | edges | ss_m20C_1v62 sample 1 | 0 | 0 | met on the schematic |
 | supply energy per pulse at 10 MHz repetition, worst of the three centres (transistors) | at most 120 | 148.81 | pJ | tt_27C_1v80 | 148.81 | 148.81 | missed on the schematic |
-| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.091715 | uA | tt_27C_1v80 | 0.091715 | 0.091715 | met on the schematic |
+| supply current in deep power-down with the bench clock stopped, from a transient (transistors) | at most 2 | 0.091626 | uA | tt_27C_1v80 | 0.091626 | 0.091626 | met on the schematic |
 | OOK pattern sent by the whole circuit: symbols whose pulse is missing, extra or malformed (transistors) | at most 0 | 0 | symbols | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | OOK pattern sent by the whole circuit at every corner (transistors) | at most 0 | 4 | symbols | ss_85C_1v62 | 0 | 4 | missed on the schematic |
 | LO periods from enable until every period lies within 2% of the settled one (transistors) | at most 3 | 44 | periods | tt_27C_1v80 | 1 | 44 | missed on the schematic |
@@ -45,20 +45,20 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 | largest side lobe of the shaped pulse below that of a rectangular envelope of equal length (model) | at least 8 |  | dB |  |  |  | not measured (stretch) |
 | self-checking bench of the power sequencer against its model | at most 0 | 0 | failures | tt_27C_1v80 | 0 | 0 | met |
 | sequencer outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt_27C_1v80 | 0 | 0 | met |
-| worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 8.9086 | ns | tt_27C_1v80 | 8.9086 | 8.9086 | met |
-| worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 0.2328 | ns | tt_27C_1v80 | 0.2328 | 0.2328 | met |
+| worst setup slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 8.9562 | ns | tt_27C_1v80 | 8.9562 | 8.9562 | met |
+| worst hold slack of the routed sequencer over the slow and fast library corners, 5% derate | at least 0 | 0.2244 | ns | tt_27C_1v80 | 0.2244 | 0.2244 | met |
 | routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 | violations | tt_27C_1v80 | 0 | 0 | met |
 | shift of the first ring edge after 25 ns of rest against a start from long rest, the ring's defined rest state (transistors) | at least -5, at most 5 | 3.3892 | ps | ss_85C_1v62 | 0.58307 | 3.3892 | met on the schematic |
-| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 39.417 | % | ss_85C_1v62 | 39.417 | 54.097 | missed on the schematic |
-| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 32.687 | % | ss_m20C_1v62 | 32.687 | 53.809 | missed on the schematic |
-| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 39.053 | % | ss_85C_1v62 | 39.053 | 53.296 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 3.5 GHz code (transistors) | at least 42, at most 58 | 39.417 | % | ss_85C_1v62 | 39.417 | 54.781 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.0 GHz code (transistors) | at least 42, at most 58 | 32.687 | % | ss_m20C_1v62 | 32.687 | 54.26 | missed on the schematic |
+| carrier duty at the load where three or more slices drive, 4.5 GHz code (transistors) | at least 42, at most 58 | 39.053 | % | ss_85C_1v62 | 39.053 | 54.191 | missed on the schematic |
 | shortest half-cycle of the pulse against the cell delay D, 3.5 GHz code (transistors) | at least 0.8 | 0.42061 | D | ss_85C_1v62 | 0.42061 | 0.92667 | missed on the schematic |
 | shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.33495 | D | ss_85C_1v62 | 0.33495 | 0.8887 | missed on the schematic |
 | shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.21389 | D | ss_85C_1v62 | 0.21389 | 0.8701 | missed on the schematic |
 
-At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At both ss corners the load's mean still falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed, and the wake row misses at ss_85C_1v62 (6.2%). Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and ff_m20C_1v98 and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, 5.2 pJ more than before the pfet drivers were widened, and start-up misses at tt and both ss corners (44 periods).
+At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At ff_85C_1v98 the 3.5 and 4.0 GHz pulses are met at the bench's Start 1, with the lobe only 10.3 and 10.6 dB down, and the 4.5 GHz pulse misses (-45.1%, a band from 0 to 4.95 GHz): there the nfet drivers lose 23% of their current against -20 C while the pfet drivers keep theirs, and the load's mean rises by 39 mV through the pulse. The 4.0 GHz pulse there also misses at Start 2 and 6 (hand runs of `signoff sim` with `--at start`), and the wake row (3.74%), one OOK symbol and the 4.5 GHz half-cycle row miss there for the same reason. At both ss corners the load's mean falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed. Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and the fast corners (bar the 4.5 GHz half-cycle at ff_85C_1v98) and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, and start-up misses at tt and both ss corners (44 periods). Three attempts to hold the load's mean at ff_85C_1v98 as well each broke a row that holds now (doc/attempts/load_mean.md, attempts 6 to 8), so the sum block is as it was.
 
-`make start10` runs one pulse45 at Start = 10 and Stop = 12 at tt, outside CI, with its transient sized from Stop. On 2026-12-21 it gave -0.72%, 0.90 GHz, 643 mV, 44.8% duty, 0.87 D and a low-frequency level 13.7 dB under the carrier on code 23 (schematic with the three drawn cells extracted), against -0.57%, 0.90 GHz, 651 mV and 14.7 dB at Start = 1 in run `ludpulse6`.
+At the other crossings of 1.62 and 1.98 V with -20 and 85 C, the three pulse benches ran once each (benches/crossed.toml, 2026-12-21, the same drawn blocks): every centre and bandwidth is met except the 4.0 and 4.5 GHz pulses at tt_85C_1v62 and the 4.0 GHz pulse at tt_m20C_1v62, where a low-frequency lobe takes the band to 0 Hz. The table with the level below 1 GHz is in doc/failures.md, Crossed corners.
 
 ## Getting started
 
@@ -107,11 +107,11 @@ rtl/ludpulse_seq.sv is a four-state machine with one counter.
 
 The flow (flow/config.mk, flow/constraint.sdc, flow/seq_flow.sh) takes the RTL through the stock OpenROAD flow on sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a 5% derate and the port delays counted from the registers' mean clock arrival. `make seq_netlist` writes the flow's synthesised netlist (89 kit cells) as kit cell instances by pin name from the kit's .subckt lines with the supplies tied (flow/write_spice.py), compares it in Netgen with the Verilog netlist, and checks that signoff/ludpulse.toml lists every kit cell that it uses.
 
-| Bench | What it runs | Figure in run `ludpulse6` |
+| Bench | What it runs | Figure in run `ludpulse7` |
 |---|---|---|
 | seq_bench | benches/seq_bench.sv: the RTL with a short idle limit and with the product's, each against a reference model of the states written apart from the RTL, over every mode change and 20,000 random cycles with seed 1 | 0 failures |
 | seq_reset | benches/seq_reset.sv in Icarus: reset from unknown inputs with the clock running, stopped or unknown | 0 unknown outputs |
-| seq_flow | the whole stock flow, then OpenSTA on the routed database at both corners | 8.91 ns setup, 0.23 ns hold, 0 violations |
+| seq_flow | the whole stock flow, then OpenSTA on the routed database at both corners | 8.96 ns setup, 0.22 ns hold, 0 violations |
 
 The sleep bench runs the macro with the sequencer's transistor netlist and the clock stopped. The wake and ook benches run the transmitter with the same gate-level netlist in Icarus through d_cosim, behind kit buffers (benches/fixture_cosim.sp), on the 37.8 MHz bench clock through a kit buffer. One wake run was timed each way at a fixed code, each beside three other runs on 8 cores (2026-12-21): 493 s at tt and 854 s at ff_m20C_1v98 with the transistor netlist, and 323 s and 593 s through d_cosim. Icarus cannot start a second transient in one ngspice process, so these two benches take the code from the corner's table and check it on the run's own first pulse (benches/code_check.sp). ngspice would cut trtol to 1 for the whole circuit once XSPICE devices are present, and the cosimulated benches set `xtrtol=7` to keep the step control of the other benches.
 
