@@ -154,28 +154,28 @@ The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/coun
 
 Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every chip input through a kit buffer, and 200 fF at `out` and 100 pF in series with 50 ohm. The sleep, wake and ook benches add the sequencer as above. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample, start from each corner's code in the bench's search_start and take the first pulse as their first probe where they can. Every transient ends 2 ns after the last pulse that it measures, with its length taken from Stop and the measured carrier (benches/pulse_length.sp). The pulse benches step at most 10 ps: at 20 ps the 4.5 GHz swing at tt fell by 3.6% and the centre moved by 0.18% (hand runs of the pulse45 deck, 2026-12-21). The measurement code is in `model/` and is tested by `tests/`.
 
-The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-21 at commit fccf2ee (`git clone` with ../shared beside it, an empty HOME, 8 cores, timed with /usr/bin/time -v), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
+The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-22 at commit 96e716f (`git clone` with ../shared beside it, an empty HOME, 8 cores, timed with /usr/bin/time -v), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) | Limit (min) |
 |---|---|---|---|---|---|
-| ludpulse | wake | 4 | 927 | 2311 | 50 |
-| ludpulse | edges | 30 | 116 | 1947 | 8 |
-| ludpulse | ook | 4 | 453 | 1222 | 30 |
-| ludpulse | startup | 4 | 273 | 1038 | 30 |
-| ludpulse | pulse35 | 4 | 234 | 793 | 25 |
-| ludpulse | pulse40 | 4 | 222 | 753 | 25 |
-| ludpulse | pulse45 | 4 | 190 | 571 | 25 |
-| ludpulse | energy | 1 | 582 | 582 | 35 |
-| ludpulse | seq_flow | 1 | 162 | 162 | 10 |
-| ludpulse | sleep | 1 | 109 | 109 | 6 |
-| ludpulse | seq_bench, seq_reset | 2 | 4 | 4 | 2, 1 |
-| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 118 | |
-| sum_block | sum_swing | 4 | 244 | 899 | 20 |
-| counter_stage | stage_toggle | 4 | 118 | 437 | 20 |
-| ring | ring_tuning | 4 | 113 | 345 | 12 |
-| ring | fault: switch gate contact removed (lvs) | 1 | | 5 | |
+| ludpulse | wake | 5 | 356 | 1028 | 50 |
+| ludpulse | edges | 30 | 50 | 738 | 8 |
+| ludpulse | ook | 5 | 190 | 574 | 30 |
+| ludpulse | startup | 5 | 113 | 533 | 30 |
+| ludpulse | pulse35 | 5 | 88 | 378 | 25 |
+| ludpulse | pulse45 | 5 | 107 | 361 | 25 |
+| ludpulse | pulse40 | 5 | 82 | 346 | 25 |
+| ludpulse | energy | 1 | 231 | 231 | 35 |
+| ludpulse | seq_flow | 1 | 63 | 63 | 10 |
+| ludpulse | sleep | 1 | 46 | 46 | 6 |
+| ludpulse | seq_bench, seq_reset | 2 | 2 | 2 | 2, 1 |
+| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 45 | |
+| sum_block | sum_swing | 4 | 97 | 364 | 20 |
+| counter_stage | stage_toggle | 4 | 31 | 107 | 20 |
+| ring | ring_tuning | 4 | 22 | 68 | 12 |
+| ring | fault: switch gate contact removed (lvs) | 1 | | 2 | |
 
-The whole `.ci/run` took 169 CPU-minutes (9963 s user, 174 s system) and 32.7 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks, and its figures equal run `ludpulse6` to the last digit. That is over the plan's 130 CPU-minutes and 30 minutes, and wake at ff_m20C_1v98 (927 s) is over 10 minutes. The machine ran every bench about twice as slowly as in the last clean-clone run before this work (commit c492b3d, 90.6 CPU-minutes and 15.6 minutes, wake at ff_m20C_1v98 415 s): the unchanged ring_tuning deck at tt took 52 s alone on it the same afternoon, against 28 s for the longest of its four corners beside seven other runs in that earlier run. Two earlier clean-clone runs of this work (e33739c and 2d6847d) took 166 and 179 CPU-minutes. Every limit is at least three times its bench's longest run in the run above; the sleep, wake, energy and sum_swing limits were raised for it to 6, 50, 35 and 20 minutes. The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
+The whole `.ci/run` took 82.5 CPU-minutes (4839 s user, 113 s system) and 13.2 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks, and its figures equal run `ludpulse7` to the last digit. That is within the plan's 130 CPU-minutes and 30 minutes, and the longest run (wake at ff_85C_1v98, 356 s) is within 10 minutes. The same machine ran the same benches about twice as slowly on the afternoon of 2026-12-21: the clean-clone runs then at e33739c, 2d6847d, fccf2ee and 4872592, with four corners, took 164 to 179 CPU-minutes and wake at ff_m20C_1v98 812 to 927 s. Every limit is at least three times its bench's longest run in those slower runs as well as in this one. The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossings of supply and temperature that the specification's ranges allow beyond the five corners of signoff/ludpulse.toml (tt at 1.62 and 1.98 V and -20 and 85 C, ss at 1.98 V, ff at 1.62 V, ss with res and cap low, ff with res and cap high, and ff_85C_1v98 for the leakage of `out`), with the drawn blocks extracted and the three pulse benches among its benches, run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`. Their figures are in doc/failures.md, Crossed corners.
 
