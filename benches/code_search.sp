@@ -1,15 +1,15 @@
 .include benches/code_start.sp
 .control
 * CODE SEARCH ON THE CARRIER PERIOD
-* Set before the include: targets (carrier frequencies in Hz), search_start (the first code, one each
-* for the slow, typical and fast supply, or one for each corner: ss_85C_1v62, ss_m20C_1v62,
-* tt_27C_1v80, ff_m20C_1v98 and, where a fifth is given, ff_85C_1v98), and optionally search_node (the ring phase probed), search_lead
-* (latest first rise of that node), search_step, search_probes (codes the bench wants measured first)
-* and search_nearest_only (only the nearest code is wanted). Each probe moves the code pins with alter,
-* which keeps the parsed circuit and its mismatch sample, and takes the carrier period as a third of
-* the ring period between the second and third rise. Codes already measured are reused by later
-* targets. The pair around each target goes to codes and code_periods, the nearer code to nearest and
-* its period error to nearest_misses.
+* Set before the include: targets (carrier frequencies in Hz), search_start (the first code, one
+* each for the slow, typical and fast supply, or one for each corner: ss_85C_1v62, ss_m20C_1v62,
+* tt_27C_1v80, ff_m20C_1v98 and, where a fifth is given, ff_85C_1v98), and optionally search_node
+* (the ring phase probed), search_lead (latest first rise of that node), search_step, search_probes
+* (codes the bench wants measured first) and search_nearest_only (only the nearest code is wanted).
+* Each probe moves the code pins with alter, which keeps the parsed circuit and its mismatch sample,
+* and takes the carrier period as a third of the ring period between the second and third rise.
+* Codes already measured are reused by later targets. The pair around each target goes to codes and
+* code_periods, the nearer code to nearest and its period error to nearest_misses.
 
 * DEFAULTS
 if $?search_node = 0

@@ -294,8 +294,8 @@ schematic or the extracted layout.
      - The oe_hold block bench (``make block BENCH=oe_hold``) sweeps trig from 0.3 ns before to
        0.5 ns after the end of ``prebias`` with no dip of ``oe`` at the four corners. The ook bench
        sends its fourth trig, a one, as a re-arm ends and prints prebias_end_step_mv: 10.2 to 13.3 mV
-       over the five corners in run ``ludpulse7``, with no missing or extra pulse. No run with the earlier ``pulse_ctl`` was made for
-       comparison.
+       over the five corners in run ``ludpulse7``, with no missing or extra pulse. No run with the
+       earlier ``pulse_ctl`` was made for comparison.
    * - DR34
      - The start-up row misses (44 periods) from unequal coupling between the lines, and the supply
        steps 13.5 to 28 mV at ``run``.
