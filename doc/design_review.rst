@@ -356,6 +356,12 @@ schematic or the extracted layout.
      - serious
      - ff_85C_1v98 is a corner of every row.
      - Band rows at ff_85C_1v98 (pending).
+   * - DR43
+     - Each re-arm turns the output pair on for four clocks, which the idle and energy figures left
+       out.
+     - moderate
+     - The README and energy row state it.
+     - output_pair prints pair_ma; no bench measures energy in READY.
 
 One finding of the third reading was wrong for the design as built: a DC path through the rest-state
 holds (vdd, the ``pb`` hold, cell B, ``vr``, cell A, the ``pa`` hold). The ring rests with all three

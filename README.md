@@ -1,6 +1,6 @@
 # ludpulse
 
-ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It sends one shaped pulse centred on 3.5, 4.0 or 4.5 GHz for each rising edge of `trig` into an AC-coupled 50 ohm load, and draws only leakage between pulses. A gated three-stage ring with a switched MIM bank sets the carrier, a TSPC counter and delay line build four staggered envelopes, and four push-pull slices combine the ring's edges into the carrier and sum the envelopes into a staircase-shaped pulse on `out`. A power sequencer in SystemVerilog, on the 37.8 MHz bench clock, handles deep power-down, arming, OOK gating and re-arming. Every analog block is hand-written SPICE on the kit's 1.8 V devices, and the sequencer goes through sky130_fd_sc_hd and the stock OpenROAD flow.
+ludpulse is a duty-cycled IR-UWB impulse transmitter hard macro for SKY130. It sends one shaped pulse centred on 3.5, 4.0 or 4.5 GHz for each rising edge of `trig` into an AC-coupled 50 ohm load, and draws only leakage between pulses, apart from the output pair's current during each four-clock re-arm in READY. A gated three-stage ring with a switched MIM bank sets the carrier, a TSPC counter and delay line build four staggered envelopes, and four push-pull slices combine the ring's edges into the carrier and sum the envelopes into a staircase-shaped pulse on `out`. A power sequencer in SystemVerilog, on the 37.8 MHz bench clock, handles deep power-down, arming, OOK gating and re-arming. Every analog block is hand-written SPICE on the kit's 1.8 V devices, and the sequencer goes through sky130_fd_sc_hd and the stock OpenROAD flow.
 
 ```
  trig, tx_en, pd, prebias          code[5:0]                       start[3:0], stop[3:0]
@@ -56,7 +56,7 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 | shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.33495 | D | ss_85C_1v62 | 0.33495 | 0.8887 | missed on the schematic |
 | shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.21389 | D | ss_85C_1v62 | 0.21389 | 0.8701 | missed on the schematic |
 
-At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At ff_85C_1v98 the 3.5 and 4.0 GHz pulses are met at the bench's Start 1, with the lobe only 10.3 and 10.6 dB down, and the 4.5 GHz pulse misses (-45.1%, a band from 0 to 4.95 GHz): there the nfet drivers lose 23% of their current against -20 C while the pfet drivers keep theirs, and the load's mean rises by 39 mV through the pulse. The 4.0 GHz pulse there also misses at Start 2 and 6 (hand runs of `signoff sim` with `--at start`), and the wake row (3.74%), one OOK symbol and the 4.5 GHz half-cycle row miss there for the same reason. At both ss corners the load's mean falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed. Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and the fast corners (bar the 4.5 GHz half-cycle at ff_85C_1v98) and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, and start-up misses at tt and both ss corners (44 periods). Three attempts to hold the load's mean at ff_85C_1v98 as well each broke a row that holds now (doc/attempts/load_mean.md, attempts 6 to 8), so the sum block is as it was.
+At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At ff_85C_1v98 the 3.5 and 4.0 GHz pulses are met at the bench's Start 1, with the lobe only 10.3 and 10.6 dB down, and the 4.5 GHz pulse misses (-45.1%, a band from 0 to 4.95 GHz): there the nfet drivers lose 23% of their current against -20 C while the pfet drivers keep theirs, and the load's mean rises by 39 mV through the pulse. The 4.0 GHz pulse there also misses at Start 2 and 6 (hand runs of `signoff sim` with `--at start`), and the wake row (3.74%), one OOK symbol and the 4.5 GHz half-cycle row miss there for the same reason. At both ss corners the load's mean falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed. Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and the fast corners (bar the 4.5 GHz half-cycle at ff_85C_1v98) and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, for one 100 ns period around one pulse with no re-arm (the energy bench runs no sequencer); in READY each re-arm adds the output pair's current for four clocks, as the Sequencer section below gives. Start-up misses at tt and both ss corners (44 periods). Three attempts to hold the load's mean at ff_85C_1v98 as well each broke a row that holds now (doc/attempts/load_mean.md, attempts 6 to 8), so the sum block is as it was.
 
 At the other crossings of 1.62 and 1.98 V with -20 and 85 C, the three pulse benches ran once each (benches/crossed.toml, 2026-12-21, the same drawn blocks): every centre and bandwidth is met except the 4.0 and 4.5 GHz pulses at tt_85C_1v62 and the 4.0 GHz pulse at tt_m20C_1v62, where a low-frequency lobe takes the band to 0 Hz. The table with the level below 1 GHz is in doc/failures.md, Crossed corners.
 
@@ -103,7 +103,7 @@ rtl/ludpulse_seq.sv is a four-state machine with one counter.
 | READY | 0 | 0, 1 in a re-arm | registered `data` | 1 | `sleep` rises |
 | DRAIN | 0 | 0 | 0 | 0 | the next clock edge, into SLEEP |
 
-`tx_en` falls as soon as `sleep` rises, and `pd` rises one whole clock after the edge that saw it, so a pulse in flight (at most 13 ns) is never cut. In READY the sequencer raises `prebias` again for four clocks after 14 clocks without one and leaves `tx_en` and `ready` alone, so no OOK symbol is blanked. The idle limit comes from the leakage of `out` between pulses, 1.79 uA or 17.9 mV/us at ff_85C_1v98 (`signoff sim benches/crossed.toml out_leak`, drawn sum block extracted, 2026-12-21): a drift of 15 mV, 5% of the least swing, takes 0.84 us, and half of it is 15 whole clocks. `pulse_ctl` keeps `oe` high for 1.5 ns (ff_m20C_1v98) to 3.9 ns (ss_85C_1v62) after `prebias` falls, so a `trig` that arrives as `prebias` ends finds the output pair still on when `run` rises (oe_hold block bench, schematic).
+`tx_en` falls as soon as `sleep` rises, and `pd` rises one whole clock after the edge that saw it, so a pulse in flight (at most 13 ns) is never cut. In READY the sequencer raises `prebias` again for four clocks after 14 clocks without one and leaves `tx_en` and `ready` alone, so no OOK symbol is blanked. Each re-arm turns the output pair on through `oe` for its four clocks, whether pulses are sent or not, so READY draws the pair's current for 4 of every 18 clocks. That current is 1.29 mA at tt, 0.13 mA at ss_m20C_1v62 and 2.85 mA at ff_m20C_1v98 (output_pair block bench, schematic, 2026-12-22). At tt this is up to 245 pJ a re-arm, or 0.52 mW averaged over READY, computed from that current at 1.8 V. The idle limit comes from the leakage of `out` between pulses, 1.79 uA or 17.9 mV/us at ff_85C_1v98 (`signoff sim benches/crossed.toml out_leak`, drawn sum block extracted, 2026-12-21): a drift of 15 mV, 5% of the least swing, takes 0.84 us, and half of it is 15 whole clocks. `pulse_ctl` keeps `oe` high for 1.5 ns (ff_m20C_1v98) to 3.9 ns (ss_85C_1v62) after `prebias` falls, so a `trig` that arrives as `prebias` ends finds the output pair still on when `run` rises (oe_hold block bench, schematic).
 
 The flow (flow/config.mk, flow/constraint.sdc, flow/seq_flow.sh) takes the RTL through the stock OpenROAD flow on sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a 5% derate and the port delays counted from the registers' mean clock arrival. `make seq_netlist` writes the flow's synthesised netlist (89 kit cells) as kit cell instances by pin name from the kit's .subckt lines with the supplies tied (flow/write_spice.py), compares it in Netgen with the Verilog netlist, and checks that signoff/ludpulse.toml lists every kit cell that it uses.
 
