@@ -267,10 +267,9 @@ schematic or the extracted layout.
      - CI within 130 CPU-minutes and no run over 10 minutes. Searches start from each corner's code
        and take the first pulse as their first probe, decks stop 2 ns after the last pulse that they
        measure, and wake and ook run the sequencer through d_cosim.
-     - The CPU table in the README: 90.6 CPU-minutes and 15.6 minutes on 8 cores in the clean-clone
-       run at c492b3d, the longest run 415 s. On the same machine running about twice as slowly, the
-       runs at e33739c and 2d6847d took 166 and 179 CPU-minutes and 29.6 and 32.4 minutes, wake
-       812 and 818 s (pending as ci_time).
+     - The CPU table in the README: 185.3 CPU-minutes and 28.9 minutes on 8 cores in the
+       clean-clone run at f516e83, wake 858 s (pending as ci_time). The runs at 96e716f and 8a5b2b2, with the
+       same simulations on the same machine running faster, took 82.5 and 84.8 CPU-minutes.
    * - DR31
      - ``make typical`` on a fresh clone stopped for the missing layout and then for matplotlib.
      - serious
@@ -334,9 +333,9 @@ schematic or the extracted layout.
      - At the benches' lowest times the rows and faults came to about 190 CPU-minutes.
      - serious
      - CI within 130 CPU-minutes as measured here, itemised by bench with faults and drawn cells.
-     - The CPU table in the README, itemised by bench and fault: 90.6 CPU-minutes in the final
-       clean-clone run of 2026-12-21 and 103.6 in the run before it, within the budget and about the
-       aim of 100.
+     - The CPU table in the README, itemised by bench and fault: 185.3 CPU-minutes in the
+       clean-clone run at f516e83 (pending as ci_time), and 82.5 at 96e716f with the same
+       simulations on the same machine running faster.
    * - DR40
      - When the ring stops, every line rests high, which opens all three nfet windows of a slice that
        is still enabled.

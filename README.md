@@ -56,7 +56,7 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 | shortest half-cycle of the pulse against the cell delay D, 4.0 GHz code (transistors) | at least 0.8 | 0.33495 | D | ss_85C_1v62 | 0.33495 | 0.8887 | missed on the schematic |
 | shortest half-cycle of the pulse against the cell delay D, 4.5 GHz code (transistors) | at least 0.8 | 0.21389 | D | ss_85C_1v62 | 0.21389 | 0.8701 | missed on the schematic |
 
-At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At ff_85C_1v98 the 3.5 and 4.0 GHz pulses are met at the bench's Start 1, with the lobe only 10.3 and 10.6 dB down, and the 4.5 GHz pulse misses (-45.1%, a band from 0 to 4.95 GHz): there the nfet drivers lose 23% of their current against -20 C while the pfet drivers keep theirs, and the load's mean rises by 39 mV through the pulse. The 4.0 GHz pulse there also misses at Start 2 and 6 (hand runs of `signoff sim` with `--at start`), and the wake row (3.74%), one OOK symbol and the 4.5 GHz half-cycle row miss there for the same reason. At both ss corners the load's mean falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed. Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and the fast corners (bar the 4.5 GHz half-cycle at ff_85C_1v98) and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, for one 100 ns period around one pulse with no re-arm (the energy bench runs no sequencer); in READY each re-arm adds the output pair's current for four clocks, as the Sequencer section below gives. Start-up misses at tt and both ss corners (44 periods). Three attempts to hold the load's mean at ff_85C_1v98 as well each broke a row that holds now (doc/attempts/load_mean.md, attempts 6 to 8), so the sum block is as it was.
+At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At ff_85C_1v98 the 3.5 and 4.0 GHz pulses are met at the bench's Start 1, with the lobe only 10.3 and 10.6 dB down, and the 4.5 GHz pulse misses (-45.1%, a band from 0 to 4.95 GHz): there the nfet drivers lose 23% of their current against -20 C while the pfet drivers keep theirs, and the load's mean rises by 39 mV through the pulse. The 4.0 GHz pulse there also misses at Start 2 and 6 (hand runs of `signoff sim` with `--at start`), and the wake row (3.74%), one OOK symbol and the 4.5 GHz half-cycle row miss there for the same reason. At both ss corners the load's mean falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed. Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and the fast corners (bar the 4.5 GHz half-cycle at ff_85C_1v98) and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, for one 100 ns period around one pulse with no re-arm, because the energy bench runs no sequencer. In READY each re-arm adds the output pair's current for four clocks, as the Sequencer section below gives. Start-up misses at tt and both ss corners (44 periods). Three attempts to hold the load's mean at ff_85C_1v98 as well each broke a row that holds now (doc/attempts/load_mean.md, attempts 6 to 8), so the sum block is as it was.
 
 At the other crossings of 1.62 and 1.98 V with -20 and 85 C, the three pulse benches ran once each (benches/crossed.toml, 2026-12-21, the same drawn blocks): every centre and bandwidth is met except the 4.0 and 4.5 GHz pulses at tt_85C_1v62 and the 4.0 GHz pulse at tt_m20C_1v62, where a low-frequency lobe takes the band to 0 Hz. The table with the level below 1 GHz is in doc/failures.md, Crossed corners.
 
@@ -154,28 +154,28 @@ The figures come from `signoff run signoff/ring.toml`, `signoff run signoff/coun
 
 Every bench of signoff/ludpulse.toml runs the whole transmitter with its supply through 0.5 ohms and 1 nH, every chip input through a kit buffer, and 200 fF at `out` and 100 pF in series with 50 ohm. The sleep, wake and ook benches add the sequencer as above. The code searches move the code pins with `alter`, which keeps the parsed circuit and its mismatch sample, start from each corner's code in the bench's search_start and take the first pulse as their first probe where they can. Every transient ends 2 ns after the last pulse that it measures, with its length taken from Stop and the measured carrier (benches/pulse_length.sp). The pulse benches step at most 10 ps: at 20 ps the 4.5 GHz swing at tt fell by 3.6% and the centre moved by 0.18% (hand runs of the pulse45 deck, 2026-12-21). The measurement code is in `model/` and is tested by `tests/`.
 
-The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-22 at commit 96e716f (`git clone` with ../shared beside it, an empty HOME, 8 cores, timed with /usr/bin/time -v), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
+The CPU time below comes from the clean-clone run of `.ci/run` on 2026-12-22 at commit f516e83 (`git clone` with ../shared beside it, an empty HOME, 8 cores, timed with /usr/bin/time -v), taken from the file times of each run folder. Every ngspice run takes one thread, so a run's wall time is its CPU time. The fault rows give the wall time that signoff reports for each configuration's faults.
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) | Limit (min) |
 |---|---|---|---|---|---|
-| ludpulse | wake | 5 | 356 | 1028 | 50 |
-| ludpulse | edges | 30 | 50 | 738 | 8 |
-| ludpulse | ook | 5 | 190 | 574 | 30 |
-| ludpulse | startup | 5 | 113 | 533 | 30 |
-| ludpulse | pulse35 | 5 | 88 | 378 | 25 |
-| ludpulse | pulse45 | 5 | 107 | 361 | 25 |
-| ludpulse | pulse40 | 5 | 82 | 346 | 25 |
-| ludpulse | energy | 1 | 231 | 231 | 35 |
-| ludpulse | seq_flow | 1 | 63 | 63 | 10 |
-| ludpulse | sleep | 1 | 46 | 46 | 6 |
-| ludpulse | seq_bench, seq_reset | 2 | 2 | 2 | 2, 1 |
-| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 45 | |
-| sum_block | sum_swing | 4 | 97 | 364 | 20 |
-| counter_stage | stage_toggle | 4 | 31 | 107 | 20 |
-| ring | ring_tuning | 4 | 22 | 68 | 12 |
-| ring | fault: switch gate contact removed (lvs) | 1 | | 2 | |
+| ludpulse | wake | 5 | 858 | 2415 | 50 |
+| ludpulse | edges | 30 | 100 | 1641 | 8 |
+| ludpulse | ook | 5 | 423 | 1334 | 30 |
+| ludpulse | startup | 5 | 257 | 1171 | 30 |
+| ludpulse | pulse35 | 5 | 194 | 839 | 25 |
+| ludpulse | pulse40 | 5 | 196 | 811 | 25 |
+| ludpulse | pulse45 | 5 | 245 | 773 | 25 |
+| ludpulse | energy | 1 | 505 | 505 | 35 |
+| ludpulse | seq_flow | 1 | 140 | 140 | 10 |
+| ludpulse | sleep | 1 | 86 | 86 | 6 |
+| ludpulse | seq_bench, seq_reset | 2 | 4 | 4 | 2, 1 |
+| ludpulse | faults: output pair switches swapped (powerdown), arming count one short (sequencer_bench) | 2 | | 70 | |
+| sum_block | sum_swing | 4 | 216 | 743 | 20 |
+| counter_stage | stage_toggle | 4 | 82 | 293 | 20 |
+| ring | ring_tuning | 4 | 59 | 193 | 12 |
+| ring | fault: switch gate contact removed (lvs) | 1 | | 3 | |
 
-The whole `.ci/run` took 82.5 CPU-minutes (4839 s user, 113 s system) and 13.2 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks, and its figures equal run `ludpulse7` to the last digit. That is within the plan's 130 CPU-minutes and 30 minutes, and the longest run (wake at ff_85C_1v98, 356 s) is within 10 minutes. The same machine ran the same benches about twice as slowly on the afternoon of 2026-12-21: the clean-clone runs then at e33739c, 2d6847d, fccf2ee and 4872592, with four corners, took 164 to 179 CPU-minutes and wake at ff_m20C_1v98 812 to 927 s. Every limit is at least three times its bench's longest run in those slower runs as well as in this one. The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
+The whole `.ci/run` took 185.3 CPU-minutes (10922 s user, 196 s system) and 28.9 minutes on 8 cores, with set-up, the flow's synthesis, the netlist compare, the tests and the drawn cells' checks, and its results table equals that of run `ludpulse7`. That is within 30 minutes, but over the plan's 130 CPU-minutes, and the longest run (wake at ff_m20C_1v98, 858 s) is over 10 minutes, so ci_time stands in signoff/pending. The same benches ran at about 2.2 times that speed earlier on the same machine: the clean-clone runs at 96e716f and 8a5b2b2 on 2026-12-22 took 82.5 and 84.8 CPU-minutes and 13.2 and 13.7 minutes, with wake at ff_85C_1v98 356 and 373 s, and no simulation changed between 8a5b2b2 and f516e83. The unchanged ring_tuning deck at ff_m20C_1v98 took 22 s beside seven other runs in the run at 96e716f, and 78 s alone after the run at f516e83. Every limit is at least three times its bench's longest run in the slower run as well as in the faster ones. The cuts that brought the CI from 171 to 208 CPU-minutes down to 91 were searches that start at each corner's code and take the first pulse as their first probe, transients that end 2 ns after the last pulse that they measure, the sequencer through d_cosim in wake and ook, and the mid-code pulse moved out of pulse40.
 
 The block benches (`benches/ring_osc.sp`, `benches/sum_swing.sp`, `benches/slice.sp`, `benches/output_pair.sp`, `benches/oe_hold.sp` and `benches/envelope.sp`) judge no row and run one at a time, for example `make block BENCH=sum_swing CORNER=ss_m20C_1v62`. `benches/crossed.toml` holds the crossings of supply and temperature that the specification's ranges allow beyond the five corners of signoff/ludpulse.toml (tt at 1.62 and 1.98 V and -20 and 85 C, ss at 1.98 V, ff at 1.62 V, ss with res and cap low, ff with res and cap high, and ff_85C_1v98 for the leakage of `out`), with the drawn blocks extracted and the three pulse benches among its benches, run by hand outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`. Their figures are in doc/failures.md, Crossed corners.
 

@@ -113,7 +113,7 @@ Ring-rate paths:
 - **Edge window cut off at ss.** The first edges run sized from Stop ended before the clock edge that closes the window of ENV3's fall at ss_85C_1v62, where trig reaches `run` about 0.5 ns later than at tt, and one edge was counted as misplaced. The transient now ends 1 ns plus Stop + 4 counts after trig.
 - **Kit cells of the flow's synthesis.** The flow's synthesis chose 18 kit cells (nor2_8 and o21ai_4 among them) where a synthesis with Yosys alone had chosen 29 others, and the set changed again when the idle limit changed. `make seq_netlist` names every kit cell that signoff/ludpulse.toml does not list, and fails.
 - **First pulse after prebias costs more.** In the energy bench the first pulse took 4.5 pJ more than the second and third at tt (run `ludpulse4`, by reading the three pulses of each centre), because `oe` now holds the output pair on for about 2.4 ns after `prebias` falls. The energy row reads the third pulse, so this does not enter it.
-- **Re-arm left out of the idle and energy figures.** The README said that the macro draws only leakage between pulses, and gave the energy figure without its conditions. Each re-arm in READY turns the output pair on through `oe` for four clocks, one re-arm every 18 clocks whether pulses are sent or not, and the pair draws 1.29 mA at tt (output_pair block bench, schematic, 2026-12-22): up to 245 pJ a re-arm. The energy bench runs no sequencer, so its figure holds for one 100 ns period with no re-arm. The README and the energy row now say so.
+- **Re-arm left out of the idle and energy figures.** The README said that the macro draws only leakage between pulses, and gave the energy figure without its conditions. Each re-arm in READY turns the output pair on through `oe` for four clocks, one re-arm every 18 clocks whether pulses are sent or not, and the pair draws 1.29 mA at tt (output_pair block bench, schematic, 2026-12-22), up to 245 pJ a re-arm. The energy bench runs no sequencer, so its figure holds for one 100 ns period with no re-arm. The README and the energy row now say so.
 
 ## Crossed corners
 
