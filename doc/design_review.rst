@@ -282,9 +282,9 @@ schematic or the extracted layout.
      - moderate
      - Every bench that takes Start sizes its transient from Stop and the measured carrier
        (``benches/pulse_length.sp``).
-     - ``make start10``, one pulse45 run at Start = 10 and Stop = 12 at tt (2026-12-21): -0.72%,
+     - ``make start10``, one pulse45 run at Start = 10 and Stop = 12 at tt (2026-12-22): -0.72%,
        0.90 GHz and 643 mV, against -0.57%, 0.90 GHz and 651 mV at Start = 1 in run
-       ``ludpulse6``.
+       ``ludpulse7``.
    * - DR33
      - ``oe`` dropped for about 0.35 ns between ``prebias`` falling and ``run`` rising.
      - moderate

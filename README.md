@@ -58,6 +58,8 @@ The table below is build/signoff/ludpulse/spec/table.md as written by `signoff r
 
 At tt and ff_m20C_1v98 every centre, bandwidth and swing row is met, with the low-frequency level 21.8, 19.3 and 14.7 dB under the carrier at tt on the 3.5, 4.0 and 4.5 GHz codes and 17.6, 18.0 and 15.0 dB under it at ff_m20C_1v98. At ff_85C_1v98 the 3.5 and 4.0 GHz pulses are met at the bench's Start 1, with the lobe only 10.3 and 10.6 dB down, and the 4.5 GHz pulse misses (-45.1%, a band from 0 to 4.95 GHz): there the nfet drivers lose 23% of their current against -20 C while the pfet drivers keep theirs, and the load's mean rises by 39 mV through the pulse. The 4.0 GHz pulse there also misses at Start 2 and 6 (hand runs of `signoff sim` with `--at start`), and the wake row (3.74%), one OOK symbol and the 4.5 GHz half-cycle row miss there for the same reason. At both ss corners the load's mean falls through the pulse. Its low-frequency lobe comes within 4.7 dB of the carrier at 3.5 GHz and overtakes it at 4.0 and 4.5 GHz at ss_85C_1v62, so the band reaches 0 Hz and every centre and bandwidth row misses there. The OOK pattern at those corners sends every pulse with its swing, but counts all four as malformed. Swing holds at 3.5 and 4.0 GHz (426 and 389 mV at worst) and misses at 4.5 GHz at both ss corners (211 mV at ss_m20C_1v62). The carrier duty and half-cycle rows hold at tt and the fast corners (bar the 4.5 GHz half-cycle at ff_85C_1v98) and miss at both ss corners. The mismatch edges (0 of 30), power-down (0.092 uA with the sequencer's transistor netlist), the rest-state row and the five sequencer rows are met. Energy is 148.8 pJ at tt, for one 100 ns period around one pulse with no re-arm, because the energy bench runs no sequencer. In READY each re-arm adds the output pair's current for four clocks, as the Sequencer section below gives. Start-up misses at tt and both ss corners (44 periods). Three attempts to hold the load's mean at ff_85C_1v98 as well each broke a row that holds now (doc/attempts/load_mean.md, attempts 6 to 8), so the sum block is as it was.
 
+`make start10` runs one pulse45 at Start = 10 and Stop = 12 at tt, outside CI, with its transient sized from Stop. On 2026-12-22 it gave -0.72%, 0.90 GHz, 643 mV, 44.8% duty, 0.87 D and a low-frequency level 13.7 dB under the carrier on code 23 (schematic with the three drawn cells extracted), against -0.57%, 0.90 GHz, 651 mV and 14.7 dB at Start = 1 in run `ludpulse7`.
+
 At the other crossings of 1.62 and 1.98 V with -20 and 85 C, the three pulse benches ran once each (benches/crossed.toml, 2026-12-21, the same drawn blocks): every centre and bandwidth is met except the 4.0 and 4.5 GHz pulses at tt_85C_1v62 and the 4.0 GHz pulse at tt_m20C_1v62, where a low-frequency lobe takes the band to 0 Hz. The table with the level below 1 GHz is in doc/failures.md, Crossed corners.
 
 ## Getting started
